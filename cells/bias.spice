@@ -1,0 +1,48 @@
+* bias: cascoded NMOS reference, VCM and multiplier port bias generators
+
+.subckt bias IREF VBN VBC VCM VB_LOWER VB_UPPER VDD VSS
+
+* REFERENCE
+* low-voltage cascode diode: 20 uA at 5 uA/um, bottom VDS held near 0.3 V by VBC
+XMC0 IREF VBC nref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* VBN LINE
+* gates draw no current, so VBN equals the diode voltage
+* the 8 pF of tail gates on VBN already filters it, and IREF must slew that charge at start-up
+XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
+
+* PMOS DISTRIBUTION
+* plain mirror, so the PMOS current never depends on VBC and the loop has no zero-current state
+XM1 npd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP0 npd npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1 VBC npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3 VB_LOWER npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 VB_UPPER npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VBC
+* cascode gate one bottom VDS (20 uA x 15k) above a 5 uA/um diode
+XRBC VBC nbc VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XMBC nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VCM
+* replica of the adder unit device at unit density, so the adder tails keep 0.3 V
+XRCM VCM ncm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XMCM ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* VB_LOWER
+* lower-pair replica at its density, 20 uA against 250 uA, tail VDS 0.3 V
+XMLR VB_LOWER VB_LOWER nlr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRLR nlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VB_UPPER
+* quad replica at its density, 20 uA against 125 uA, quad sources 0.7 V up (tail plus lower pair)
+XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36.7
+XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+.ends bias

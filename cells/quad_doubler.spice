@@ -1,0 +1,20 @@
+* quad_doubler: top level
+
+.subckt quad_doubler INP INN IOUTP IOUTN QOUTP QOUTN IREF CODE0 CODE1 CODE2 CODE3 CODE4 VDD VSS
+
+XBIAS IREF VBN VBC VCM VB_LOWER VB_UPPER VDD VSS bias
+XFILTER INP INN P0 P90 P180 P270 VCM VSS polyphase
+XCORE P0 P90 P180 P270 MIP MIN MQP MQN VBN VCM VB_LOWER VB_UPPER VDD VSS doubler_core
+XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBC TIP TIN TQP TQN VDD VSS phase_shifter
+XDAC CODE0 CODE1 CODE2 CODE3 CODE4 TIP TIN TQP TQN VBN VBC VDD VSS trim_dac
+
+* WIRE ESTIMATES
+* multiplier outputs cross to the phase shifter, bias lines span the macro
+CWMIP MIP VSS 15f
+CWMIN MIN VSS 15f
+CWMQP MQP VSS 15f
+CWMQN MQN VSS 15f
+CWVBN VBN VSS 50f
+CWVBC VBC VSS 30f
+
+.ends quad_doubler
