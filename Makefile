@@ -3,10 +3,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: sim test check signoff bench crossings clean
+.PHONY: sim test check signoff bench filter-error clean
 
 sim:
-	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
 
 bench:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -18,6 +18,9 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
+
+filter-error:
+	$(SIGNOFF) sim $(CONFIG) filter_error --corner $(CORNER)
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -23,15 +23,17 @@ class SimulationError(Exception):
     pass
 
 
-def deck_text(code, drive_mvp, header, netlist):
+def deck_text(code, drive_mvp, header, netlist, levels=None):
+    levels = levels or {}
     lines = []
     for line in TEMPLATE.read_text().splitlines():
         if line.lower().startswith(".lib"):
             continue
         match = re.match(r"(?i)\.include\s+cells/(\w+)\.spice", line)
         if match:
-            if match.group(1) in UPPER_LEVELS:
-                lines.append(f'.include "{ROOT / "cells" / (match.group(1) + ".spice")}"')
+            name = match.group(1)
+            if name in UPPER_LEVELS:
+                lines.append(f'.include "{levels.get(name, ROOT / "cells" / (name + ".spice"))}"')
             continue
         if line.lower().startswith(".end") and not line.lower().startswith(".endc"):
             continue
@@ -39,7 +41,7 @@ def deck_text(code, drive_mvp, header, netlist):
 
     body = "\n".join(lines[1:])
     vdd = os.environ["SIGNOFF_VDD"]
-    return (f"* trim search, code {code}, {drive_mvp:g} mVp\n"
+    return (f"* doubler at code {code}, {drive_mvp:g} mVp\n"
             f'.include "{header}"\n'
             f'.include "{netlist}"\n'
             f"{body}\n"
@@ -47,10 +49,9 @@ def deck_text(code, drive_mvp, header, netlist):
             ".end\n")
 
 
-def simulate(code, drive_mvp, folder, header, netlist):
-    run = folder / f"code{code:02d}_{drive_mvp:g}mv"
+def simulate(code, drive_mvp, run, header, netlist, levels=None):
     run.mkdir(parents=True, exist_ok=True)
-    (run / "run.sp").write_text(deck_text(code, drive_mvp, header, netlist))
+    (run / "run.sp").write_text(deck_text(code, drive_mvp, header, netlist, levels))
     (run / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(done.stdout + done.stderr)
@@ -74,7 +75,8 @@ def main():
     results = {}
 
     def run_many(points):
-        jobs = {point: pool.submit(simulate, point[0], point[1], folder, header, netlist)
+        jobs = {point: pool.submit(simulate, point[0], point[1], folder / f"code{point[0]:02d}_{point[1]:g}mv",
+                                   header, netlist)
                 for point in points if point not in results}
         for point, job in jobs.items():
             results[point] = job.result()

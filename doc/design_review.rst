@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With V90 lagging V0, Q carries the opposite sign, the measured error reads 180 deg and a sideband search picks the worst code.
+     - breaks function and every trim row
+     - The filter is wired so V90 leads V0 (the filter bench reads +90.5 deg). The error is wrapped into (-180, 180]. The P cross pair injects -Q, so the error rises with the code.
+     - tests/test_sinefit.py (I leading, lagging, swapped); rows function_typical and function_corners; trim reach rows.
+   * - 2
+     - A picker that only looks at the eight coarse codes and their neighbours keeps code 14 at 0.78 deg for a +1.5 deg error, and code 17 at -0.64 deg for -1.0 deg.
+     - breaks trimmed_phase
+     - A line through the eight phases predicts the code. The predicted code and its neighbours are simulated, the walk steps on while the best sits at an edge, and 0 or 31 is reported as out of range.
+     - tests/test_trimpick.py (+1.5 deg picks 12, -1.0 deg picks 19, out of range, a bowed table); trim bench, row trimmed_phase.
+   * - 3
+     - An undegenerated make-up pair loads R_L with its full output conductance and pulls the axis gain 0.1 to 0.3 dB low at every drive.
+     - breaks amplitude_balance
+     - Every adder is built from one degenerated unit (W 4.7 um, L 0.5 um, 44 kOhm R_E, split tails). The axis adder has 12-unit signal pairs and 5 make-up units per pair with their gates at VCM.
+     - adder bench, a0_a45_ratio_db with both multipliers as load (+0.024 dB at tt, +0.018 to +0.023 dB at the other corners); row amplitude_balance.
+   * - 4
+     - The third harmonics of axis and diagonal adders lie in anti-phase and give an I/Q error of about four times the HD3.
+     - eats the imbalance margin
+     - HD3 target of -60 dB at 400 mVp with gm R_S above 2 per side. The unit reaches -63 dB on a linear load at tt, but the multiplier ports pull it to -50 dB (see doc/failures.rst). Not yet met.
+     - adder bench, hd3_db at 400 mVp; row amplitude_balance (0.031 dB worst over 100 to 400 mVp).
+   * - 5
+     - With tail currents fixed by IREF, a gm R chain is weakest at ff_hot, not at the slow corner where the limit sits.
+     - fails 200 mVp at the fast crossings
+     - The phase shifter keeps its gain through corners with neutralized inputs, and vout_mvp is printed at every corner. The first cut gives 145 mVp at ff_hot against the 240 mVp target. Not yet met.
+     - doubler bench vout_mvp at every corner (row output_slow at ss_cold). The crossings run comes with the corner work and is not run yet.
+   * - 6
+     - One angle per DAC unit makes all 31 model steps equal, so no model row can fail.
+     - empties the model rows
+     - The phase shifter bench measures the angle of each bit alone (bit0_deg to bit4_deg). The model that sums them is not built yet.
+     - phase_shifter bench; model rows and the DAC fault are pending.
+   * - 7
+     - A configuration of kind models runs no DRC or LVS, so a layout fault aimed at LVS cannot be caught.
+     - planted fault uncaught
+     - The drawn core will get its own configuration of kind analog.
+     - pending with the layout.
+   * - 8
+     - 110 to 150 whole-circuit transients at 60 s each, with the model match run one at a time, miss the 30-minute aim.
+     - misses the CI aim
+     - The trim bench runs four simulations side by side. One transient takes 12 s of CPU at tt, and a whole signoff run takes under 3 minutes on 8 cores.
+     - README (CPU time and CI wall time).
+   * - 9
+     - The phase sigma budget left out the multiplier and phase shifter output poles, about 0.66 deg at 2.2 % RC mismatch.
+     - costs the 0.6 deg stretch
+     - R_M and R_O are 2.85 um wide units of 27 to 30 um2.
+     - rows phase_sigma (0.76 deg) and phase_sigma_stretch (missed).
+   * - 10
+     - A lower-pair offset sigma of 4.3 mV gives about -22 dBc of input-frequency feedthrough at one sigma.
+     - stretch row, and purity in silicon
+     - Lower pair and quads are 25 um2 each (W 50 um, L 0.5 um, regular VT), about 0.67 mV sigma.
+     - row feedthrough (nominal, -72 dBc worst corner). The 30-seed run gives -29 dBc mean and -24 dBc worst, recorded in README.
+   * - 11
+     - Second review: with hard-switched quads I follows abs(A45) and Q follows abs(A0), so a 2 % filter amplitude error gives -0.087 dB of imbalance and 0.58 deg of phase, to first order.
+     - would break amplitude_balance
+     - All four adders have the same R_L, and the quads are not driven hard (about 90 mVp on the upper ports at 200 mVp input), so the multipliers stay close to products. A 2 % amplitude error moves the imbalance by +0.004, +0.005 and +0.021 dB at 100, 200 and 400 mVp, a 2 % quadrature error by -0.003, -0.004 and -0.023 dB.
+     - filter_error bench at tt (a command bench that replaces the filter with quadrature sources behind 1 kOhm). Not in CI.
+   * - 12
+     - Second review: the production sweep has no handshake with the tester. Logic that takes a reading on every clock while valid stays high reads one held value for all 32 codes and keeps code 0.
+     - would break trimming in production
+     - The trim logic will take one reading per request, with valid required to fall before the next code, and its bench will hold valid for several clocks. The logic is not built yet.
+     - pending with the logic.

@@ -1,0 +1,49 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first cut, with its cause and the fix that was kept. Figures are from the schematic at tt unless a corner is named.
+
+Multiplier
+----------
+
+Phase sigma of 3.0 deg
+   The first multiplier had lvt quads of 10.5 um2 and a strongly inverted lower pair (W 25 um, L 1 um) with about 1 kOhm of degeneration. The 30-seed run gave a phase sigma of 3.0 deg. A quad offset shifts the switching instants, so the quad mixes the DC tail current with its own 2f switching and adds a 2f vector at twice the upper-port phase. With 250 uA of tail against about 80 uA of signal current, 0.7 mV of quad offset moved the output by 1.3 deg. We changed the quads to regular-VT devices of 25 um2 (the kit's VT matching is 3.4 mV um against 5.5 mV um for lvt) and the lower pair to W 50 um, L 0.5 um in weak inversion with about 0.3 kOhm of degeneration, so more of the tail is signal current. The sigma fell to 0.76 deg. The quad term still dominates what is left, which misses the 0.6 deg stretch.
+
+Output of 17 to 22 mVp
+   With 110 mVp on both ports, 1 pF couplings, heavy degeneration and a 300 fF load, the 2f output was 17 mVp. The quads were far from switching and the coupling lost a third of the port signal. Couplings of 2 pF, a 0.5 mA tail and light degeneration brought the whole chain to 235 mVp at the outputs.
+
+Adders
+------
+
+Upper-port amplitude and HD3
+   With 25 um2 lvt quads, the upper-port adders (A90, A135) gave 175 mVp against 203 mVp on the lower ports at 400 mVp input, and their HD3 was -46 dB against -63 dB on a linear load. The quads' gate capacitance, which is nonlinear, draws distortion current through R_L. Smaller quads equalised the ports but raised the phase sigma (see above), so we kept 25 um2 regular-VT quads and accept -50 dB at tt for now. The fix we expect to need is a lower adder output impedance at the upper ports.
+
+Filter phase error that did not follow the poles
+   The filter read 90.5 to 90.6 deg whatever the pole placement. The heavier upper-port load reaches P90 and P270 through the adders' gate-drain capacitance but not P0 and P180. Swapping the multiplier ports flipped the sign of the error. Only equal port loads remove it, and its effect on I/Q is second order (see the filter_error bench).
+
+Phase shifter and DAC
+---------------------
+
+Tail cascode starved at ss_cold
+   With regular-VT main pairs, the pair sources sat at 0.39 to 0.43 V at ss_cold (1.32 V input common mode and a body-raised threshold near 0.8 V), leaving no room for the tail cascode. The main and cross pairs are lvt.
+
+Gain of 4.1
+   L 0.15 um pairs had about 0.49 mS of output conductance each, which cut the 1 kOhm R_O to about 0.67 kOhm. The main pairs went to L 0.18 um and the cross pairs to L 0.25 um, with R_O raised to 1.3 kOhm. The gain is now 14.6 dB at tt.
+
+Input capacitance of 93 fF
+   Miller multiplication of the main pair's gate-drain overlap loaded the multiplier outputs. Cross-coupled 22 fF MIM capacitors from each input to the opposite output neutralize it, leaving 9 to 63 fF over the corners.
+
+DAC headroom of 61 mV at ss_cold
+   The bit-4 switch of 1 um dropped 62 mV at 19 uA and squeezed that bit's cascode. The switches now scale with the bit weight, and the DAC cascodes run at a sixth of the unit's density.
+
+Bias
+----
+
+Start-up of 0.87 us
+   A 20 kOhm filter between the reference diode and the VBN line, with 8 pF of tail gates behind it, set a 180 ns time constant. The resistor is 2 kOhm and the MIM on VBN is gone, because the tail gates already filter the line. IREF must still slew their charge, so every node settles in 0.75 to 0.82 us over the corners.
+
+Benches
+-------
+
+Feedthrough of -38 dBc on a nominal circuit
+   The doubler bench started its sine at full amplitude. Each AC coupling then carried a decaying offset through the fit window, and the multipliers mixed it with the upper-port signal into an input-frequency term. The bench now raises the amplitude over five input cycles, and the nominal feedthrough reads -74 dBc.
