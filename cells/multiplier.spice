@@ -8,7 +8,7 @@ XCLP lgp LOP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCLN lgn LON sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCUP ugp UPP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCUN ugn UPN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* 45k with 1 pF puts the high-pass corner near 3.5 MHz
+* 45k with 2 pF puts the high-pass corner near 1.8 MHz
 XRLP lgp VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRLN lgn VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRUP ugp VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
@@ -20,16 +20,18 @@ CWUP UPP VSS 25f
 CWUN UPN VSS 25f
 
 * LOWER PAIR
-* 25 um2 each for about 1 mV offset sigma
+* 25 um2 each for 0.7 mV offset sigma, in weak inversion so more of the tail is signal current
 XML1 dq1 lgp sl1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XML2 dq2 lgn sl2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* split tails carry no DC through R_E
+* split tails carry no DC through R_E; 0.4k only trims the compression
 XRE sl1 sl2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+* 250 uA a side at 5 uA/um
 XMT1 sl1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 XMT2 sl2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * QUAD
-* lvt for headroom at 1.62 V; 10.5 um2 keeps the upper-port load near the lower port
+* Regular VT at 25 um2 for 0.7 mV offset sigma. A quad offset mixes the tail current with the
+* quad's own 2f switching into the output, about 0.9 deg per mV at tt, so matching outranks the upper-port load.
 XMQ1 OUTP ugp dq1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XMQ2 OUTN ugn dq1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XMQ3 OUTP ugn dq2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
@@ -39,6 +41,7 @@ XMQ4 OUTN ugp dq2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd
 * 2.85 um wide, 28 um2 units for about 0.5% match; 1.2k keeps the drop at 0.3 V
 XRMP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 XRMN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+* wire estimate
 CWOP OUTP VSS 20f
 CWON OUTN VSS 20f
 

@@ -7,7 +7,7 @@ Multiplier
 ----------
 
 Phase sigma of 3.0 deg
-   The first multiplier had lvt quads of 10.5 um2 and a strongly inverted lower pair (W 25 um, L 1 um) with about 1 kOhm of degeneration. The 30-seed run gave a phase sigma of 3.0 deg. A quad offset shifts the switching instants, so the quad mixes the DC tail current with its own 2f switching and adds a 2f vector at twice the upper-port phase. With 250 uA of tail against about 80 uA of signal current, 0.7 mV of quad offset moved the output by 1.3 deg. We changed the quads to regular-VT devices of 25 um2 (the kit's VT matching is 3.4 mV um against 5.5 mV um for lvt) and the lower pair to W 50 um, L 0.5 um in weak inversion with about 0.3 kOhm of degeneration, so more of the tail is signal current. The sigma fell to 0.76 deg. The quad term still dominates what is left, which misses the 0.6 deg stretch.
+   The first multiplier had lvt quads of 10.5 um2 and a strongly inverted lower pair (W 25 um, L 1 um) with about 0.6 kOhm of degeneration. The 30-seed run gave a phase sigma of 3.0 deg. A quad offset shifts the switching instants, so the quad mixes the DC tail current with its own 2f switching and adds a 2f vector at twice the upper-port phase. With 250 uA of tail against about 80 uA of signal current, a 2 % width step on one quad (about 0.7 mV) moved the output by 1.3 deg. We changed the quads to regular-VT devices of 25 um2 (the kit's VT matching is 3.4 mV um against 5.5 mV um for lvt) and the lower pair to W 50 um, L 0.5 um in weak inversion with about 0.4 kOhm of degeneration, so more of the tail is signal current. The same 2 % step now moves the output by 0.6 deg, and the sigma fell to 0.76 deg. The quad term still dominates what is left, which misses the 0.6 deg stretch.
 
 Output of 17 to 22 mVp
    With 110 mVp on both ports, 1 pF couplings, heavy degeneration and a 300 fF load, the 2f output was 17 mVp. The quads were far from switching and the coupling lost a third of the port signal. Couplings of 2 pF, a 0.5 mA tail and light degeneration brought the whole chain to 235 mVp at the outputs.
@@ -47,3 +47,20 @@ Benches
 
 Feedthrough of -38 dBc on a nominal circuit
    The doubler bench started its sine at full amplitude. Each AC coupling then carried a decaying offset through the fit window, and the multipliers mixed it with the upper-port signal into an input-frequency term. The bench now raises the amplitude over five input cycles, and the nominal feedthrough reads -74 dBc.
+
+Attempts on figures still missed
+--------------------------------
+
+Untrimmed phase sigma, stretch limit 0.6 deg (doubler bench, 30 seeds at tt):
+
+- lvt quads of 10.5 um2, lower pair W 25 um, L 1 um with 0.6 kOhm of degeneration: 2.99 deg.
+- regular-VT quads of 25 um2, lower pair W 50 um, L 0.5 um with 0.4 kOhm: 0.76 deg.
+
+Adder HD3 at 400 mVp with the multipliers as load, design target -60 dB (adder bench at tt, worst of the four outputs):
+
+- lvt quads W 50 um, L 0.5 um: -46.4 dB.
+- lvt quads W 30 um, L 0.35 um: -47.0 dB.
+- lvt quads W 20 um, L 0.25 um: -49.8 dB, with the lower ports now the worst.
+- regular-VT quads W 50 um, L 0.5 um and the weak-inversion lower pair: -49.7 dB.
+
+Output at ff_hot, design target 240 mVp (doubler bench): 145 mVp with the present gain structure, one attempt so far.
