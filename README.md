@@ -36,7 +36,7 @@ Every figure below was simulated on the schematic (transistor level with junctio
 | Sideband rejection after trim (dB) | at least 38 | 55.0 | 55.8 | 54.8 | trim |
 | I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.031 | 0.030 | 0.030 | trim |
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 12 s of CPU on one thread at tt, measured with `time ngspice -b` on the deck of the doubler bench. A whole `signoff run` took 2 min 22 s of wall time on 8 cores, and `.ci/run` on a clean clone took the time printed at the end of its log (see Status).
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 12 s of CPU on one thread at tt, measured with `time ngspice -b` on the deck of the doubler bench. A whole `signoff run` took 2 min 22 s of wall time on 8 cores, and `.ci/run` on a clean clone with an empty HOME took 156 s.
 
 ## Ports
 
