@@ -52,7 +52,6 @@ let tail_vds_v = v(xm.sl1)
 let lower_vds_v = v(xm.dq1) - v(xm.sl1)
 let quad_vds_v = v(mip) - v(xm.dq1)
 let out_cm_v = v(mip)
-let idd_ma = -i(VDD)*1e3
 echo "tail_vds_v = $&tail_vds_v"
 echo "lower_vds_v = $&lower_vds_v"
 echo "quad_vds_v = $&quad_vds_v"

@@ -10,7 +10,7 @@ Phase sigma of 3.0 deg
    The first multiplier had lvt quads of 10.5 um2 and a strongly inverted lower pair (W 25 um, L 1 um) with about 0.6 kOhm of degeneration. The 30-seed run gave a phase sigma of 3.0 deg. A quad offset shifts the switching instants, so the quad mixes the DC tail current with its own 2f switching and adds a 2f vector at twice the upper-port phase. With 250 uA of tail against about 80 uA of signal current, a 2 % width step on one quad (about 0.7 mV) moved the output by 1.3 deg. We changed the quads to regular-VT devices of 25 um2 (the kit's VT matching is 3.4 mV um against 5.5 mV um for lvt) and the lower pair to W 50 um, L 0.5 um in weak inversion with about 0.4 kOhm of degeneration, so more of the tail is signal current. The same 2 % step now moves the output by 0.6 deg, and the sigma fell to 0.76 deg. The quad term still dominates what is left, which misses the 0.6 deg stretch.
 
 Output of 17 to 22 mVp
-   With 110 mVp on both ports, 1 pF couplings, heavy degeneration and a 300 fF load, the 2f output was 17 mVp. The quads were far from switching and the coupling lost a third of the port signal. Couplings of 2 pF, a 0.5 mA tail and light degeneration brought the whole chain to 235 mVp at the outputs.
+   With 110 mVp on both ports, 1 pF couplings, heavy degeneration and a 300 fF load, the 2f output was 17 mVp. The quads were far from switching and the coupling lost a third of the port signal. Couplings of 2 pF and a 0.5 mA tail, with the weak-inversion lower pair and light degeneration described above, brought the whole chain to 235 mVp at the outputs.
 
 Adders
 ------
