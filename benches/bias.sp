@@ -9,7 +9,7 @@
 * both rise from zero in 100 ns
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 IREF vdd iref pwl(0 0 {ramp} 20u)
-XB iref vbn vbc vcm vb_lower vb_upper vdd 0 bias
+XB iref vbn vbc vbm vcm vb_lower vb_upper vdd 0 bias
 
 * GATE LOADS
 * tail gates of the whole IP, estimated from their areas

@@ -15,7 +15,7 @@
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref vbn vbc vcm vb_lower vb_upper vdd 0 bias
+XB iref vbn vbc vbm vcm vb_lower vb_upper vdd 0 bias
 
 * ADDER OUTPUTS
 * 2k R_L and 0.7 V drop as in the adders; the upper port leads by 90 deg
@@ -29,7 +29,7 @@ RLN sln lon 2k
 RUP sup upp 2k
 RUN sun upn 2k
 
-XM lop lon upp upn mip min vbn vb_lower vb_upper vdd 0 multiplier
+XM lop lon upp upn mip min vbm vb_lower vb_upper vdd 0 multiplier
 
 * LOAD
 * phase shifter at code 16, its Q inputs held at the multiplier common mode behind R_M

@@ -12,7 +12,7 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 20u
-XB iref vbn vbc vcm vb_lower vb_upper vddb 0 bias
+XB iref vbn vbc vbm vcm vb_lower vb_upper vddb 0 bias
 
 * TRIM CODE
 .param b0={floor(code/1)-2*floor(code/2)}

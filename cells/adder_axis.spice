@@ -4,11 +4,8 @@
 
 * R_L LOADS
 * same R_L as the diagonal adder
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=16.28
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=16.28
-* wire estimate
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=33.98
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=33.98
 
 * PAIR A, 12 UNITS
 XMA1 OUTN AP sa1 VSS sky130_fd_pr__nfet_01v8 w=4.7 l=0.5 nf=2 ad=0.68 as=1.36 pd=5.28 ps=10.56 mult=12 m=12

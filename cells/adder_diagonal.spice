@@ -3,12 +3,9 @@
 .subckt adder_diagonal AP AN BP BN OUTP OUTN VBN VDD VSS
 
 * R_L LOADS
-* 2.85 um wide and about 46 um2, for R_L match well under 0.5%
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=16.28
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=16.28
-* wire estimate
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+* 2.0k from 5.73 um wide poly, where the head term no longer dominates the match
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=33.98
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=33.98
 
 * PAIR A, 17 UNITS
 * unit: W=4.7 L=0.5 at 10.3 uA per side, the current density of the VCM replica

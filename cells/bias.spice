@@ -1,6 +1,6 @@
 * bias: cascoded NMOS reference, VCM and multiplier port bias generators
 
-.subckt bias IREF VBN VBC VCM VB_LOWER VB_UPPER VDD VSS
+.subckt bias IREF VBN VBC VBM VCM VB_LOWER VB_UPPER VDD VSS
 
 * REFERENCE
 * low-voltage cascode diode: 20 uA at 5 uA/um, bottom VDS held near 0.3 V by VBC
@@ -18,8 +18,8 @@ XM1 npd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 XMP0 npd npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP1 VBC npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP3 VB_LOWER npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP4 VB_UPPER npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3 VB_LOWER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP4 VB_UPPER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VBC
 * cascode gate one bottom VDS (20 uA x 15k) above a 5 uA/um diode
@@ -32,6 +32,20 @@ XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XRCM VCM ncm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
 XMCM ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* VBM LINE
+* Delta-V_GS over R: MA at IREF and MB at eight times its width share a gate, so R_P carries
+* about VT ln(8 IREF/I) and the current rises with T/R. MB's gate is fixed by IREF, so there is no loop
+* and no zero-current state.
+XMP5 npa npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMA npa npa VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMB nptp npa nsb VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 mult=8 m=8
+XRP nsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10
+XMPT nptp nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP6 VBM nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* multiplier tail replica at its 5 uA/um
+XMVM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCVM VBM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VB_LOWER
 * lower-pair replica at its density, 20 uA against 250 uA, tail VDS 0.3 V

@@ -1,6 +1,6 @@
 * multiplier: Gilbert cell with R_M loads and RC-biased ports
 
-.subckt multiplier LOP LON UPP UPN OUTP OUTN VBN VB_LOWER VB_UPPER VDD VSS
+.subckt multiplier LOP LON UPP UPN OUTP OUTN VBM VB_LOWER VB_UPPER VDD VSS
 
 * PORT COUPLING
 * bottom plate (c1) on the driven adder side, top plate on the gate
@@ -13,21 +13,17 @@ XRLP lgp VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRLN lgn VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRUP ugp VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRUN ugn VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-* bottom-plate and wire estimates
-CWLP LOP VSS 25f
-CWLN LON VSS 25f
-CWUP UPP VSS 25f
-CWUN UPN VSS 25f
 
 * LOWER PAIR
 * 25 um2 each for 0.7 mV offset sigma, in weak inversion so more of the tail is signal current
 XML1 dq1 lgp sl1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 XML2 dq2 lgn sl2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 * split tails carry no DC through R_E; 0.4k only trims the compression
-XRE sl1 sl2 VSS sky130_fd_pr__res_high_po w=1.41 l=0.5
+* 5.73 um wide, because at 1.41 um the heads gave about 3% mismatch
+XRE sl1 sl2 VSS sky130_fd_pr__res_high_po w=5.73 l=5.65
 * 250 uA a side at 5 uA/um
-XMT1 sl1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMT2 sl2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMT1 sl1 VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMT2 sl2 VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * QUAD
 * Regular VT at 25 um2 for 0.7 mV offset sigma. A quad offset mixes the tail current with the
@@ -38,11 +34,8 @@ XMQ3 OUTP ugn dq2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd
 XMQ4 OUTN ugp dq2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * R_M LOADS
-* 2.85 um wide, 28 um2 units for about 0.5% match; 1.2k keeps the drop at 0.3 V
-XRMP VDD OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
-XRMN VDD OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
-* wire estimate
-CWOP OUTP VSS 20f
-CWON OUTN VSS 20f
+* 5.73 um wide for match; 1.2k keeps the drop at 0.3 V
+XRMP VDD OUTP VSS sky130_fd_pr__res_high_po w=5.73 l=19.88
+XRMN VDD OUTN VSS sky130_fd_pr__res_high_po w=5.73 l=19.88
 
 .ends multiplier

@@ -36,11 +36,11 @@ XPQ1 QOUTP IINP TQP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=
 XPQ2 QOUTN IINN TQP VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * R_O LOADS
-* 2.85 um wide, 30 um2 units for about 0.5% match
-XROIP VDD IOUTP VSS sky130_fd_pr__res_high_po w=2.85 l=10.4
-XROIN VDD IOUTN VSS sky130_fd_pr__res_high_po w=2.85 l=10.4
-XROQP VDD QOUTP VSS sky130_fd_pr__res_high_po w=2.85 l=10.4
-XROQN VDD QOUTN VSS sky130_fd_pr__res_high_po w=2.85 l=10.4
+* 5.73 um wide for match
+XROIP VDD IOUTP VSS sky130_fd_pr__res_high_po w=5.73 l=22.16
+XROIN VDD IOUTN VSS sky130_fd_pr__res_high_po w=5.73 l=22.16
+XROQP VDD QOUTP VSS sky130_fd_pr__res_high_po w=5.73 l=22.16
+XROQN VDD QOUTN VSS sky130_fd_pr__res_high_po w=5.73 l=22.16
 * wire estimate, with the neutralization bottom plate
 CWIP IOUTP VSS 17f
 CWIN IOUTN VSS 17f
