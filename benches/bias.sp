@@ -13,7 +13,8 @@ XB iref vbn vbc vbm vcm vb_lower vb_upper vdd 0 bias
 
 * GATE LOADS
 * tail gates of the whole IP, estimated from their areas
-CVBN vbn 0 8p
+CVBN vbn 0 4p
+CVBM vbm 0 4p
 CVBC vbc 0 2p
 
 .tran 1n 2u 0 5n uic
@@ -23,6 +24,6 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(VDD)
-wrdata bias.dat vbn vbc vcm vb_lower vb_upper idd
+wrdata bias.dat vbn vbc vbm vcm vb_lower vb_upper idd
 .endc
 .end

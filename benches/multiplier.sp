@@ -33,12 +33,12 @@ XM lop lon upp upn mip min vbm vb_lower vb_upper vdd 0 multiplier
 
 * LOAD
 * phase shifter at code 16, its Q inputs held at the multiplier common mode behind R_M
-VQCM qcm 0 {vdd-0.3}
+VQCM qcm 0 {vdd-0.36}
 RQP qcm qinp 1.2k
 RQN qcm qinn 1.2k
 VC4 code4 0 {vdd}
 XDAC 0 0 0 0 code4 tip tin tqp tqn vbn vbc vdd 0 trim_dac
-XPS mip min qinp qinn ioutp ioutn qoutp qoutn vbn vbc tip tin tqp tqn vdd 0 phase_shifter
+XPS mip min qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbc tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f
@@ -48,8 +48,8 @@ CLQN qoutn 0 100f
 
 .control
 op
-let tail_vds_v = v(xm.sl1)
-let lower_vds_v = v(xm.dq1) - v(xm.sl1)
+let tail_vds_v = v(xm.tail)
+let lower_vds_v = v(xm.dq1) - v(xm.tail)
 let quad_vds_v = v(mip) - v(xm.dq1)
 let out_cm_v = v(mip)
 echo "tail_vds_v = $&tail_vds_v"

@@ -34,7 +34,8 @@ XDAC code0 code1 code2 code3 code4 tip tin tqp tqn vbn vbc vdd 0 trim_dac
 
 * MULTIPLIER OUTPUTS
 * each leg is R_M from a source at the output common mode, I leading Q by 90 deg
-VCM cm 0 {vdd-0.3}
+* 0.36 V is the multiplier's R_M drop at tt
+VCM cm 0 {vdd-0.36}
 VIP sip cm dc 0 ac {vin/2} 0
 VIN sin cm dc 0 ac {vin/2} 180
 VQP sqp cm dc 0 ac {vin/2} -90
@@ -48,7 +49,7 @@ CIN iinn 0 80f
 CQP qinp 0 80f
 CQN qinn 0 80f
 
-XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbc tip tin tqp tqn vdd 0 phase_shifter
+XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbc tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f

@@ -9,7 +9,7 @@ XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 
 * VBN LINE
 * gates draw no current, so VBN equals the diode voltage
-* the 8 pF of tail gates on VBN already filters it, and IREF must slew that charge at start-up
+* the 4 pF of tail gates on VBN already filters it, and IREF must slew that charge at start-up
 XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 
 * PMOS DISTRIBUTION
@@ -43,20 +43,21 @@ XMB nptp npa nsb VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=
 XRP nsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10
 XMPT nptp nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP6 VBM nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* multiplier tail replica at its 5 uA/um
+* multiplier tail replica, 6 uA/um at tt
 XMVM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCVM VBM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VB_LOWER
-* lower-pair replica at its density, 20 uA against 250 uA, tail VDS 0.3 V
+* lower-pair replica at its density, fed from the VBM line, tail VDS 0.3 V at 24 uA
 XMLR VB_LOWER VB_LOWER nlr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLR nlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XRLR nlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.6
 XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VB_UPPER
-* quad replica at its density, 20 uA against 125 uA, quad sources 0.7 V up (tail plus lower pair)
+* quad replica at its density, quad sources 0.7 V up at 24 uA. The drop grows with T, so at 1.62 V
+* and 85 C the PMOS feeding it runs out of room first and VB_UPPER stops near 1.43 V.
 XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=36.7
+XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends bias

@@ -16,14 +16,13 @@ XRUN ugn VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 
 * LOWER PAIR
 * 25 um2 each for 0.7 mV offset sigma, in weak inversion so more of the tail is signal current
-XML1 dq1 lgp sl1 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XML2 dq2 lgn sl2 VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-* split tails carry no DC through R_E; 0.4k only trims the compression
-* 5.73 um wide, because at 1.41 um the heads gave about 3% mismatch
-XRE sl1 sl2 VSS sky130_fd_pr__res_high_po w=5.73 l=5.65
-* 250 uA a side at 5 uA/um
-XMT1 sl1 VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
-XMT2 sl2 VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XML1 dq1 lgp tail VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XML2 dq2 lgn tail VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* No degeneration, so the product gain follows the tail current, which rises with T/R and holds the
+* output at the hot corners. Both multipliers compress alike, so the balance does not suffer.
+* 300 uA a side at tt, 6 uA/um
+XMT1 tail VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XMT2 tail VBM VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 
 * QUAD
 * Regular VT at 25 um2 for 0.7 mV offset sigma. A quad offset mixes the tail current with the

@@ -1,6 +1,6 @@
 * phase_shifter: main pairs with P and N cross pairs into shared R_O loads
 
-.subckt phase_shifter IINP IINN QINP QINN IOUTP IOUTN QOUTP QOUTN VBN VBC TIP TIN TQP TQN VDD VSS
+.subckt phase_shifter IINP IINN QINP QINN IOUTP IOUTN QOUTP QOUTN VBN VBM VBC TIP TIN TQP TQN VDD VSS
 
 * I MAIN PAIR
 * lvt, because the regular device leaves the source near 0.4 V at 1.32 V input common mode and starves the tail cascode
@@ -10,9 +10,10 @@ XMI2 IOUTP IINN si VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6
 * neutralization of the pair's gate-drain overlap, which a gain of 5 multiplies into most of the input load
 XCNI1 IINP IOUTP sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCNI2 IINN IOUTN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-* tail 0.75 mA at 5.4 uA/um; the cascode is short and wide to leave more V_DS to the bottom device
-XMIC si VBC ti VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
-XMIT ti VBN VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.48
+* tail 0.75 mA at tt from the VBM line, rising with T to hold the gain at 85 C
+* the cascode is short and wide to leave more V_DS to the bottom device at 1.62 V
+XMIC si VBC ti VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+XMIT ti VBM VSS VSS sky130_fd_pr__nfet_01v8 w=118 l=1 nf=10 ad=17.11 as=20.532 pd=120.9 ps=145.08
 
 * Q INTO I
 * weak inversion, so each pair's gm follows its DAC tail current linearly
@@ -26,8 +27,8 @@ XMQ1 QOUTN QINP sq VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6
 XMQ2 QOUTP QINN sq VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XCNQ1 QINP QOUTP sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCNQ2 QINN QOUTN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-XMQC sq VBC tq VSS sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
-XMQT tq VBN VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.48
+XMQC sq VBC tq VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+XMQT tq VBM VSS VSS sky130_fd_pr__nfet_01v8 w=118 l=1 nf=10 ad=17.11 as=20.532 pd=120.9 ps=145.08
 
 * I INTO Q
 XNQ1 QOUTN IINP TQN VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -5,7 +5,7 @@
 XBIAS IREF VBN VBC VBM VCM VB_LOWER VB_UPPER VDD VSS bias
 XFILTER INP INN P0 P90 P180 P270 VCM VSS polyphase
 XCORE P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD VSS doubler_core
-XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBC TIP TIN TQP TQN VDD VSS phase_shifter
+XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBM VBC TIP TIN TQP TQN VDD VSS phase_shifter
 XDAC CODE0 CODE1 CODE2 CODE3 CODE4 TIP TIN TQP TQN VBN VBC VDD VSS trim_dac
 
 * WIRE ESTIMATES
