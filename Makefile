@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
 
-.PHONY: sim test check signoff bench filter-error clean
+.PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -22,5 +22,47 @@ check: test signoff
 filter-error:
 	$(SIGNOFF) sim $(CONFIG) filter_error --corner $(CORNER)
 
+contributors:
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --samples 30 -j 3 --out build/contributors/signoff
+	$(PYTHON) benches/contributors.py --header-from build/contributors/signoff/spec/doubler/tt \
+		--seeds-from build/contributors/signoff/spec/doubler --out build/contributors
+
 clean:
 	rm -rf build spec .pytest_cache
+
+trim-mismatch:
+	$(SIGNOFF) sim $(CONFIG) trim_mismatch --corner tt --out build/trim_mismatch
+	cat build/trim_mismatch/spec/trim_mismatch/tt/trim_mismatch.md
+
+# CROSSINGS
+# signoff exits 1 when a crossing misses a row, so those exits are ignored and crossings.py
+# fails instead on any run that left no figures. The passives-against-devices corners are not
+# in the specification, so they come from a configuration in build/ that CI never reads.
+CROSSINGS := build/crossings
+CROSSING_FLAGS = --at fin_mhz=200.5,203.0 --samples 0 -j 3
+CROSSING_RUNS := ss_cold_85c ff_hot_1v62 ff_hot_cold ss_cold_1v98 tt_1v62 ss_rc_low ff_rc_high
+
+crossings:
+	rm -rf $(CROSSINGS)
+	mkdir -p $(CROSSINGS)
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner ss_cold --at temp=85 $(CROSSING_FLAGS) --out $(CROSSINGS)/ss_cold_85c
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner ff_hot --at vdd=1.62 $(CROSSING_FLAGS) --out $(CROSSINGS)/ff_hot_1v62
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner ff_hot --at temp=-20 --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out $(CROSSINGS)/ff_hot_cold
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner ss_cold --at vdd=1.98 --at temp=-20,85 $(CROSSING_FLAGS) --out $(CROSSINGS)/ss_cold_1v98
+	-$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at vdd=1.62 --at temp=27,85 $(CROSSING_FLAGS) --out $(CROSSINGS)/tt_1v62
+	printf '%s\n' 'include = "$(CONFIG)"' \
+	  '[[corner]]' 'name = "ss_rc_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -20' 'res = "low"' 'cap = "low"' \
+	  '[[corner]]' 'name = "ff_rc_high"' 'process = "ff"' 'vdd = 1.98' 'temp = 85' 'res = "high"' 'cap = "high"' \
+	  > $(CROSSINGS)/passives.toml
+	-$(SIGNOFF) sim $(CROSSINGS)/passives.toml doubler --corner ss_rc_low --at temp=-20,85 $(CROSSING_FLAGS) --out $(CROSSINGS)/ss_rc_low
+	-$(SIGNOFF) sim $(CROSSINGS)/passives.toml doubler --corner ff_rc_high --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out $(CROSSINGS)/ff_rc_high
+	$(PYTHON) benches/crossings.py $(addprefix $(CROSSINGS)/,$(CROSSING_RUNS))
+
+layout: build/gds/doubler_core.gds
+
+build/gds/doubler_core.gds: layout/doubler_core.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/doubler_core.tcl </dev/null
+	test -s $@
+
+layout-plot: layout
+	$(PYTHON_EXE) doc/plots/layout_plot.py

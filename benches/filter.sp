@@ -38,6 +38,22 @@ CMIN min 0 120f
 CMQP mqp 0 120f
 CMQN mqn 0 120f
 
+* WIRE ESTIMATES
+* drawn cells carry none, so the schematic runs take them here: 20 fF of adder output wire and
+* 25 fF of coupling bottom plate on each multiplier port, 20 fF on each multiplier output
+CWA0P a0p 0 45f
+CWA0N a0n 0 45f
+CWA45P a45p 0 45f
+CWA45N a45n 0 45f
+CWA90P a90p 0 45f
+CWA90N a90n 0 45f
+CWA135P a135p 0 45f
+CWA135N a135n 0 45f
+CWMIP mip 0 20f
+CWMIN min 0 20f
+CWMQP mqp 0 20f
+CWMQN mqn 0 20f
+
 .ac lin 1 {fin_mhz*1e6} {fin_mhz*1e6}
 
 .control

@@ -31,6 +31,15 @@ RUN sun upn 2k
 
 XM lop lon upp upn mip min vbm vb_lower vb_upper vdd 0 multiplier
 
+* WIRE ESTIMATES
+* coupling bottom plate and wire on each port, wire on each output
+CWLOP lop 0 25f
+CWLON lon 0 25f
+CWUPP upp 0 25f
+CWUPN upn 0 25f
+CWMIP mip 0 20f
+CWMIN min 0 20f
+
 * LOAD
 * phase shifter at code 16, its Q inputs held at the multiplier common mode behind R_M
 VQCM qcm 0 {vdd-0.36}

@@ -72,3 +72,38 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - would break trimming in production
      - The trim logic will take one reading per request, with valid required to fall before the next code, and its bench will hold valid for several clocks. The logic is not built yet.
      - pending with the logic.
+   * - 13
+     - Review of the first circuit: with tails fixed by IREF and soft products, the output fell with temperature, 362 mVp at ss_cold, 235 at tt and 145 at ff_hot, and lower at the fast hot crossing.
+     - mixer drive below 200 mVp at the hot corners
+     - The multiplier tails and the phase shifter's main tails sit on their own line (VBM), made from IREF by a Delta-V_GS over R cell with no loop, so the current rises about as T/R. The multiplier has no degeneration, so its gain follows that current. The quads stay soft.
+     - doubler bench vout_mvp at every corner (row output_slow at ss_cold), ``make crossings``. Three attempts in doc/failures.rst.
+   * - 14
+     - The 30-seed run gave an amplitude imbalance sigma of 0.16 dB, and phase trim cannot correct amplitude.
+     - yield of the sideband rejection row
+     - Every gain-setting resistor (R_L, R_M, R_O) is 5.73 um wide and the multiplier's R_E is gone. The 30 seeds at tt give 0.045 dB.
+     - the 30-seed run (rows phase_sigma and phase_sigma_stretch print it beside the phase), ``make contributors``, ``make trim-mismatch``.
+   * - 15
+     - At the nominal corners the untrimmed error is about -0.05 deg, so the trim search never corrects anything in CI.
+     - a search that always keeps code 16 passes CI
+     - ``make trim-mismatch`` runs the trim search on eight fixed mismatch seeds at tt and records each seed's error, code, trimmed error and rejection.
+     - README table of that run.
+   * - 16
+     - The input feedthrough under mismatch was -29 dBc on average and -24 dBc at worst, while CI sees only the nominal figure.
+     - stretch row, and 2f purity in silicon
+     - Recorded after every multiplier change. Without degeneration the 30 seeds give -29.7 dBc mean and -23.4 dBc worst, so the function row's 20 dB purity holds with 3.4 dB to spare in the worst seed.
+     - the 30-seed run's feedthrough, in the README.
+   * - 17
+     - No crossing had been run.
+     - corners blind to the hot low-supply case
+     - ``make crossings`` runs the doubler bench at both band edges at ss_cold with 85 C, ff_hot with 1.62 V and the other crossings listed in the README.
+     - README table of that run.
+   * - 18
+     - The kit's res_high_po has a head term of 6.3 %/sqrt(W) beside the body term, so the narrow R_E and the 2.85 um loads set most of the imbalance sigma.
+     - about one part in six below 38 dB of rejection
+     - Gain resistors at 5.73 um, the multiplier's R_E removed.
+     - ``make contributors`` table; the 30-seed imbalance sigma.
+   * - 19
+     - A tail rising as T/R gains only about 20 % through a degenerated multiplier, and the phase shifter loses another 1.7 dB at ff_hot.
+     - an attempt spent on a lever that cannot close 200 mVp
+     - The first attempt (rising tail alone) gave 144 mVp at ff_hot and confirmed it. The degeneration went, and the phase shifter's tails moved to the rising line. The phase shifter bench now runs at the multiplier's real output common mode (0.36 V below the supply).
+     - doubler bench vout_mvp at every corner; ``make crossings``; phase_shifter bench.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that was kept. Figures are from the schematic at tt unless a corner is named.
+Each entry is a failure met while building the circuit, with its cause and the fix that was kept. Figures are from the schematic at tt unless a corner is named.
 
 Multiplier
 ----------
@@ -11,6 +11,12 @@ Phase sigma of 3.0 deg
 
 Output of 17 to 22 mVp
    With 110 mVp on both ports, 1 pF couplings, heavy degeneration and a 300 fF load, the 2f output was 17 mVp. The quads were far from switching and the coupling lost a third of the port signal. Couplings of 2 pF and a 0.5 mA tail, with the weak-inversion lower pair and light degeneration described above, brought the whole chain to 235 mVp at the outputs.
+
+Output of 144 mVp at ff_hot with a rising tail
+   The multiplier tails were moved to a bias line of their own (VBM), made from IREF by a Delta-V_GS over R cell, so that the tail current rises about as T/R (308, 368 and 444 uA at ss_cold, tt and ff_hot on the tail replica). The output stayed at 144 mVp at ff_hot and rose at ss_cold to 396 mVp. With 0.39 kOhm of degeneration between the split tails the lower pair's transconductance was set by R_E, not by the tail current, and the quads run in moderate inversion, where their steering slope falls as the current rises. We removed the degeneration (both tails on one node), so the product gain follows the tail current, and put the phase shifter's main tails on the same line. The output is now 266 mVp at ff_hot, 414 at tt and 576 at ss_cold (doubler bench, schematic).
+
+Output of 184 mVp at ff, 1.62 V and 85 C
+   With the tails on the rising line, the drop across the VB_UPPER replica's resistor rose with temperature, and at 1.62 V the PMOS feeding the replica ran out of room. The quad sources fell and both the multiplier and the phase shifter lost about 0.4 dB against 1.98 V. We scaled both replica resistors to the line's 24 uA and doubled the phase shifter's tail cascodes. The crossing then gave 195 mVp with the 0.11 kOhm degeneration of the second attempt, and 241 mVp once the degeneration was removed.
 
 Adders
 ------
@@ -63,4 +69,15 @@ Adder HD3 at 400 mVp with the multipliers as load, design target -60 dB (adder b
 - lvt quads W 20 um, L 0.25 um: -49.8 dB, with the lower ports now the worst.
 - regular-VT quads W 50 um, L 0.5 um and the weak-inversion lower pair: -49.7 dB.
 
-Output at ff_hot, design target 240 mVp (doubler bench): 145 mVp with the present gain structure, one attempt so far.
+Output at every corner and crossing, design target 200 mVp (doubler bench at 201.75 MHz, schematic):
+
+- multiplier tails on the rising VBM line, 0.39 kOhm of degeneration: 144 mVp at ff_hot, 247 at tt, 396 at ss_cold.
+- degeneration cut to 0.11 kOhm, phase shifter main tails on VBM: 208 mVp at ff_hot and 184 at ff, 1.62 V, 85 C; with the replica resistors scaled and wider tail cascodes, 212 and 195.
+- no degeneration: 266 mVp at ff_hot, 241 at ff, 1.62 V, 85 C, 414 at tt and 576 at ss_cold. Met.
+
+Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
+
+Amplitude imbalance sigma, design target 0.07 dB (the same 30 seeds at tt):
+
+- first cut: 0.158 dB.
+- every gain resistor at 5.73 um and no degeneration in the multiplier: 0.045 dB. Met.
