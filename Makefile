@@ -58,11 +58,16 @@ crossings:
 	-$(SIGNOFF) sim $(CROSSINGS)/passives.toml doubler --corner ff_rc_high --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out $(CROSSINGS)/ff_rc_high
 	$(PYTHON) benches/crossings.py $(addprefix $(CROSSINGS)/,$(CROSSING_RUNS))
 
-layout: build/gds/doubler_core.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/gds/doubler_core.gds: layout/doubler_core.tcl
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/doubler_core.tcl </dev/null
-	test -s $@
+# LAYOUT
+# always remade, so that a fault's patched script is never hidden behind a newer GDS
+layout:
+	mkdir -p build/gds build/pex
+	$(MAGIC) layout/doubler_core.tcl </dev/null
+	test -s build/gds/doubler_core.gds
+	$(MAGIC) layout/extract.tcl </dev/null
+	$(PYTHON) layout/merged_netlist.py build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout_plot.py

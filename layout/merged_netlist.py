@@ -1,0 +1,69 @@
+import collections
+import re
+import sys
+
+TERMINALS = ("ad", "as", "pd", "ps")
+
+
+def parse(line):
+    words = line.split()
+    values = {}
+    for word in words[1:]:
+        if "=" in word:
+            key, value = word.split("=", 1)
+            values[key.lower()] = float(value[:-1]) * 1e3 if value.endswith("k") else float(value)
+    nets = [word for word in words[1:] if "=" not in word]
+    return nets[:-1], nets[-1], values
+
+
+def merge(lines):
+    # Fingers that share every net, model and size become one device with m and mult set to
+    # their count. Junction areas are summed first, because Magic books a whole diffusion on
+    # one finger, then split evenly, so ngspice's multiplication restores each net's total.
+    groups = collections.OrderedDict()
+    others = []
+    for line in lines:
+        nets, model, values = parse(line)
+        if "nfet" not in model and "pfet" not in model:
+            others.append(line)
+            continue
+        drain, gate, source, body = nets
+        if drain > source:
+            drain, source = source, drain
+            values["ad"], values["as"] = values.get("as", 0), values.get("ad", 0)
+            values["pd"], values["ps"] = values.get("ps", 0), values.get("pd", 0)
+        key = (model, drain, gate, source, body, values["w"], values["l"])
+        group = groups.setdefault(key, {"count": 0, **{name: 0.0 for name in TERMINALS}})
+        group["count"] += 1
+        for name in TERMINALS:
+            group[name] += values.get(name, 0.0)
+
+    merged = []
+    for index, ((model, drain, gate, source, body, width, length), group) in enumerate(groups.items()):
+        count = group["count"]
+        sizes = " ".join(f"{name}={group[name] / count:.6g}" for name in TERMINALS)
+        merged.append(f"XM{index} {drain} {gate} {source} {body} {model} {sizes} w={width:g} l={length:g}"
+                      f" mult={count} m={count}")
+    return merged + others
+
+
+def main():
+    source, target = sys.argv[1], sys.argv[2]
+    text = open(source).read().replace("#", "_h")
+    text = re.sub(r"\n\+", " ", text)
+    head, devices, tail = [], [], []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            devices.append(line)
+        elif devices:
+            tail.append(line)
+        else:
+            head.append(line)
+    if not any(line.lower().startswith(".subckt doubler_core") for line in head) or not devices:
+        sys.exit(f"merged_netlist: no doubler_core devices in {source}")
+    with open(target, "w") as netlist:
+        netlist.write("\n".join(head + merge(devices) + tail) + "\n")
+
+
+if __name__ == "__main__":
+    main()
