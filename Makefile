@@ -64,6 +64,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # always remade, so that a fault's patched script is never hidden behind a newer GDS
 layout:
 	mkdir -p build/gds build/pex
+	rm -f build/gds/doubler_core.gds build/pex/doubler_core.spice
 	$(MAGIC) layout/doubler_core.tcl </dev/null
 	test -s build/gds/doubler_core.gds
 	$(MAGIC) layout/extract.tcl </dev/null

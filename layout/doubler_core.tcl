@@ -1,8 +1,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # Cells are drawn from scratch: a .mag left from an earlier run would be
-# loaded and drawn over, so the folder is emptied first.
-file delete -force $root/build/mag
+# loaded and drawn over, so the folder is emptied first. The old GDS goes
+# too, so that a script error leaves no layout behind to be checked.
+file delete -force $root/build/mag $root/build/gds/doubler_core.gds
 file mkdir $root/build/mag $root/build/gds
 cd $root/build/mag
 
@@ -106,259 +107,261 @@ proc strip_x {l nf k} {expr {($k - $nf / 2.0) * ($l + 0.29)}}
 proc finger_x {l nf k} {expr {($k + 0.5 - $nf / 2.0) * ($l + 0.29)}}
 proc res_end {l} {expr {$l / 2.0 + 1.0}}
 
-# ADDER COLUMN
-# One unit of a pair: R_E upright in the middle, each half below and above it
-# with its tail device next to R_E and its input device outside. Column
-# origin at the centre of R_E; the upper half mirrors the lower one.
-
-set pitch 3.7
-set re_end [res_end $unit_re_l]
-set y_tail -26.425
-set x_tail -0.645
-set y_input -30.415
-
-# bus heights in the lower half; the upper half uses -y
-set bus(VSS) [expr {$y_tail + 0.5}]
-set bus(VBN) [expr {$y_tail - 1.155}]
-set bus(OUTN) [expr {$y_input - 0.45}]
-set bus(OUTP) [expr {$y_input + 0.65}]
-foreach name {AP AN BP BN VCM} k {0 1 2 3 4} {
-    set bus($name) [expr {$y_input - 2.3 - 0.9 * $k}]
-}
-foreach name {sa1 sa2 sb1 sb2 sca1 sca2 scb1 scb2} k {0 1 2 3 4 5 6 7} {
-    set bus($name) [expr {-14.2 - 0.9 * $k}]
-}
-set column_bottom [expr {$bus(VCM) - 0.6}]
-
-proc adder_column {name dummy} {
-    global unit_w unit_tail_w unit_re_l re_end y_tail x_tail y_input bus
-    load $name -force
-    set re [res 0.35 $unit_re_l]
-    set tail [nfet $unit_tail_w 1 1 bottom]
-    set input [nfet $unit_w 0.5 2 bottom]
-    place $re 0 0
-    foreach s {1 -1} {
-        set orient [expr {$s > 0 ? "" : "v"}]
-        place $tail $x_tail [expr {$s * $y_tail}] $orient
-        place $input 0 [expr {$s * $y_input}] $orient
-
-        # source node: R_E end, tail drain, input source
-        set y_end [expr {$s * -$re_end}]
-        set y_tail_via [expr {$s * ($y_tail + 0.3)}]
-        set y_input_via [expr {$s * ($y_input + 0.95)}]
-        if {$dummy} {via via1 0 $y_end}
-        via via1 0 $y_tail_via
-        via via1 0 $y_input_via
-        vwire metal2 0 [expr {$s * -13.8}] $y_input_via 0.3
-
-        # tail source to VSS, with the guard ring tied beside it
-        set y_vss [expr {$s * $bus(VSS)}]
-        stack [expr {$x_tail - 0.645}] $y_vss metal3
-        via mcon [expr {$x_tail - 1.215}] $y_vss
-        stack [expr {$x_tail - 1.215}] $y_vss metal3
-        hwire metal3 -1.85 1.85 $y_vss 0.5
-
-        # input drains joined above the source strip
-        set y1 [expr {$s * ($y_input + 1.33)}]
-        set y2 [expr {$s * ($y_input + 1.72)}]
-        set y3 [expr {$s * ($y_input + 1.47)}]
-        rect metal1 -0.905 $y1 -0.675 $y2
-        rect metal1 0.675 $y1 0.905 $y2
-        rect metal1 -0.905 $y3 0.905 $y2
-
-        # input gates joined
-        rect metal1 -0.625 [expr {$s * ($y_input - 1.41)}] 0.625 [expr {$s * ($y_input - 1.18)}]
-        set y_gate [expr {$s * ($y_input - 1.40)}]
-        via via1 0 $y_gate
-
-        if {$dummy} {
-            # every terminal to VSS: the devices are shorted and dropped by LVS
-            rect metal1 -0.905 [expr {$s * ($y_input - 1.41)}] 0.905 [expr {$s * ($y_input + 1.72)}]
-            rect metal1 [expr {$x_tail - 0.76}] [expr {$s * ($y_tail - 1.27)}] [expr {$x_tail + 0.76}] [expr {$s * ($y_tail + 1.19)}]
-        } else {
-            # tail gate to VBN
-            set y_vbn [expr {$s * $bus(VBN)}]
-            stack $x_tail $y_vbn metal3
-        }
-    }
-    save $name
-}
-
 # ADDER
-# Columns from x = 0 rightwards, dummies at both ends. The buses run left
-# to the channel, and the outputs and R_L loads sit at the right end.
+# Every device row is one generated device whose fingers are wired one by
+# one. Input rows put the drain on the even strips and a unit's source on
+# the odd strip between its two fingers; tail rows put VSS on the even
+# strips. Rows of a side alternate A and B units (C: make-up units of the
+# axis adder) in palindromes, so every group is centred in its row.
 
+set rows(adder_diagonal) {
+    {A B B A A B B A A A B B A A B B A}
+    {B A A B B A A B B B A A B B A A B}
+}
+set rows(adder_axis) {
+    {CA B B A A CB B A CA A B CB A A B B CA}
+    {CB A A B B CA A B CB B A CA B B A A CB}
+}
+
+# input rows from the bottom: side and pattern row, so both sides share a centroid
+set input_rows {{1 0} {2 0} {2 1} {1 1}}
+set input_fingers 34
+set input_fw 2.35
+set tail_fingers 17
+set tail_fw 2.07
+set bank_count 36
+set bank_pitch 0.83
+
+set x_input 14.1
+set x_bank 56.8
+set x_out(OUTN) 29.3
+set x_out(OUTP) 30.5
+set x_vss_input 28.1
+set x_vss_bank 73.3
+set x_vdd 75.0
+set y_input {46.2 57.8 69.4 81.0}
+set y_tail {6.8 13.6 20.4 27.2}
+set tail_nodes {a1 b1 b2 a2}
+set y_bank 60.4
+set y_rl 21.0
+set y_vss -0.5
 set channel_gap 16.2
-set makeup_share 0.6      ;# make-up bus length joined to each diagonal pair
-set diagonal_pattern {A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B B A A B}
+set re_end [res_end $unit_re_l]
 
-proc axis_pattern {} {
-    global diagonal_pattern
-    set count(A) 0
-    set count(B) 0
+# source node jumpers between the input and bank columns
+set k 0
+foreach node {sa1 sca1 sb1 scb1 sa2 sca2 sb2 scb2} {
+    set x_jumper($node) [expr {32.0 + $k}]
+    incr k
+}
+
+# bus heights around a row: nets above the ring, then nets below it
+proc bus_heights {y ring above below} {
     set result {}
-    foreach group $diagonal_pattern {
-        set n $count($group)
-        incr count($group)
-        if {$n % 4 == 0} {lappend result C$group} else {lappend result $group}
-    }
+    set k 0
+    foreach net $above {dict set result $net [expr {$y + $ring + 0.75 + 0.9 * $k}]; incr k}
+    set k 0
+    foreach net $below {dict set result $net [expr {$y - $ring - 0.75 - 0.9 * $k}]; incr k}
     return $result
 }
 
-proc adder {name pattern} {
-    global pitch bus channel_gap rl_l column_bottom re_end
-    if {[cellname list exists adder_unit] eq "0"} {
-        adder_column adder_unit 0
-        adder_column adder_dummy 1
+# one strip or gate contact down or up to its bus
+proc drop {x y_from net buses} {
+    via via1 $x $y_from
+    vwire metal2 $x $y_from [dict get $buses $net] 0.3
+    via via2 $x [dict get $buses $net]
+}
+
+# Strips and gates name a net each; "" leaves it unwired. Even strips are
+# joined above in metal1, gates below when they all share one net.
+proc finger_row {def l nf fw x y strips gates buses} {
+    place $def $x $y
+    set top [expr {$y + $fw / 2.0 + 0.155}]
+    set bottom [expr {$y - $fw / 2.0 + 0.155}]
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        set xs [expr {$x + [strip_x $l $nf $k]}]
+        rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] [expr {$top + 0.39}]
     }
+    set x_first [expr {$x + [strip_x $l $nf 0] - 0.115}]
+    set x_last [expr {$x + [strip_x $l $nf [expr {2 * ($nf / 2)}]] + 0.115}]
+    rect metal1 $x_first [expr {$top + 0.14}] $x_last [expr {$top + 0.39}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net eq ""} continue
+        set y_via [expr {$k % 2 ? $top - 0.3 : $top + 0.265}]
+        drop [expr {$x + [strip_x $l $nf $k]}] $y_via $net $buses
+    }
+    set y_gate [expr {$bottom - 0.35}]
+    if {[llength [lsort -unique $gates]] == 1} {
+        set pad [expr {($l - 0.04) / 2.0}]
+        rect metal1 [expr {$x + [finger_x $l $nf 0] - $pad}] [expr {$bottom - 0.39}] \
+            [expr {$x + [finger_x $l $nf [expr {$nf - 1}]] + $pad}] [expr {$bottom - 0.16}]
+        drop [expr {$x + [finger_x $l $nf [expr {$nf / 2}]]}] $y_gate [lindex $gates 0] $buses
+    } else {
+        for {set k 0} {$k < $nf} {incr k} {
+            drop [expr {$x + [finger_x $l $nf $k]}] $y_gate [lindex $gates $k] $buses
+        }
+    }
+}
+
+# guard ring to a metal4 line at x_line, through its side at x_ring
+proc ring_tie {x_ring y x_line} {
+    via mcon $x_ring $y
+    stack $x_ring $y metal3
+    hwire metal3 $x_ring $x_line $y 0.5
+    via via3 $x_line $y
+}
+
+proc unit_gate {group side} {
+    if {[string match C* $group]} {return VCM}
+    return [lindex {{} P N} $side]
+}
+
+proc adder {name} {
+    global rows input_rows input_fingers input_fw tail_fingers tail_fw bank_count bank_pitch
+    global x_input x_bank x_out x_vss_input x_vss_bank x_vdd x_jumper
+    global y_input y_tail tail_nodes y_bank y_rl y_vss channel_gap re_end
+    global unit_w unit_tail_w unit_re_l rl_l adder_buses
     load $name -force
-    set count [llength $pattern]
-    set slots [axis_pattern]
-    set has_vcm [expr {[lsearch $pattern C*] >= 0}]
-    set last [expr {($count + 1) * $pitch}]
-    place adder_dummy 0 0
-    place adder_dummy $last 0
-
-    # units, the side of the lower half alternating from column to column
-    for {set c 0} {$c < $count} {incr c} {
-        set x [expr {($c + 1) * $pitch}]
-        place adder_unit $x 0
-        set group [lindex $pattern $c]
-        switch $group {
-            A {set gates {AP AN}}
-            B {set gates {BP BN}}
-            default {set gates {VCM VCM}}
-        }
-        set first [expr {$c % 2}]
-        set source [string tolower s[lindex [expr {$has_vcm ? $slots : $pattern}] $c]]
-        foreach s {1 -1} {
-            via via1 $x [expr {-$s * $re_end}]
-        }
-        foreach s {1 -1} side [list $first [expr {1 - $first}]] {
-            via via2 $x [expr {$s * $bus($source[expr {$side + 1}])}]
-            set gate [lindex $gates $side]
-            set drain [lindex {OUTN OUTP} $side]
-            vwire metal2 $x [expr {$s * ($::y_input - 1.40)}] [expr {$s * $bus($gate)}] 0.3
-            via via2 $x [expr {$s * $bus($gate)}]
-            stack [expr {$x + 0.79}] [expr {$s * $bus($drain)}] metal3
-        }
-    }
-
-    # Tail nodes of a pair cross between the halves on metal4 at the array
-    # ends, A on the left and B on the right. The tail bus capacitance over
-    # R_E lifts the gain at 2f, so it must be about equal per unit in both
-    # adders: the diagonal pair of 17 units gets its own bus plus part of a
-    # make-up bus. On the extracted core, no extra bus left Q 0.39 to 0.57 dB
-    # above I over the corners, a whole one put I 0.46 dB above Q at tt, and
-    # 5/12 of one left Q 0.15 dB above I at tt.
-    foreach group {a b} {
-        set nets [list s${group}1 s${group}2 sc${group}1 sc${group}2]
-        set k -1
-        foreach net $nets {
-            incr k
-            if {$group eq "a"} {
-                set x [expr {-2.2 + 0.9 * $k}]
-                set x_jumper($net,from) [expr {$x - 0.25}]
-                set x_jumper($net,to) [expr {$last - $pitch + 0.3}]
-            } else {
-                set x [expr {$last + 0.9 - 0.9 * $k}]
-                set x_jumper($net,from) [expr {$pitch - 0.3}]
-                set x_jumper($net,to) [expr {$x + 0.25}]
-            }
-            vwire metal4 $x $bus($net) [expr {-$bus($net)}] 0.5
-            via via3 $x $bus($net)
-            via via3 $x [expr {-$bus($net)}]
-            set x_line($net) $x
-        }
-        if {!$has_vcm} {
-            foreach side {1 2} y {-1.0 1.0} {
-                set x1 $x_line(s$group$side)
-                set x2 $x_line(sc$group$side)
-                hwire metal3 [expr {min($x1, $x2) - 0.25}] [expr {max($x1, $x2) + 0.25}] $y 0.5
-                via via3 $x1 $y
-                via via3 $x2 $y
-            }
-        }
-    }
-
-    # buses, to the channel on the left
     set x_left [expr {-$channel_gap}]
-    set x_right [expr {$last + 1.85}]
-    foreach s {1 -1} {
-        foreach net {sa1 sa2 sb1 sb2 sca1 sca2 scb1 scb2} {
-            set from $x_jumper($net,from)
-            set to $x_jumper($net,to)
-            if {!$has_vcm && [string match sc* $net]} {
-                set part [expr {$::makeup_share * ($to - $from)}]
-                if {[string match sca* $net]} {
-                    set to [expr {$from + $part}]
-                } else {
-                    set from [expr {$to - $part}]
-                }
-            }
-            hwire metal3 $from $to [expr {$s * $bus($net)}] 0.5
+    set pattern $rows($name)
+    set diagonal [expr {$name eq "adder_diagonal"}]
+    set channel {}
+    foreach node [array names x_jumper] {set span($node) {}}
+
+    # INPUT ROWS
+    set input [nfet [expr {$unit_w / 2.0 * $input_fingers}] 0.5 $input_fingers bottom]
+    set ring [expr {$input_fw / 2.0 + 0.715}]
+    set x_end [expr {$x_input + [strip_x 0.5 $input_fingers $input_fingers] + 0.2}]
+    foreach row $input_rows y $y_input {
+        lassign $row side index
+        set drain [lindex {{} OUTN OUTP} $side]
+        set sources [list sa$side sb$side sca$side scb$side]
+        set gates [list A[unit_gate A $side] B[unit_gate B $side] VCM]
+        set buses [bus_heights $y $ring [list $drain {*}$sources] $gates]
+        set strips {}
+        set fingers {}
+        foreach group [lindex $pattern $index] {
+            lappend strips $drain s[string tolower $group]$side
+            set gate [expr {[string match C* $group] ? "VCM" : "$group[unit_gate $group $side]"}]
+            lappend fingers $gate $gate
         }
-        foreach net {AP AN BP BN VCM} {
-            hwire metal3 $x_left [expr {$last - $pitch + 0.3}] [expr {$s * $bus($net)}] 0.5
+        lappend strips $drain
+        finger_row $input 0.5 $input_fingers $input_fw $x_input $y $strips $fingers $buses
+        ring_tie $x_vss_input $y $x_vss_input
+
+        foreach net $gates {
+            hwire metal3 $x_left $x_end [dict get $buses $net] 0.5
+            lappend channel $net [dict get $buses $net]
         }
-        foreach net {VBN VSS} {
-            hwire metal3 $x_left $x_right [expr {$s * $bus($net)}] 0.5
+        hwire metal3 [expr {$x_input - $input_fingers / 2.0 * 0.79}] [expr {$x_out($drain) + 0.25}] [dict get $buses $drain] 0.5
+        via via3 $x_out($drain) [dict get $buses $drain]
+        foreach net $sources {
+            hwire metal3 [expr {$x_input - $input_fingers / 2.0 * 0.79}] [expr {$x_jumper($net) + 0.25}] [dict get $buses $net] 0.5
+            via via3 $x_jumper($net) [dict get $buses $net]
+            lappend span($net) [dict get $buses $net]
         }
+    }
+    vwire metal4 $x_vss_input [expr {$y_vss - 0.25}] [lindex $y_input end] 0.8
+    via via3 $x_vss_input $y_vss
+
+    # TAIL ROWS
+    # The last five fingers of a row are the make-up units' tails.
+    set tail [nfet [expr {$unit_tail_w * $tail_fingers}] 1 $tail_fingers bottom]
+    set ring [expr {$tail_fw / 2.0 + 0.715}]
+    foreach node $tail_nodes y $y_tail {
+        set main s$node
+        set makeup sc$node
+        set buses [bus_heights $y $ring [list $main $makeup] VBN]
+        set strips {}
+        for {set k 0} {$k <= $tail_fingers} {incr k} {
+            lappend strips [expr {$k % 2 == 0 ? "" : ($k < 12 ? $main : $makeup)}]
+        }
+        finger_row $tail 1 $tail_fingers $tail_fw $x_bank $y $strips [lrepeat $tail_fingers VBN] $buses
+        foreach k {0 8 16} {
+            via mcon [expr {$x_bank + [strip_x 1 $tail_fingers $k]}] [expr {$y + $tail_fw / 2.0 + 0.63}]
+        }
+        ring_tie [expr {$x_bank + [strip_x 1 $tail_fingers $tail_fingers] + 0.57}] $y $x_vss_bank
+
+        set x_far [expr {$x_bank + [strip_x 1 $tail_fingers $tail_fingers] + 0.2}]
+        hwire metal3 $x_left [expr {$x_bank + 0.2}] [dict get $buses VBN] 0.5
+        lappend channel VBN [dict get $buses VBN]
+        # diagonal adder: the make-up tails belong to the main pair
+        set x_makeup [expr {$diagonal ? $x_jumper($main) : $x_jumper($makeup)}]
+        hwire metal3 [expr {$x_jumper($main) - 0.25}] $x_far [dict get $buses $main] 0.5
+        hwire metal3 [expr {$x_makeup - 0.25}] $x_far [dict get $buses $makeup] 0.5
+        via via3 $x_jumper($main) [dict get $buses $main]
+        via via3 $x_jumper($makeup) [dict get $buses $makeup]
+        if {$diagonal} {via via3 $x_jumper($main) [dict get $buses $makeup]}
+        lappend span($main) [dict get $buses $main]
+        lappend span($makeup) [dict get $buses $makeup]
     }
 
-    # outputs: one upright metal4 line each, then R_L with a dummy on each side
-    set x_outn [expr {$last + 3.0}]
-    set x_outp [expr {$last + 4.4}]
-    set top [expr {-$column_bottom}]
-    foreach net {OUTN OUTP} x [list $x_outn $x_outp] {
-        vwire metal4 $x [expr {-$top}] $top 0.8
-        foreach s {1 -1} {
-            hwire metal3 [expr {$pitch - 0.5}] [expr {$x + 0.25}] [expr {$s * $bus($net)}] 0.5
-            via via3 $x [expr {$s * $bus($net)}]
+    # R_E BANK
+    # Units alternate between the two pattern rows, dummies at both ends.
+    set bank [device sky130_fd_pr__res_high_po_0p35 l $unit_re_l nx $bank_count]
+    place $bank $x_bank $y_bank
+    set ring 24.5
+    set buses [bus_heights $y_bank $ring {sa2 sb2 sca2 scb2 VSS2} {sa1 sb1 sca1 scb1 VSS1}]
+    set x_first [expr {$x_bank - ($bank_count - 1) / 2.0 * $bank_pitch}]
+    for {set c 0} {$c < $bank_count} {incr c} {
+        set x [expr {$x_first + $c * $bank_pitch}]
+        if {$c == 0 || $c == $bank_count - 1} {
+            set group ""
+        } else {
+            set group [string tolower [lindex $pattern [expr {($c - 1) % 2}] [expr {($c - 1) / 2}]]]
+        }
+        foreach s {-1 1} side {1 2} {
+            set net [expr {$group eq "" ? "VSS$side" : "s$group$side"}]
+            drop $x [expr {$y_bank + $s * $re_end}] $net $buses
         }
     }
+    ring_tie [expr {$x_bank + 15.445}] $y_bank $x_vss_bank
+    set x_far [expr {$x_first + ($bank_count - 1) * $bank_pitch + 0.2}]
+    foreach net {sa1 sb1 sca1 scb1 sa2 sb2 sca2 scb2} {
+        hwire metal3 [expr {$x_jumper($net) - 0.25}] $x_far [dict get $buses $net] 0.5
+        via via3 $x_jumper($net) [dict get $buses $net]
+        lappend span($net) [dict get $buses $net]
+    }
+    foreach net {VSS1 VSS2} {
+        hwire metal3 [expr {$x_first - 0.2}] [expr {$x_vss_bank + 0.25}] [dict get $buses $net] 0.5
+        via via3 $x_vss_bank [dict get $buses $net]
+    }
+    vwire metal4 $x_vss_bank [expr {$y_vss - 0.25}] [expr {[dict get $buses VSS2] + 0.25}] 0.8
+    foreach node [array names span] {
+        set ys [lsort -real $span($node)]
+        vwire metal4 $x_jumper($node) [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.5
+    }
+
+    # R_L LOADS, a dummy on each side
+    # Tops to the outputs, bottoms to VDD.
     set rl [res 5.73 $rl_l]
     set end [res_end $rl_l]
-    set x_rl [expr {$x_outp + 5.0}]
-    set spacing 7.6
-    set x_vdd [expr {$x_rl + 3 * $spacing + 4.5}]
-    for {set k 0} {$k < 4} {incr k} {
-        set x [expr {$x_rl + $k * $spacing}]
-        place $rl $x 0
-        switch $k {
-            1 {
-                stack [expr {$x - 1.5}] [expr {-$end}] metal2
-                hwire metal2 [expr {$x_outn - 0.2}] [expr {$x - 1.3}] [expr {-$end}] 0.5
-                via via2 $x_outn [expr {-$end}]
-                via via3 $x_outn [expr {-$end}]
-                stack [expr {$x + 1.5}] $end metal3
-                hwire metal3 [expr {$x + 1.3}] [expr {$x_vdd + 0.2}] $end 0.5
-            }
-            2 {
-                stack [expr {$x - 1.5}] [expr {-$end + 0.8}] metal3
-                hwire metal3 [expr {$x_outp - 0.2}] [expr {$x - 1.3}] [expr {-$end + 0.8}] 0.5
-                via via3 $x_outp [expr {-$end + 0.8}]
-                stack [expr {$x + 1.5}] [expr {$end - 0.8}] metal2
-                hwire metal2 [expr {$x + 1.3}] [expr {$x_vdd + 0.2}] [expr {$end - 0.8}] 0.5
-                via via2 $x_vdd [expr {$end - 0.8}]
-            }
-            default {
-                foreach s {1 -1} {
-                    vwire metal1 $x [expr {-$s * $end}] [expr {$s * $bus(VSS)}] 0.4
-                    stack $x [expr {$s * $bus(VSS)}] metal3
-                    hwire metal3 [expr {$x_right - 0.2}] [expr {$x + 0.25}] [expr {$s * $bus(VSS)}] 0.5
-                }
-            }
+    set y_top [expr {$y_rl + $end}]
+    set y_bottom [expr {$y_rl - $end}]
+    foreach k {0 1 2 3} net {dummy OUTN OUTP dummy} {
+        set x [expr {$x_input + ($k - 1.5) * 7.6}]
+        place $rl $x $y_rl
+        if {$net eq "dummy"} {
+            vwire metal1 $x [expr {$y_vss - 0.2}] $y_top 0.4
+            stack $x $y_vss metal3
+            continue
         }
+        set x_via [expr {$k == 1 ? $x - 1.5 : $x + 1.5}]
+        set y_via [expr {$k == 1 ? $y_top : $y_top - 0.8}]
+        stack $x_via $y_via metal3
+        hwire metal3 [expr {$x_via - 0.25}] [expr {$x_out($net) + 0.25}] $y_via 0.5
+        via via3 $x_out($net) $y_via
+        vwire metal4 $x_out($net) [expr {$y_via - 0.25}] [dict get [bus_heights [lindex $y_input end] 1.89 $net {}] $net] 0.6
+        stack $x_via $y_bottom metal3
     }
-    vwire metal4 $x_vdd [expr {-$top}] $top 0.8
-    via via3 $x_vdd $end
-    via via3 $x_vdd [expr {$end - 0.8}]
-    global adder_x_outn adder_x_outp adder_x_vdd adder_top
-    set adder_x_outn $x_outn
-    set adder_x_outp $x_outp
-    set adder_x_vdd $x_vdd
-    set adder_top $top
+    hwire metal3 [expr {$x_input - 7.6 - 1.75}] [expr {$x_vdd + 0.25}] $y_bottom 0.5
+    via via3 $x_vdd $y_bottom
+    hwire metal3 $x_left [expr {$x_vss_bank + 0.25}] $y_vss 0.5
+    via via3 $x_vss_bank $y_vss
+    lappend channel VSS $y_vss
+
+    set adder_buses $channel
     save $name
 }
 
@@ -432,6 +435,7 @@ proc row_unit_half {w l nf} {
 # quad, with the R_M pair on top. Rows are centred at x_mid.
 
 set x_mid 85.0
+set mult_x_vdd 166.2
 set cap_y 0.0
 set cap_x {26.5 65.5 104.5 143.5}
 set y_tailrow 28.0
@@ -440,7 +444,7 @@ set y_quad 52.0
 
 proc multiplier {name} {
     global tail_w tail_l tail_nf rm_w rm_l re_w re_l quad_w port_r_l cap_unit
-    global x_mid cap_y cap_x y_tailrow y_lower y_quad channel_gap adder_x_vdd mult
+    global x_mid cap_y cap_x y_tailrow y_lower y_quad channel_gap mult_x_vdd incoming mult
     load $name -force
     set x_left [expr {-$channel_gap}]
 
@@ -548,13 +552,12 @@ proc multiplier {name} {
         via via3 [expr {$x - 1.5}] [dict get $bus_q $net]
         stack [expr {$x + 1.5}] [expr {$y_rm + $end}] metal3
     }
-    hwire metal3 [expr {$x_mid - 3.8 + 1.25}] [expr {$adder_x_vdd + 0.25}] [expr {$y_rm + $end}] 0.5
-    via via3 $adder_x_vdd [expr {$y_rm + $end}]
+    hwire metal3 [expr {$x_mid - 3.8 + 1.25}] [expr {$mult_x_vdd + 0.25}] [expr {$y_rm + $end}] 0.5
+    via via3 $mult_x_vdd [expr {$y_rm + $end}]
 
     # PORT CAPACITORS
     # bottom plates reached from below through metal4, top plates straight up to the gate buses
     set cap [device sky130_fd_pr__cap_mim_m3_1 w $cap_unit l $cap_unit nx 2 ny 2]
-    set incoming {LOP 169.6 LON 168.2 UPP 133.9 UPN 132.5}
     set y_wire {LOP -20.5 LON -21.5 UPP -22.5 UPN -23.5}
     foreach x $cap_x port {LOP UPP UPN LON} gate {lgp ugp ugn lgn} {
         place $cap $x $cap_y
@@ -604,7 +607,7 @@ proc multiplier {name} {
         via via3 $x_out($net) $y
         vwire metal4 $x_out($net) $y [expr {$top + 2.0}] 0.8
     }
-    vwire metal4 $adder_x_vdd -27.0 [expr {$top + 2.0}] 0.8
+    vwire metal4 $mult_x_vdd -27.0 [expr {$top + 2.0}] 0.8
 
     # positions the top level needs
     set mult(bus_t) $bus_t
@@ -618,47 +621,56 @@ proc multiplier {name} {
 }
 
 # SIGNAL PATH
-# Lower-port adder, upper-port adder and multiplier stacked. The lower
-# adder's outputs step outside the upper one before they rise.
+# The lower-port adder at the bottom and the upper-port adder upside down
+# above it, so that both input blocks face the gap between them, then the
+# multiplier. The lower adder's outputs step right past the upper adder.
 
-set y_upper 76.0
+set y_upper 183.0
+set y_mult 213.0
+set x_step(OUTN) 80.0
+set x_step(OUTP) 81.4
+set y_step(OUTN) 90.3
+set y_step(OUTP) 91.2
+set incoming [list LOP $x_step(OUTP) LON $x_step(OUTN) UPP $x_out(OUTP) UPN $x_out(OUTN)]
 
 proc signal_path {name lower upper multiplier} {
-    global y_upper adder_x_outn adder_x_outp adder_x_vdd adder_top mult y_mult
+    global y_upper y_mult x_step y_step x_out x_vdd mult_x_vdd mult y_rl rl_l input_top
     load $name -force
     place $lower 0 0
-    place $upper 0 $y_upper
-    set y_mult [expr {$y_upper + $adder_top + 1.0 - $mult(bottom)}]
+    place $upper 0 $y_upper v
     place $multiplier 0 $y_mult
+    set y_port [expr {$y_mult + $mult(bottom) + 0.5}]
 
-    set gap_bottom $adder_top
-    set gap_top [expr {$y_upper - $adder_top}]
-    foreach x_from [list $adder_x_outn $adder_x_outp] x_to [list [expr {$adder_x_vdd + 2.0}] [expr {$adder_x_vdd + 3.4}]] y {37.6 38.5} {
-        vwire metal4 $x_from [expr {$gap_bottom - 0.5}] [expr {$y + 0.25}] 0.8
-        via via3 $x_from $y
-        hwire metal3 $x_from $x_to $y 0.5
-        via via3 $x_to $y
-        vwire metal4 $x_to [expr {$y - 0.25}] [expr {$y_mult + $mult(bottom) + 0.5}] 0.8
+    foreach net {OUTN OUTP} {
+        vwire metal4 $x_out($net) [expr {$input_top - 0.3}] [expr {$y_step($net) + 0.25}] 0.6
+        via via3 $x_out($net) $y_step($net)
+        hwire metal3 [expr {$x_out($net) - 0.25}] [expr {$x_step($net) + 0.25}] $y_step($net) 0.5
+        via via3 $x_step($net) $y_step($net)
+        vwire metal4 $x_step($net) [expr {$y_step($net) - 0.25}] $y_port 0.6
+        vwire metal4 $x_out($net) [expr {$y_upper - $y_rl - [res_end $rl_l] - 0.3}] $y_port 0.6
     }
-    foreach x [list $adder_x_outn $adder_x_outp] {
-        vwire metal4 $x [expr {$y_upper + $adder_top - 0.5}] [expr {$y_mult + $mult(bottom) + 0.5}] 0.8
-    }
-    vwire metal4 $adder_x_vdd [expr {$gap_bottom - 0.5}] [expr {$gap_top + 0.5}] 0.8
-    vwire metal4 $adder_x_vdd [expr {$y_upper + $adder_top - 0.5}] [expr {$y_mult + $mult(bottom) + 0.5}] 0.8
+
+    # supply up to the multiplier's own line
+    set y_supply [expr {$y_mult + $mult(bottom) - 1.5}]
+    vwire metal4 $x_vdd [expr {$y_rl - [res_end $rl_l] - 0.25}] [expr {$y_supply + 0.25}] 0.8
+    via via3 $x_vdd $y_supply
+    hwire metal3 [expr {$x_vdd - 0.25}] [expr {$mult_x_vdd + 0.25}] $y_supply 0.5
+    via via3 $mult_x_vdd $y_supply
+    vwire metal4 $mult_x_vdd [expr {$y_supply - 0.25}] $y_port 0.8
     save $name
 }
 
 # TOP LEVEL
 # The Q path on the right, the I path as its mirror image on the left, with
 # the input and bias channel between them. Each side has its own copy of
-# every channel line, joined below the adders.
+# every channel line, strapped to the other across the channel.
 
 set channel {P0 P90 P180 P270 VCM VBN VSS VBM VB_LOWER VB_UPPER}
 set x_path 16.6
 
 # adder buses onto the channel: bus net -> channel line
-# The diagonal adders' VCM bus has no gate on it and is tied to VCM only to
-# load their inputs as the axis adders' bus does.
+# The diagonal adders' VCM buses have no gate on them and are tied to VCM
+# only to load their inputs as the axis adders' buses do.
 set inputs(A45) {AP P0 AN P180 BP P90 BN P270 VCM VCM VBN VBN VSS VSS}
 set inputs(A135) {AP P90 AN P270 BP P180 BN P0 VCM VCM VBN VBN VSS VSS}
 set inputs(A0) {AP P0 AN P180 BP P0 BN P180 VCM VCM VBN VBN VSS VSS}
@@ -670,12 +682,9 @@ proc line_x {side net} {
     expr {$side eq "I" ? -$x : $x}
 }
 
-proc tap {side net y} {
-    via via3 [line_x $side $net] $y
-}
-
-adder adder_diagonal $diagonal_pattern
-adder adder_axis [axis_pattern]
+adder adder_diagonal
+adder adder_axis
+set input_top [expr {[lindex $y_input end] + $input_fw / 2.0 + 0.715 + 0.75}]
 multiplier multiplier
 signal_path path_i adder_diagonal adder_diagonal multiplier
 signal_path path_q adder_axis adder_axis multiplier
@@ -684,44 +693,45 @@ load doubler_core -force
 place path_q $x_path 0
 place path_i [expr {-$x_path}] 0 h
 
-foreach side {I I Q Q} adder {A45 A135 A0 A90} y0 [list 0 $y_upper 0 $y_upper] {
-    foreach {net line} $inputs($adder) {
-        foreach s {1 -1} {
-            tap $side $line [expr {$y0 + $s * $bus($net)}]
-        }
+# taps of every bus that reaches the channel
+foreach side {I I Q Q} adder {A45 A135 A0 A90} upper {0 1 0 1} {
+    foreach {net y} $adder_buses {
+        lappend taps($side,[dict get $inputs($adder) $net]) [expr {$upper ? $y_upper - $y : $y}]
     }
 }
 foreach side {I Q} {
     foreach key {bus_t bus_l bus_q} {
         dict for {net y} $mult($key) {
-            if {$net in {VSS VBM}} {tap $side $net [expr {$y_mult + $y}]}
+            if {$net in {VSS VBM}} {lappend taps($side,$net) [expr {$y_mult + $y}]}
         }
     }
     dict for {net y} $mult(bias) {
-        tap $side $net [expr {$y_mult + $y}]
+        lappend taps($side,$net) [expr {$y_mult + $y}]
     }
 }
 
-# channel lines and the straps that join both sides
-set y_channel_top [expr {$y_mult + [dict get $mult(bus_q) VSS] + 1.0}]
+# Input straps cross in the gap between the input blocks, the rest below
+# the lower input blocks, where no bus enters the channel.
 foreach net $channel {
     set k [lsearch $channel $net]
-    set y [expr {-$adder_top - 1.2 - 0.9 * $k}]
+    set y_strap [expr {$k < 5 ? 86.0 + 0.9 * $k : 31.0 + 0.9 * ($k - 5)}]
+    hwire metal3 [line_x I $net] [line_x Q $net] $y_strap 0.5
     foreach side {I Q} {
-        vwire metal4 [line_x $side $net] [expr {$y - 0.4}] $y_channel_top 0.8
-        tap $side $net $y
+        set ys [lsort -real [list $y_strap {*}$taps($side,$net)]]
+        set line_bottom($side,$net) [lindex $ys 0]
+        vwire metal4 [line_x $side $net] [expr {[lindex $ys 0] - 0.4}] [expr {[lindex $ys end] + 0.4}] 0.8
+        foreach y $ys {via via3 [line_x $side $net] $y}
     }
-    hwire metal3 [line_x I $net] [line_x Q $net] $y 0.5
 }
 
 # supply strap over the multipliers
 set y_vdd [expr {$y_mult + $mult(top) + 1.0}]
 foreach side {-1 1} {
-    set x [expr {$side * ($x_path + $adder_x_vdd)}]
+    set x [expr {$side * ($x_path + $mult_x_vdd)}]
     vwire metal4 $x [expr {$y_mult + $mult(top) - 0.5}] [expr {$y_vdd + 0.25}] 0.8
     via via3 $x $y_vdd
 }
-hwire metal3 [expr {-$x_path - $adder_x_vdd}] [expr {$x_path + $adder_x_vdd}] $y_vdd 0.5
+hwire metal3 [expr {-$x_path - $mult_x_vdd}] [expr {$x_path + $mult_x_vdd}] $y_vdd 0.5
 
 # PORTS
 proc pin {net number x y layer} {
@@ -730,7 +740,6 @@ proc pin {net number x y layer} {
     port make $number
 }
 
-set y_pin [expr {-$adder_top - 0.6}]
 set number 0
 foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD VSS} {
     incr number
@@ -742,7 +751,7 @@ foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD 
             pin $net $number $x [expr {$y_mult + $mult(top) - 0.3}] metal4
         }
         VDD {pin $net $number 0 $y_vdd metal3}
-        default {pin $net $number [line_x Q $net] $y_pin metal4}
+        default {pin $net $number [line_x Q $net] [expr {$line_bottom(Q,$net) - 0.1}] metal4}
     }
 }
 

@@ -5,6 +5,12 @@ load doubler_core
 select top cell
 expand
 
+# FLATTEN
+# Coupling between overlapping subcells is found only on a flat copy, as the sign-off extraction sees it.
+flatten doubler_core_flat
+load doubler_core_flat
+select top cell
+
 # EXTRACTION
 cd build/pex
 extract do local
