@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/doubler.toml
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot
 
@@ -14,7 +15,8 @@ bench:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	$(SIGNOFF) run signoff/doubler_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
@@ -23,7 +25,7 @@ filter-error:
 	$(SIGNOFF) sim $(CONFIG) filter_error --corner $(CORNER)
 
 contributors:
-	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --samples 30 -j 3 --out build/contributors/signoff
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --samples 30 -j 3 --schematic --out build/contributors/signoff
 	$(PYTHON) benches/contributors.py --header-from build/contributors/signoff/spec/doubler/tt \
 		--seeds-from build/contributors/signoff/spec/doubler --out build/contributors
 

@@ -420,8 +420,10 @@ proc row_buses {y fw even odd gate} {
         if {$net ne ""} {dict set result $net [expr {$y + $ring + 0.75 + 0.9 * $k}]}
     }
     foreach net $odd dy {-0.9 0.9} {dict set result $net [expr {$y + $dy}]}
+    # The two gate buses of a pair are spaced wider than the rest, because
+    # their coupling loads the port capacitors' gate side twice over.
     foreach net $gate k {0 1} {
-        if {$net ne ""} {dict set result $net [expr {$y - $ring - 0.75 - 0.9 * $k}]}
+        if {$net ne ""} {dict set result $net [expr {$y - $ring - 0.75 - 1.5 * $k}]}
     }
     return $result
 }
@@ -431,20 +433,40 @@ proc row_unit_half {w l nf} {
 }
 
 # MULTIPLIER
-# Port capacitors along the bottom, then the tail row, the lower pair and the
-# quad, with the R_M pair on top. Rows are centred at x_mid.
+# Drawn in the signal path's own coordinates. The port capacitors stand in a
+# column just right of the adders, the lower ports below the gap between the
+# two adders and the upper ports above it. The tail row, the lower pair and
+# the quad sit right of the column, level with the gap, with the R_M pair on
+# top. Rows are centred at x_mid.
 
-set x_mid 85.0
-set mult_x_vdd 166.2
-set cap_y 0.0
-set cap_x {26.5 65.5 104.5 143.5}
-set y_tailrow 28.0
-set y_lower 40.5
-set y_quad 52.0
+set x_mid 151.8
+set y_tailrow 72.5
+set y_lower 86.0
+set y_quad 98.5
+set x_cap 96.4
+set y_cap {LON 33.0 LOP 71.5 UPP 111.5 UPN 150.0}
+set x_gate {lgp 116.6 ugp 118.0 lgn 119.4 ugn 120.8}   ;# gate lines, right of the column
+set x_mult_vss 122.4
+set x_mult_vbm 123.8
+set x_port_r 125.9                ;# first port bias resistor
+set x_rm_vdd 168.8
+set x_mult_out(OUTP) 182.3
+set x_mult_out(OUTN) 183.7
+set y_vdd 184.8
+set y_top 186.0
+
+# The P outputs of the adders cross to the column in the gap between the
+# adders. The N outputs carry straight on from their loads, level with the
+# outer capacitors.
+set y_feed {LOP 90.5 UPP 92.5}
+
+# bias and tail lines to the channel, under the lower adder
+set y_route {VBM -1.4 VB_LOWER -2.3 VB_UPPER -3.2}
 
 proc multiplier {name} {
     global tail_w tail_l tail_nf rm_w rm_l re_w re_l quad_w port_r_l cap_unit
-    global x_mid cap_y cap_x y_tailrow y_lower y_quad channel_gap mult_x_vdd incoming mult
+    global x_mid y_tailrow y_lower y_quad channel_gap x_cap y_cap x_gate y_feed
+    global x_mult_vss x_mult_vbm x_port_r x_rm_vdd x_mult_out y_vdd y_top y_route x_vss_bank y_vss
     load $name -force
     set x_left [expr {-$channel_gap}]
 
@@ -498,29 +520,25 @@ proc multiplier {name} {
     set jumper(sl2) [expr {$x_mid + 19.0}]
     set jumper(dq1) [expr {$x_mid - 21.0}]
     set jumper(dq2) [expr {$x_mid + 21.0}]
-    set x_gate_end 183.0
-    set x_out(OUTP) 186.0
-    set x_out(OUTN) 187.4
-    set spans {}
     foreach {buses net from to} [list \
-            $bus_t VSS $x_left [expr {$x_mid + $tail_span}] \
-            $bus_t VBM $x_left [expr {$x_mid + $tail_span}] \
+            $bus_t VSS $x_mult_vss [expr {$x_mid + $tail_span}] \
+            $bus_t VBM $x_mult_vbm [expr {$x_mid + $tail_span}] \
             $bus_t sl1 $jumper(sl1) $x_mid \
             $bus_t sl2 $x_mid $jumper(sl2) \
             $bus_l sl1 $jumper(sl1) [expr {$x_mid + 8.7}] \
             $bus_l sl2 [expr {$x_mid - 8.7}] $jumper(sl2) \
-            $bus_l VSS $x_left [expr {$x_mid + 15}] \
+            $bus_l VSS $x_mult_vss [expr {$x_mid + 15}] \
             $bus_l dq1 $jumper(dq1) [expr {$x_mid + 8.7}] \
             $bus_l dq2 [expr {$x_mid - 8.7}] $jumper(dq2) \
-            $bus_l lgp 15.0 $x_gate_end \
-            $bus_l lgn 15.0 $x_gate_end \
+            $bus_l lgp [dict get $x_gate lgp] [expr {$x_mid + 8.8}] \
+            $bus_l lgn [dict get $x_gate lgn] [expr {$x_mid + 8.8}] \
             $bus_q dq1 [expr {$x_mid - $quad_span}] [expr {$x_mid + $quad_span}] \
             $bus_q dq2 [expr {$x_mid - $quad_span}] [expr {$x_mid + $quad_span}] \
-            $bus_q VSS $x_left [expr {$x_mid + $quad_span + 3}] \
-            $bus_q OUTP [expr {$x_mid - $quad_span}] [expr {$x_out(OUTP) + 0.25}] \
-            $bus_q OUTN [expr {$x_mid - $quad_span}] [expr {$x_out(OUTN) + 0.25}] \
-            $bus_q ugp 15.0 $x_gate_end \
-            $bus_q ugn 15.0 $x_gate_end] {
+            $bus_q VSS $x_mult_vss [expr {$x_mid + $quad_span + 3}] \
+            $bus_q OUTP [expr {$x_mid - $quad_span}] [expr {$x_mult_out(OUTP) + 0.25}] \
+            $bus_q OUTN [expr {$x_mid - $quad_span}] [expr {$x_mult_out(OUTN) + 0.25}] \
+            $bus_q ugp [dict get $x_gate ugp] [expr {$x_mid + 20.1}] \
+            $bus_q ugn [dict get $x_gate ugn] [expr {$x_mid + 20.1}]] {
         hwire metal3 $from $to [dict get $buses $net] 0.5
     }
     foreach net {sl1 sl2} {
@@ -538,7 +556,6 @@ proc multiplier {name} {
     set rm [res $rm_w $rm_l]
     set end [res_end $rm_l]
     set y_rm [expr {[dict get $bus_q VSS] + 1.0 + $rm_l / 2.0 + 2.73}]
-    set top [expr {$y_rm + $end + 3.0}]
     foreach k {0 1 2 3} net {dummy OUTP OUTN dummy} {
         set x [expr {$x_mid + ($k - 1.5) * 7.6}]
         place $rm $x $y_rm
@@ -552,111 +569,118 @@ proc multiplier {name} {
         via via3 [expr {$x - 1.5}] [dict get $bus_q $net]
         stack [expr {$x + 1.5}] [expr {$y_rm + $end}] metal3
     }
-    hwire metal3 [expr {$x_mid - 3.8 + 1.25}] [expr {$mult_x_vdd + 0.25}] [expr {$y_rm + $end}] 0.5
-    via via3 $mult_x_vdd [expr {$y_rm + $end}]
+    hwire metal3 [expr {$x_mid - 3.8 + 1.25}] [expr {$x_rm_vdd + 0.25}] [expr {$y_rm + $end}] 0.5
+    via via3 $x_rm_vdd [expr {$y_rm + $end}]
+    vwire metal4 $x_rm_vdd [expr {$y_rm + $end - 0.25}] [expr {$y_vdd + 0.25}] 0.8
+    via via3 $x_rm_vdd $y_vdd
 
     # PORT CAPACITORS
-    # bottom plates reached from below through metal4, top plates straight up to the gate buses
+    # Each array is mirrored so that its bottom plate strips face the adders.
+    # The strips are joined on the side away from the gap and the top plates
+    # on the side towards it, where they run right to their gate line.
     set cap [device sky130_fd_pr__cap_mim_m3_1 w $cap_unit l $cap_unit nx 2 ny 2]
-    set y_wire {LOP -20.5 LON -21.5 UPP -22.5 UPN -23.5}
-    foreach x $cap_x port {LOP UPP UPN LON} gate {lgp ugp ugn lgn} {
-        place $cap $x $cap_y
-        set x_top [expr {$x - 10.26}]
-        set x_bottom [expr {$x + 12.0}]
-        foreach s {1 -1} x_from [list $x_top [expr {$x - 0.86}]] x_to [list [expr {$x + 8.8}] [expr {$x + 18.2}]] {
-            foreach x_stub [list $x_from $x_to] {
-                vwire metal4 $x_stub [expr {$cap_y + $s * 17.0}] [expr {$cap_y + $s * 18.75}] 0.52
-            }
-            hwire metal4 [expr {$x_from - 0.26}] [expr {$x_to + 0.26}] [expr {$cap_y + $s * 18.5}] 0.5
+    set x_strip [expr {$x_cap - 18.2}]
+    foreach port {LON LOP UPP UPN} gate {lgn lgp ugp ugn} {
+        set y [dict get $y_cap $port]
+        set s [expr {[string index $port 0] eq "L" ? 1 : -1}]
+        place $cap $x_cap $y [expr {$s > 0 ? "h" : "180"}]
+        set x_line [dict get $x_gate $gate]
+        set buses [expr {$s > 0 ? $bus_l : $bus_q}]
+        foreach x [list $x_strip [expr {$x_cap + 0.86}]] {
+            vwire metal4 $x [expr {$y - $s * 17.0}] [expr {$y - $s * 18.75}] 0.52
         }
-        set buses [expr {[string index $gate 0] eq "l" ? $bus_l : $bus_q}]
-        vwire metal4 $x_top [expr {$cap_y + 17.0}] [dict get $buses $gate] 0.52
-        via via3 $x_top [dict get $buses $gate]
-        set y [dict get $y_wire $port]
-        vwire metal4 $x_bottom [expr {$cap_y - 18.5}] $y 0.8
-        via via3 $x_bottom $y
-        set x_in [dict get $incoming $port]
-        hwire metal3 [expr {$x_bottom - 0.25}] [expr {$x_in + 0.25}] $y 0.5
-        via via3 $x_in $y
-        vwire metal4 $x_in -27.0 $y 0.8
+        hwire metal4 [expr {$x_strip - 0.26}] [expr {$x_cap + 1.12}] [expr {$y - $s * 18.5}] 0.5
+        foreach x [list [expr {$x_cap - 8.8}] [expr {$x_cap + 10.26}]] {
+            vwire metal4 $x [expr {$y + $s * 17.0}] [expr {$y + $s * 18.75}] 0.52
+        }
+        set y_join [expr {$y + $s * 18.5}]
+        hwire metal4 [expr {$x_cap - 9.06}] [expr {$x_line + 0.26}] $y_join 0.5
+        vwire metal4 $x_line $y_join [dict get $buses $gate] 0.52
+        via via3 $x_line [dict get $buses $gate]
+
+        # inner bottom plates up (or down) to the gap
+        if {[dict exists $y_feed $port]} {
+            set y_in [dict get $y_feed $port]
+            vwire metal4 $x_strip [expr {$y + $s * 17.0}] [expr {$y_in + $s * 0.25}] 0.52
+            via via3 $x_strip $y_in
+        }
     }
 
     # PORT BIAS RESISTORS
     set rb [res 0.35 $port_r_l]
     set end [res_end $port_r_l]
-    set y_rb [expr {$port_r_l / 2.0 + 2.73 - 18.5}]
-    set y_bias {VB_LOWER -25.0 VB_UPPER -26.0}
+    set y_rb [expr {[dict get $bus_t VBM] - 0.5 - $end}]
     foreach k {0 1 2 3} gate {lgp lgn ugp ugn} bias {VB_LOWER VB_LOWER VB_UPPER VB_UPPER} {
-        set x [expr {174.0 + 2.5 * $k}]
+        set x [expr {$x_port_r + 2.5 * $k}]
         place $rb $x $y_rb
         set buses [expr {[string index $gate 0] eq "l" ? $bus_l : $bus_q}]
         via via1 $x [expr {$y_rb + $end}]
         vwire metal2 $x [expr {$y_rb + $end}] [dict get $buses $gate] 0.3
         via via2 $x [dict get $buses $gate]
         via via1 $x [expr {$y_rb - $end}]
-        vwire metal2 $x [expr {$y_rb - $end}] [dict get $y_bias $bias] 0.3
-        via via2 $x [dict get $y_bias $bias]
-    }
-    foreach net {VB_LOWER VB_UPPER} {
-        hwire metal3 $x_left 182.0 [dict get $y_bias $net] 0.5
+        vwire metal2 $x [expr {$y_rb - $end}] [dict get $y_route $bias] 0.3
+        via via2 $x [dict get $y_route $bias]
     }
 
-    # OUTPUTS AND SUPPLY
+    # SUPPLY AND BIAS LINES
+    # VSS joins the lower adder's own line, the rest run on to the channel.
+    hwire metal3 $x_vss_bank [expr {$x_mult_vss + 0.25}] $y_vss 0.5
+    foreach net {VBM VB_LOWER VB_UPPER} x_end [list $x_mult_vbm [expr {$x_port_r + 7.5}] [expr {$x_port_r + 7.5}]] {
+        hwire metal3 $x_left [expr {$x_end + 0.25}] [dict get $y_route $net] 0.5
+    }
+    foreach x [list $x_mult_vss $x_mult_vbm] ys [list \
+            [list $y_vss [dict get $bus_t VSS] [dict get $bus_l VSS] [dict get $bus_q VSS]] \
+            [list [dict get $y_route VBM] [dict get $bus_t VBM]]] {
+        vwire metal4 $x [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.8
+        foreach y $ys {via via3 $x $y}
+    }
+
+    # OUTPUTS
     foreach net {OUTP OUTN} {
         set y [dict get $bus_q $net]
-        via via3 $x_out($net) $y
-        vwire metal4 $x_out($net) $y [expr {$top + 2.0}] 0.8
+        via via3 $x_mult_out($net) $y
+        vwire metal4 $x_mult_out($net) $y $y_top 0.8
     }
-    vwire metal4 $mult_x_vdd -27.0 [expr {$top + 2.0}] 0.8
-
-    # positions the top level needs
-    set mult(bus_t) $bus_t
-    set mult(bus_l) $bus_l
-    set mult(bus_q) $bus_q
-    set mult(top) [expr {$top + 2.0}]
-    set mult(bottom) -27.0
-    set mult(bias) $y_bias
-    set mult(x_out) [list $x_out(OUTP) $x_out(OUTN)]
     save $name
 }
 
 # SIGNAL PATH
 # The lower-port adder at the bottom and the upper-port adder upside down
-# above it, so that both input blocks face the gap between them, then the
-# multiplier. The lower adder's outputs step right past the upper adder.
+# above it, so that both input blocks face the gap between them, and the
+# multiplier to their right.
 
 set y_upper 183.0
-set y_mult 213.0
-set x_step(OUTN) 80.0
-set x_step(OUTP) 81.4
-set y_step(OUTN) 90.3
-set y_step(OUTP) 91.2
-set incoming [list LOP $x_step(OUTP) LON $x_step(OUTN) UPP $x_out(OUTP) UPN $x_out(OUTN)]
 
 proc signal_path {name lower upper multiplier} {
-    global y_upper y_mult x_step y_step x_out x_vdd mult_x_vdd mult y_rl rl_l input_top
+    global y_upper x_out x_vdd y_rl rl_l input_top y_feed x_cap y_vdd
     load $name -force
     place $lower 0 0
     place $upper 0 $y_upper v
-    place $multiplier 0 $y_mult
-    set y_port [expr {$y_mult + $mult(bottom) + 0.5}]
+    place $multiplier 0 0
+    set x_strip [expr {$x_cap - 18.2}]
 
-    foreach net {OUTN OUTP} {
-        vwire metal4 $x_out($net) [expr {$input_top - 0.3}] [expr {$y_step($net) + 0.25}] 0.6
-        via via3 $x_out($net) $y_step($net)
-        hwire metal3 [expr {$x_out($net) - 0.25}] [expr {$x_step($net) + 0.25}] $y_step($net) 0.5
-        via via3 $x_step($net) $y_step($net)
-        vwire metal4 $x_step($net) [expr {$y_step($net) - 0.25}] $y_port 0.6
-        vwire metal4 $x_out($net) [expr {$y_upper - $y_rl - [res_end $rl_l] - 0.3}] $y_port 0.6
+    foreach port {LOP UPP} {
+        set x $x_out(OUTP)
+        set y [dict get $y_feed $port]
+        if {$port eq "LOP"} {
+            vwire metal4 $x [expr {$input_top - 0.3}] [expr {$y + 0.25}] 0.6
+        } else {
+            vwire metal4 $x [expr {$y - 0.25}] [expr {$y_upper - $input_top + 0.3}] 0.6
+        }
+        via via3 $x $y
+        hwire metal3 [expr {$x - 0.25}] [expr {$x_strip + 0.25}] $y 0.5
     }
 
-    # supply up to the multiplier's own line
-    set y_supply [expr {$y_mult + $mult(bottom) - 1.5}]
-    vwire metal4 $x_vdd [expr {$y_rl - [res_end $rl_l] - 0.25}] [expr {$y_supply + 0.25}] 0.8
-    via via3 $x_vdd $y_supply
-    hwire metal3 [expr {$x_vdd - 0.25}] [expr {$mult_x_vdd + 0.25}] $y_supply 0.5
-    via via3 $mult_x_vdd $y_supply
-    vwire metal4 $mult_x_vdd [expr {$y_supply - 0.25}] $y_port 0.8
+    # The N outputs end on the outer capacitors' bottom plates, which the
+    # arrays join to their strips themselves.
+    set y_load [expr {$y_rl + [res_end $rl_l]}]
+    foreach y [list $y_load [expr {$y_upper - $y_load}]] {
+        hwire metal3 $x_out(OUTN) [expr {$x_strip + 0.25}] $y 0.5
+    }
+
+    # supply up to the strap over the upper adder
+    vwire metal4 $x_vdd [expr {$y_rl - [res_end $rl_l] - 0.25}] [expr {$y_vdd + 0.25}] 0.8
+    via via3 $x_vdd $y_vdd
     save $name
 }
 
@@ -700,14 +724,7 @@ foreach side {I I Q Q} adder {A45 A135 A0 A90} upper {0 1 0 1} {
     }
 }
 foreach side {I Q} {
-    foreach key {bus_t bus_l bus_q} {
-        dict for {net y} $mult($key) {
-            if {$net in {VSS VBM}} {lappend taps($side,$net) [expr {$y_mult + $y}]}
-        }
-    }
-    dict for {net y} $mult(bias) {
-        lappend taps($side,$net) [expr {$y_mult + $y}]
-    }
+    dict for {net y} $y_route {lappend taps($side,$net) $y}
 }
 
 # Input straps cross in the gap between the input blocks, the rest below
@@ -724,14 +741,8 @@ foreach net $channel {
     }
 }
 
-# supply strap over the multipliers
-set y_vdd [expr {$y_mult + $mult(top) + 1.0}]
-foreach side {-1 1} {
-    set x [expr {$side * ($x_path + $mult_x_vdd)}]
-    vwire metal4 $x [expr {$y_mult + $mult(top) - 0.5}] [expr {$y_vdd + 0.25}] 0.8
-    via via3 $x $y_vdd
-}
-hwire metal3 [expr {-$x_path - $mult_x_vdd}] [expr {$x_path + $mult_x_vdd}] $y_vdd 0.5
+# supply strap over the upper adders
+hwire metal3 [expr {-$x_path - $x_rm_vdd}] [expr {$x_path + $x_rm_vdd}] $y_vdd 0.5
 
 # PORTS
 proc pin {net number x y layer} {
@@ -746,9 +757,9 @@ foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD 
     switch -glob $net {
         MI* - MQ* {
             set side [string index $net 1]
-            set x [lindex $mult(x_out) [expr {[string index $net 2] eq "N"}]]
+            set x $x_mult_out([expr {[string index $net 2] eq "N" ? "OUTN" : "OUTP"}])
             set x [expr {($side eq "I" ? -1 : 1) * ($x_path + $x)}]
-            pin $net $number $x [expr {$y_mult + $mult(top) - 0.3}] metal4
+            pin $net $number $x [expr {$y_top - 0.3}] metal4
         }
         VDD {pin $net $number 0 $y_vdd metal3}
         default {pin $net $number [line_x Q $net] [expr {$line_bottom(Q,$net) - 0.1}] metal4}
