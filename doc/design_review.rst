@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +80,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 14
      - The 30-seed run gave an amplitude imbalance sigma of 0.16 dB, and phase trim cannot correct amplitude.
      - yield of the sideband rejection row
-     - Every gain-setting resistor (R_L, R_M, R_O) is 5.73 um wide and the multiplier's R_E is gone. The 30 seeds at tt give 0.045 dB.
+     - Every gain-setting resistor (R_L, R_M, R_O) is 5.73 um wide and the multiplier's R_E is gone. The 30 seeds at tt give 0.045 dB on the schematic and 0.040 dB with the core extracted.
      - the 30-seed run (rows phase_sigma and phase_sigma_stretch print it beside the phase), ``make contributors``, ``make trim-mismatch``.
    * - 15
      - At the nominal corners the untrimmed error is about -0.05 deg, so the trim search never corrects anything in CI.
@@ -90,7 +90,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 16
      - The input feedthrough under mismatch was -29 dBc on average and -24 dBc at worst, while CI sees only the nominal figure.
      - stretch row, and 2f purity in silicon
-     - Recorded after every multiplier change. Without degeneration the 30 seeds give -29.7 dBc mean and -23.4 dBc worst, so the function row's 20 dB purity holds with 3.4 dB to spare in the worst seed.
+     - Recorded after every multiplier change. Without degeneration the 30 seeds give -29.7 dBc mean and -23.4 dBc worst on the schematic, and -26.7 dBc mean and -20.4 dBc worst with the core extracted, whose own nominal feedthrough is -54 dBc. The worst seed keeps 20.4 dB of 2f purity against the function's 20 dB. Not met, listed in signoff/pending.
      - the 30-seed run's feedthrough, in the README.
    * - 17
      - No crossing had been run.
@@ -107,3 +107,18 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - an attempt spent on a lever that cannot close 200 mVp
      - The first attempt (rising tail alone) gave 144 mVp at ff_hot and confirmed it. The degeneration went, and the phase shifter's tails moved to the rising line. The phase shifter bench now runs at the multiplier's real output common mode (0.36 V below the supply).
      - doubler bench vout_mvp at every corner; ``make crossings``; phase_shifter bench.
+   * - 20
+     - The trim bench wrote ``.include cells/doubler_core.spice`` into its decks, so once the core's children left the cell list ngspice would find no adder or multiplier, or the trim rows would stay on the schematic.
+     - the drawn core cannot land
+     - The trim and filter_error benches walk the cells that their decks instance and take every cell that ``$SIGNOFF_NETLIST`` defines from it, so no deck includes a listed cell from cells/. Their cell lists name doubler_core.
+     - trim rows on the extracted core (``signoff run signoff/doubler.toml``).
+   * - 21
+     - The planted adder-sign fault patched only the schematic, so with the core extracted function_typical would still read 1.
+     - a fault that no longer bites
+     - The patch makes the same slip in cells/doubler_core.spice and in the layout script's A135 input list, and the fault entry rebuilds the layout and its extraction (``make layout``).
+     - the fault entry of ``signoff/doubler.toml``.
+   * - 22
+     - LVS refuses ideal capacitors, so the wire estimates left the drawn cells and the adder and multiplier benches lost them.
+     - schematics simulated without wire loads
+     - The estimates (45 fF on each adder output, 25 fF on each multiplier port, 20 fF on each multiplier output) sit in the adder, filter and multiplier benches. The drawn core showed them to be low, see doc/failures.rst.
+     - adder, filter and multiplier benches.

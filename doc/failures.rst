@@ -54,6 +54,32 @@ Benches
 Feedthrough of -38 dBc on a nominal circuit
    The doubler bench started its sine at full amplitude. Each AC coupling then carried a decaying offset through the fit window, and the multipliers mixed it with the upper-port signal into an input-frequency term. The bench now raises the amplitude over five input cycles, and the nominal feedthrough reads -74 dBc.
 
+Layout
+------
+
+Child cells not found by LVS
+   With only cells/doubler_core.spice as its schematic, signoff stopped with "no .subckt adder_axis". The configuration now lists the core's netlist with its three children.
+
+Sixteen MIM units where the schematic has eight
+   The MIM generator joins the units of an array only within a column. Metal4 straps now join the top-plate stubs above the array and the bottom-plate stubs below it.
+
+560 transistors against 64
+   Each adder unit had its own tail node, while the schematic's units share one tail node a side. One tail bus per pair and side now runs along the array, with its halves joined by metal4 at the ends.
+
+Every cell drawn twice
+   ``load -force`` picked up the .mag files of the previous run, so the script placed each cell on a copy of itself and the GDS write failed. The script empties build/mag first.
+
+Core balance of 0.39 to 0.57 dB on the first extraction
+   The tail buses' capacitance across R_E raises an adder's gain at 2f, and the axis adder's 12-unit pairs carried more bus per unit than the diagonal adder's 17-unit pairs. A share of the make-up units' bus was joined to the signal pairs' wiring (0.6, found from extracted runs), which brought the balance to 0.007 to 0.024 dB over the corners.
+
+Ten decibels lost to wiring
+   The first drawn core placed each adder as a row of 34 unit columns, 360 um wide. The extraction put about 250 fF on each adder output (the schematic estimate was 45 fF) and about 400 fF on each input phase, and the core bench gave 4.4 mVp of 2f at the multiplier outputs at 100 mVp against 14.5 mVp on the schematic. The whole circuit read 136 mVp at tt with a phase error of 2.1 deg. The same capacitors added to the schematic reproduced the loss, so the cause is the wiring and not the connections.
+
+   The adders were redrawn as compact rows of fingers beside one bank of R_E units at the generator's pitch, with the upper adder flipped so that both face the input channel. The P nets fell to 141 to 149 fF and the core bench to a 5.4 dB loss. The multipliers then moved beside their own adders, with their coupling capacitors in one column next to the adder outputs and gate buses of 40 to 54 um in place of 168 um. The real load on each adder output is now about 96 fF (a further 96 fF of metal lies over the coupling capacitor's own plate and is in parallel with it), the core is 401 by 190 um, and the core bench loses 4.1 dB (9.0 against 14.5 mVp at tt). Most of what is left sits inside the adders' own rows.
+
+Six minutes a transient on the extraction
+   Magic extracts every finger as its own device, so the core came out with 1,044 transistors against 64 schematic instances, and one whole-circuit transient took about 6 minutes of CPU. Our own extraction (layout/extract.tcl) keeps the same capacitance, and layout/merged_netlist.py merges fingers that share all their nets into one device with m and mult set to their count, with the junction areas summed and split evenly so that each net keeps its total. On the first drawn core the merged netlist gave 4.42 and 4.40 mVp in the core bench against 4.39 and 4.38 mVp finger by finger, in 11 s of analysis against 155 s. The balance read 0.053 dB merged, 0.034 dB from our finger-by-finger extraction and 0.007 dB from signoff's flat one, so figures below about 0.05 dB are not resolved by the extraction.
+
 Attempts on figures still missed
 --------------------------------
 
@@ -74,6 +100,12 @@ Output at every corner and crossing, design target 200 mVp (doubler bench at 201
 - multiplier tails on the rising VBM line, 0.39 kOhm of degeneration: 144 mVp at ff_hot, 247 at tt, 396 at ss_cold.
 - degeneration cut to 0.11 kOhm, phase shifter main tails on VBM: 208 mVp at ff_hot and 184 at ff, 1.62 V, 85 C; with the replica resistors scaled and wider tail cascodes, 212 and 195.
 - no degeneration: 266 mVp at ff_hot, 241 at ff, 1.62 V, 85 C, 414 at tt and 576 at ss_cold. Met.
+
+On the extracted core the same target is missed, because the wiring costs about 4 dB (doubler bench at ff_hot, 201.75 MHz):
+
+- first drawn core, adders as 34 unit columns: about 10 dB lost, 136 mVp at tt.
+- compact adders: 151 mVp at ff_hot, 228 at tt, 322 at ss_cold. A phase-shifter load 15 % higher on top of this gave 163 mVp at ff_hot, 0.7 dB for 15 % less headroom at ss_cold, and was not kept.
+- multipliers beside their adders: 172 mVp at ff_hot, 261 at tt, 370 at ss_cold and 154 at ff, 1.62 V, 85 C (203 MHz). Missed, and listed in signoff/pending.
 
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
 

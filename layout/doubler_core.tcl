@@ -8,7 +8,6 @@ file mkdir $root/build/mag $root/build/gds
 cd $root/build/mag
 
 # MULTIPLIER SIZES
-# The tail, R_M and R_E may still be resized: each is set here once.
 set tail_w 50             ;# total width, um
 set tail_l 1
 set tail_nf 5

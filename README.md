@@ -18,25 +18,69 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 
 ## Results
 
-Every figure below was simulated on the schematic (transistor level with junction areas and estimated wire loads, no layout yet). Rows come from `signoff run signoff/doubler.toml` on this tree, block figures from `signoff sim signoff/doubler.toml BENCH --corner C`. Corners: tt is 1.8 V and 27 C, ss_cold is 1.62 V and -20 C with high R and C, ff_hot is 1.98 V and 85 C with low R and C.
+Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubler_core.toml` on this tree. The extracted view is the drawn core (four adders and two multipliers) from our own flat Magic extraction with parallel fingers merged, which signoff checks against the schematic. The filter, phase shifter, DAC and bias stay schematics with junction areas and estimated wire loads in both views, and the schematic view runs the core's schematic (`--schematic`), which carries no wire estimates since the drawn cells lost them to LVS. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C with high R and C, ff_hot 1.98 V and 85 C with low R and C. The doubler figures are at 201.75 MHz unless a band edge is named. Every binding row is met, and misses of our own design targets are marked with an asterisk.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Run |
+| Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Extracted, 30 seeds at tt | Run |
 |---|---|---|---|---|---|
-| Function (2f purity, amplitude, phase), both band edges | pass | pass | pass | pass | doubler |
-| Supply current (mA) | at most 6.5 at tt | 5.61 | 5.57 | 5.64 | doubler |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 235 | 362 | 145 | doubler |
-| Untrimmed phase error at code 16 (deg) | | -0.05 | -0.06 | -0.06 | doubler |
-| Untrimmed phase error sigma, 30 seeds (deg) | at most 1.2, stretch 0.6 | 0.76 | | | doubler, samples |
-| Feedthrough of the input frequency, nominal (dBc) | stretch below -35 | -74 | -72 | -78 | doubler |
-| Trim reach below code 16 (deg) | at least 4 | 5.81 | 6.19 | 5.77 | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.44 | 5.81 | 5.40 | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.362 | 0.385 | 0.360 | trim |
-| Smallest step (deg) | at least 0 | 0.362 | 0.384 | 0.360 | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.048 | 0.055 | 0.059 | trim |
-| Sideband rejection after trim (dB) | at least 38 | 55.0 | 55.8 | 54.8 | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.031 | 0.030 | 0.030 | trim |
+| Function at 200.5 and 203 MHz | pass | pass / pass / pass | pass / pass / pass | | doubler |
+| Supply current (mA) | at most 6.5 at tt | 5.93 / 5.37 / 6.61 | 5.93 / 5.37 / 6.62 | 5.92, 3-sigma 5.60 to 6.24 | doubler |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 414 / 576 / 266 | 261 / 370 / 172* | 261, 3-sigma 250 to 272 | doubler |
+| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.06 | +1.76 / +2.00 / +1.47 | sigma 0.43 (schematic 0.38) | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.019 / +0.029 | -0.030 / -0.027 / -0.030 | sigma 0.040 (schematic 0.045) | doubler, samples |
+| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.1 / -78.2 | -54.4 / -54.6 / -54.0 | mean -26.7, worst -20.4* (schematic -29.7, -23.4) | doubler, samples |
+| Trim reach below code 16 (deg) | at least 4 | 5.75 / 6.93 / 4.97 | 5.83 / 7.01 / 5.03 | | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.39 / 6.51 / 4.66 | 5.45 / 6.55 / 4.70 | | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.358 / 0.429 / 0.310 | 0.364 / 0.436 / 0.314 | | trim |
+| Smallest step (deg) | at least 0 | 0.357 / 0.428 / 0.310 | 0.363 / 0.434 / 0.313 | | trim |
+| Chosen code | | 16 / 16 / 16 | 11 / 11 / 11 | | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.048 / 0.049 / 0.064 | 0.054 / 0.192 / 0.091 | | trim |
+| Sideband rejection after trim (dB) | at least 38 | 55.6 / 58.0 / 54.9 | 65.7 / 54.1 / 60.4 | | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.004 / 0.024 / 0.011 | | trim |
+| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.033 / 0.030 / 0.032 | | core |
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 12 s of CPU on one thread at tt, measured with `time ngspice -b` on the deck of the doubler bench. A whole `signoff run` took 2 min 22 s of wall time on 8 cores, and `.ci/run` on a clean clone with an empty HOME took 156 s.
+The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.43 deg. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
+
+The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds a systematic phase error of +1.5 to +2.0 deg, which the trim removes at code 11 at every corner, and input feedthrough of -54 dBc, which the 30 seeds spread to -20.4 dBc at worst. That leaves 20.4 dB of 2f purity against the function's 20 dB.
+
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. CI_TIME
+
+### Corners, crossings and mismatch
+
+Output over temperature follows from the multiplier without degeneration, whose gain follows its tail current, and from the tails of the multipliers and of the phase shifter on VBM, a current that rises about as T/R. `make crossings` runs the doubler bench at both band edges at the crossings below. An asterisk marks an output under our 200 mVp target.
+
+| Crossing | Process, R and C | VDD (V) | Temp (C) | Schematic output at 200.5 / 203 MHz (mVp) | Extracted output (mVp) | Extracted phase error at code 16 (deg) | Extracted current (mA) |
+|---|---|---|---|---|---|---|---|
+| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 208 / 203 | +1.99 / +2.01 | 5.83 |
+| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 154* | +1.42 / +1.43 | 6.41 |
+| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 277 / 272 | +1.44 / +1.46 | 5.91 |
+| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 297 / 291 | +1.48 / +1.50 | 6.13 |
+| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 413 / 405 | +2.01 / +2.03 | 5.54 |
+| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 241 / 236 | +2.02 / +2.05 | 6.00 |
+| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 250 / 244 | +1.73 / +1.75 | 5.83 |
+| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +1.73 / +1.75 | 6.09 |
+| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 290 / 284 | +1.29 / +1.30 | 5.84 |
+| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +1.24 / +1.26 | 6.36 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 197* / 192* | +2.17 / +2.20 | 5.88 |
+| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 226 / 221 | +2.20 / +2.23 | 6.05 |
+
+Every crossing keeps the function on both views, with the imbalance between -0.017 and -0.042 dB on the extracted core. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+
+`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection on both views.
+
+| Seed | Schematic: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted imbalance, 100 to 400 mVp (dB) |
+|---|---|---|---|
+| 101 | +0.185, 16, +0.185, 47.2 | +1.850, 11, +0.013, 63.5 | 0.012 |
+| 102 | -0.032, 16, -0.032, 50.4 | +1.579, 12, +0.125, 58.3 | 0.009 |
+| 103 | +0.179, 16, +0.179, 47.1 | +1.571, 12, +0.104, 54.1 | 0.042 |
+| 104 | +0.254, 15, -0.089, 45.4 | +0.977, 13, -0.103, 61.0 | 0.008 |
+| 105 | +0.179, 16, +0.179, 49.8 | +1.663, 12, +0.150, 53.8 | 0.027 |
+| 106 | +0.027, 16, +0.027, 50.4 | +1.388, 12, -0.030, 57.1 | 0.029 |
+| 107 | -0.427, 17, -0.054, 56.7 | +1.807, 11, -0.054, 66.4 | 0.039 |
+| 108 | -0.326, 17, +0.029, 57.8 | +1.470, 12, -0.001, 51.4 | 0.046 |
+
+On the schematic the untrimmed errors are small, so five of the eight seeds keep code 16 and the search corrects only three. On the extracted core the layout's +1.5 deg moves every seed to codes 11 to 13, and the worst trimmed error is 0.150 deg with at least 51.4 dB of rejection.
+
+`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. The largest contributors to the I/Q imbalance sigma are the phase shifter (0.026 dB, its tails, main pairs and R_O), each multiplier (0.021 to 0.023 dB, its quads and R_M) and each adder (0.011 to 0.013 dB, R_L, R_E and tails). Their root sum is 0.047 dB against 0.045 dB from the 30 seeds. The quads lead the phase sigma at about 0.24 deg per multiplier. Larger quads made the imbalance worse (0.078 dB), and R_M and R_O as two parallel strips with the adder R_E at 0.69 um took it from 0.045 to 0.041 dB for 2 % of output, which we did not take.
 
 ## Ports
 
@@ -50,30 +94,33 @@ One whole-circuit transient (28 input cycles, 8 of them fitted) takes 12 s of CP
 
 ## Status
 
-The whole circuit works at every corner as a first cut, and every transistor row of the specification is met on the schematic except the stretch phase sigma.
+The whole circuit meets every transistor row of the specification at every corner with its core drawn and extracted, and the drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. These design targets are missed and stand in signoff/pending:
 
-- The untrimmed phase sigma is 0.76 deg against the 0.6 deg stretch. Quad offsets dominate it (see doc/failures.rst).
-- The output is 145 mVp at ff_hot against our 240 mVp design target. The specification's limit sits at ss_cold, where the output is 362 mVp.
-- Under mismatch the input-frequency feedthrough is -29 dBc on average and -24 dBc at worst over the 30 seeds of the phase-sigma run, so the -35 dBc stretch is met only at the nominal point. The I/Q imbalance in the same run has a sigma of 0.16 dB before trim.
-- Adder HD3 at 400 mVp with the multipliers as load is -50 dB at tt and -48 dB at ss_cold, short of the -60 dB design target. The imbalance row still holds at 0.03 dB.
-- Not built yet: the real-number model and its agreement bench, the trim logic and its flow, the drawn core with its own analog configuration, the datasheet, and the planted faults that guard them. Each stands in signoff/pending.
+- Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 370 mVp.
+- Input feedthrough under mismatch: -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
+- Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there.
+- Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
+
+Not built yet: the real-number model and its agreement bench, the trim logic and its flow, the datasheet, and the planted faults that guard them. Each stands in signoff/pending.
 
 ## Use
 
 `signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
 ```
-make sim      # the whole circuit at typical: phase error, imbalance, amplitude, current
-make check    # unit tests, then signoff run on signoff/doubler.toml
+make sim     # the whole circuit at typical: phase error, imbalance, amplitude, current
+make layout  # the drawn core's GDS and its device-merged extraction in build/
+make check   # unit tests, the layout, then signoff run on both configurations
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make crossings`, `make trim-mismatch` and `make contributors` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| benches/ | ngspice decks, their post scripts and the command benches (trim, filter_error) |
+| benches/ | ngspice decks, their post scripts and the command benches (trim, trim_mismatch, filter_error, contributors, crossings) |
 | measure/ | least-squares sine fitter, I/Q figures and the trim code picker |
-| signoff/ | configuration, locked limits copy, pending list |
+| layout/ | Magic script of the drawn core, its extraction and the finger merge |
+| signoff/ | configurations of the whole circuit and of the drawn core, locked limits copies, pending list |
 | tests/ | unit tests, tests/cases (made here), tests/faults (planted-bug patches) |
-| doc/ | design review table and failure notes |
+| doc/ | design review table, failure notes, plots/ with the layout picture and its script |
