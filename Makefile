@@ -66,10 +66,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # always remade, so that a fault's patched script is never hidden behind a newer GDS
 layout:
 	mkdir -p build/gds build/pex
-	rm -f build/gds/doubler_core.gds build/pex/doubler_core.spice
-	$(MAGIC) layout/doubler_core.tcl </dev/null
-	test -s build/gds/doubler_core.gds
-	$(MAGIC) layout/extract.tcl </dev/null
+	rm -f build/gds/doubler_core.gds build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
+	$(MAGIC) layout/doubler_core.tcl </dev/null >build/gds/magic.log 2>&1
+	test -s build/gds/doubler_core.gds || { tail -40 build/gds/magic.log; exit 1; }
+	$(MAGIC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1
+	test -s build/pex/doubler_core.raw.spice || { tail -40 build/pex/magic.log; exit 1; }
 	$(PYTHON) layout/merged_netlist.py build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
 
 layout-plot: layout

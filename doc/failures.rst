@@ -72,6 +72,9 @@ Every cell drawn twice
 Core balance of 0.39 to 0.57 dB on the first extraction
    The tail buses' capacitance across R_E raises an adder's gain at 2f, and the axis adder's 12-unit pairs carried more bus per unit than the diagonal adder's 17-unit pairs. A share of the make-up units' bus was joined to the signal pairs' wiring (0.6, found from extracted runs), which brought the balance to 0.007 to 0.024 dB over the corners.
 
+Gate buses too close to a capacitor
+   Moving the multipliers beside the adders brought the gate buses within 0.89 um of a capacitor's bottom plate, where the MIM rules (capm.2b_a, capm.11) ask for 1.34 um. The gate lines moved 0.6 um.
+
 Ten decibels lost to wiring
    The first drawn core placed each adder as a row of 34 unit columns, 360 um wide. The extraction put about 250 fF on each adder output (the schematic estimate was 45 fF) and about 400 fF on each input phase, and the core bench gave 4.4 mVp of 2f at the multiplier outputs at 100 mVp against 14.5 mVp on the schematic. The whole circuit read 136 mVp at tt with a phase error of 2.1 deg. The same capacitors added to the schematic reproduced the loss, so the cause is the wiring and not the connections.
 
