@@ -109,6 +109,7 @@ On the extracted core the same target is missed, because the wiring costs about 
 - first drawn core, adders as 34 unit columns: about 10 dB lost, 136 mVp at tt.
 - compact adders: 151 mVp at ff_hot, 228 at tt, 322 at ss_cold. A phase-shifter load 15 % higher on top of this gave 163 mVp at ff_hot, 0.7 dB for 15 % less headroom at ss_cold, and was not kept.
 - multipliers beside their adders: 172 mVp at ff_hot, 261 at tt, 370 at ss_cold and 154 at ff, 1.62 V, 85 C (203 MHz). Missed, and listed in signoff/pending.
+- adders at 25 % less R_L and R_E (same gain ratio, a higher output pole), tried on the schematic with the extracted loads added (96 fF on each adder output, 145 fF on each input phase): 302 mVp at tt against 290, and 183 at ff_hot against 189. Not kept.
 
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
 
