@@ -80,6 +80,14 @@ Ten decibels lost to wiring
 
    The adders were redrawn as compact rows of fingers beside one bank of R_E units at the generator's pitch, with the upper adder flipped so that both face the input channel. The P nets fell to 141 to 149 fF and the core bench to a 5.4 dB loss. The multipliers then moved beside their own adders, with their coupling capacitors in one column next to the adder outputs and gate buses of 40 to 54 um in place of 168 um. The real load on each adder output is now about 96 fF (a further 96 fF of metal lies over the coupling capacitor's own plate and is in parallel with it), the core is 401 by 190 um, and the core bench loses 4.1 dB (9.0 against 14.5 mVp at tt). Most of what is left sits inside the adders' own rows.
 
+Phase error of +1.8 deg and feedthrough of -54 dBc from the layout
+   The extracted core gives +1.76 deg of untrimmed phase error and -54.4 dBc of input feedthrough at tt, against -0.05 deg and -74.7 dBc on the schematic. The I and Q halves are exact copies (every capacitor pair within 0.01 fF), so neither comes from the mirror. Removing classes of wiring capacitors from the extraction, and a small-signal leave-one-out over every capacitor pair, found two causes:
+
+   - The diagonal adders' tail nodes carry more wiring per unit than the axis adders'. Their five make-up positions belong to the main pair, so the make-up buses and jumpers hang on sa and sb (227 fF to VSS, VBN and VCM against about 14 fF a node on the axis adders), and jumper scb1 (sb1) runs beside sa2 with 6.3 fF between them. The extra capacitance across R_E gives the I path's adders more phase lead. Removing the opposite-side coupling and a fifth of the diagonal tails' ground capacitance in the netlist took the error to +0.04 deg.
+   - In each multiplier's quad row, OUTP has ugp as its next bus and OUTN has dq1, so the outputs couple unequally to the gate and source nets of the quads (ugp 4.03 against 2.76 fF, dq1 6.05 against 7.35 fF). Averaging those couplings took the feedthrough to -65 dBc, and to -69 dBc with the tail fix.
+
+   The fix for the next drawing is to tie the diagonal adders' extra tail fingers to the main bus inside the tail row and drop their make-up buses, to keep the two sides' tail jumpers apart, and to order or shield the quad row's buses so that each output sees ugp and ugn, and dq1 and dq2, alike. It is not drawn yet, and the trim removes the phase error meanwhile (code 11).
+
 Six minutes a transient on the extraction
    Magic extracts every finger as its own device, so the core came out with 1,044 transistors against 64 schematic instances, and one whole-circuit transient took about 6 minutes of CPU. Our own extraction (layout/extract.tcl) keeps the same capacitance, and layout/merged_netlist.py merges fingers that share all their nets into one device with m and mult set to their count, with the junction areas summed and split evenly so that each net keeps its total. On the first drawn core the merged netlist gave 4.42 and 4.40 mVp in the core bench against 4.39 and 4.38 mVp finger by finger, in 11 s of analysis against 155 s. The balance read 0.053 dB merged, 0.034 dB from our finger-by-finger extraction and 0.007 dB from signoff's flat one, so figures below about 0.05 dB are not resolved by the extraction.
 

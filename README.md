@@ -100,6 +100,7 @@ The whole circuit meets every transistor row of the specification at every corne
 - Input feedthrough under mismatch: -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
 - Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
+- The drawn core's own asymmetry: +1.5 to +2.0 deg of phase error and -54 dBc of feedthrough, traced to the diagonal adders' tail wiring and the bus order in the quad rows (doc/failures.rst). The trim removes the phase error.
 
 Not built yet: the real-number model and its agreement bench, the trim logic and its flow, the datasheet, and the planted faults that guard them. Each stands in signoff/pending.
 
