@@ -148,11 +148,22 @@ set channel_gap 16.2
 set re_end [res_end $unit_re_l]
 
 # source node jumpers between the input and bank columns
-set k 0
-foreach node {sa1 sca1 sb1 scb1 sa2 sca2 sb2 scb2} {
-    set x_jumper($node) [expr {32.0 + $k}]
-    incr k
+# Side 2 mirrors side 1 about a VSS line, which keeps the two sides' source
+# nodes from coupling to each other.
+foreach node {sa1 sca1 sb1 scb1 scb2 sb2 sca2 sa2} x {32 33 34 35 37 38 39 40} {
+    set x_jumper(adder_axis,$node) $x.0
 }
+foreach node {sa1 sb1 sb2 sa2} x {32 33 39 40} {
+    set x_jumper(adder_diagonal,$node) $x.0
+}
+set x_jumper_vss 36.0
+
+# The diagonal adder has no make-up units. The tail fingers in their place
+# join the main pair inside the tail row, and no make-up buses or jumpers are
+# drawn, so that its source nodes carry the axis adder's wiring per unit. Its
+# remaining buses keep the axis adder's heights.
+set source_nodes(adder_diagonal) {sa1 sb1 sa2 sb2}
+set source_nodes(adder_axis) {sa1 sb1 sca1 scb1 sa2 sb2 sca2 scb2}
 
 # bus heights around a row: nets above the ring, then nets below it
 proc bus_heights {y ring above below} {
@@ -218,15 +229,16 @@ proc unit_gate {group side} {
 
 proc adder {name} {
     global rows input_rows input_fingers input_fw tail_fingers tail_fw bank_count bank_pitch
-    global x_input x_bank x_out x_vss_input x_vss_bank x_vdd x_jumper
+    global x_input x_bank x_out x_vss_input x_vss_bank x_vdd x_jumper x_jumper_vss source_nodes
     global y_input y_tail tail_nodes y_bank y_rl y_vss channel_gap re_end
     global unit_w unit_tail_w unit_re_l rl_l adder_buses
     load $name -force
     set x_left [expr {-$channel_gap}]
     set pattern $rows($name)
     set diagonal [expr {$name eq "adder_diagonal"}]
+    set nodes $source_nodes($name)
     set channel {}
-    foreach node [array names x_jumper] {set span($node) {}}
+    foreach node $nodes {set span($node) {}}
 
     # INPUT ROWS
     set input [nfet [expr {$unit_w / 2.0 * $input_fingers}] 0.5 $input_fingers bottom]
@@ -235,9 +247,9 @@ proc adder {name} {
     foreach row $input_rows y $y_input {
         lassign $row side index
         set drain [lindex {{} OUTN OUTP} $side]
-        set sources [list sa$side sb$side sca$side scb$side]
+        set sources [lsearch -all -inline -glob $nodes *$side]
         set gates [list A[unit_gate A $side] B[unit_gate B $side] VCM]
-        set buses [bus_heights $y $ring [list $drain {*}$sources] $gates]
+        set buses [bus_heights $y $ring [list $drain sa$side sb$side sca$side scb$side] $gates]
         set strips {}
         set fingers {}
         foreach group [lindex $pattern $index] {
@@ -256,8 +268,8 @@ proc adder {name} {
         hwire metal3 [expr {$x_input - $input_fingers / 2.0 * 0.79}] [expr {$x_out($drain) + 0.25}] [dict get $buses $drain] 0.5
         via via3 $x_out($drain) [dict get $buses $drain]
         foreach net $sources {
-            hwire metal3 [expr {$x_input - $input_fingers / 2.0 * 0.79}] [expr {$x_jumper($net) + 0.25}] [dict get $buses $net] 0.5
-            via via3 $x_jumper($net) [dict get $buses $net]
+            hwire metal3 [expr {$x_input - $input_fingers / 2.0 * 0.79}] [expr {$x_jumper($name,$net) + 0.25}] [dict get $buses $net] 0.5
+            via via3 $x_jumper($name,$net) [dict get $buses $net]
             lappend span($net) [dict get $buses $net]
         }
     }
@@ -270,8 +282,8 @@ proc adder {name} {
     set ring [expr {$tail_fw / 2.0 + 0.715}]
     foreach node $tail_nodes y $y_tail {
         set main s$node
-        set makeup sc$node
-        set buses [bus_heights $y $ring [list $main $makeup] VBN]
+        set makeup [expr {$diagonal ? $main : "sc$node"}]
+        set buses [bus_heights $y $ring [lsort -unique [list $main $makeup]] VBN]
         set strips {}
         for {set k 0} {$k <= $tail_fingers} {incr k} {
             lappend strips [expr {$k % 2 == 0 ? "" : ($k < 12 ? $main : $makeup)}]
@@ -285,15 +297,11 @@ proc adder {name} {
         set x_far [expr {$x_bank + [strip_x 1 $tail_fingers $tail_fingers] + 0.2}]
         hwire metal3 $x_left [expr {$x_bank + 0.2}] [dict get $buses VBN] 0.5
         lappend channel VBN [dict get $buses VBN]
-        # diagonal adder: the make-up tails belong to the main pair
-        set x_makeup [expr {$diagonal ? $x_jumper($main) : $x_jumper($makeup)}]
-        hwire metal3 [expr {$x_jumper($main) - 0.25}] $x_far [dict get $buses $main] 0.5
-        hwire metal3 [expr {$x_makeup - 0.25}] $x_far [dict get $buses $makeup] 0.5
-        via via3 $x_jumper($main) [dict get $buses $main]
-        via via3 $x_jumper($makeup) [dict get $buses $makeup]
-        if {$diagonal} {via via3 $x_jumper($main) [dict get $buses $makeup]}
-        lappend span($main) [dict get $buses $main]
-        lappend span($makeup) [dict get $buses $makeup]
+        foreach net [lsort -unique [list $main $makeup]] {
+            hwire metal3 [expr {$x_jumper($name,$net) - 0.25}] $x_far [dict get $buses $net] 0.5
+            via via3 $x_jumper($name,$net) [dict get $buses $net]
+            lappend span($net) [dict get $buses $net]
+        }
     }
 
     # R_E BANK
@@ -317,9 +325,9 @@ proc adder {name} {
     }
     ring_tie [expr {$x_bank + 15.445}] $y_bank $x_vss_bank
     set x_far [expr {$x_first + ($bank_count - 1) * $bank_pitch + 0.2}]
-    foreach net {sa1 sb1 sca1 scb1 sa2 sb2 sca2 scb2} {
-        hwire metal3 [expr {$x_jumper($net) - 0.25}] $x_far [dict get $buses $net] 0.5
-        via via3 $x_jumper($net) [dict get $buses $net]
+    foreach net $nodes {
+        hwire metal3 [expr {$x_jumper($name,$net) - 0.25}] $x_far [dict get $buses $net] 0.5
+        via via3 $x_jumper($name,$net) [dict get $buses $net]
         lappend span($net) [dict get $buses $net]
     }
     foreach net {VSS1 VSS2} {
@@ -327,10 +335,15 @@ proc adder {name} {
         via via3 $x_vss_bank [dict get $buses $net]
     }
     vwire metal4 $x_vss_bank [expr {$y_vss - 0.25}] [expr {[dict get $buses VSS2] + 0.25}] 0.8
-    foreach node [array names span] {
+    set extent {}
+    foreach node $nodes {
         set ys [lsort -real $span($node)]
-        vwire metal4 $x_jumper($node) [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.5
+        vwire metal4 $x_jumper($name,$node) [expr {[lindex $ys 0] - 0.25}] [expr {[lindex $ys end] + 0.25}] 0.5
+        lappend extent {*}$ys
     }
+    set extent [lsort -real $extent]
+    vwire metal4 $x_jumper_vss [expr {$y_vss - 0.25}] [expr {[lindex $extent end] + 0.25}] 0.5
+    via via3 $x_jumper_vss $y_vss
 
     # R_L LOADS, a dummy on each side
     # Tops to the outputs, bottoms to VDD.
@@ -366,9 +379,10 @@ proc adder {name} {
 
 # MULTIPLIER UNITS
 # Gate contacts below, even strips joined above in metal1, odd strips joined
-# in metal2 at their bus height. nets: even odd gate, or "dummy".
+# in metal2 at their bus height. nets: even odd gate, or "dummy". A unit with
+# side -1 is wired as its mirror image, even nets on the strips from the right.
 
-proc mos_unit {def w l nf x y nets rowbus} {
+proc mos_unit {def w l nf x y nets rowbus {side 1}} {
     place $def $x $y
     set fw [expr {double($w) / $nf}]
     set bottom [expr {$y - $fw / 2.0 + 0.155}]
@@ -377,16 +391,21 @@ proc mos_unit {def w l nf x y nets rowbus} {
     set first [expr {$x + [finger_x $l $nf 0] - $pad}]
     set last [expr {$x + [finger_x $l $nf [expr {$nf - 1}]] + $pad}]
     rect metal1 $first [expr {$bottom - 0.39}] $last [expr {$bottom - 0.16}]
+    set strip {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend strip [expr {$x + $side * [strip_x $l $nf $k]}]
+    }
     for {set k 0} {$k <= $nf} {incr k 2} {
-        set xs [expr {$x + [strip_x $l $nf $k]}]
+        set xs [lindex $strip $k]
         rect metal1 [expr {$xs - 0.115}] $top [expr {$xs + 0.115}] [expr {$top + 0.39}]
     }
-    set x_even [expr {$x + [strip_x $l $nf 0]}]
-    set x_even_last [expr {$x + [strip_x $l $nf [expr {2 * ($nf / 2)}]]}]
-    rect metal1 [expr {$x_even - 0.115}] [expr {$top + 0.14}] [expr {$x_even_last + 0.115}] [expr {$top + 0.39}]
+    set x_even [lindex $strip 0]
+    set x_even_last [lindex $strip [expr {2 * ($nf / 2)}]]
+    rect metal1 [expr {min($x_even, $x_even_last) - 0.115}] [expr {$top + 0.14}] \
+        [expr {max($x_even, $x_even_last) + 0.115}] [expr {$top + 0.39}]
 
     if {$nets eq "dummy"} {
-        rect metal1 [expr {$x_even - 0.115}] [expr {$bottom - 0.39}] [expr {$x + [strip_x $l $nf $nf] + 0.115}] [expr {$top + 0.39}]
+        rect metal1 [expr {$x_even - 0.115}] [expr {$bottom - 0.39}] [expr {[lindex $strip $nf] + 0.115}] [expr {$top + 0.39}]
         set nets {VSS {} {}}
     }
     lassign $nets even odd gate
@@ -397,13 +416,13 @@ proc mos_unit {def w l nf x y nets rowbus} {
     if {$odd ne ""} {
         set y_odd [dict get $rowbus $odd]
         for {set k 1} {$k <= $nf} {incr k 2} {
-            via via1 [expr {$x + [strip_x $l $nf $k]}] $y_odd
+            via via1 [lindex $strip $k] $y_odd
         }
-        hwire metal2 [expr {$x + [strip_x $l $nf 1]}] [expr {$x + [strip_x $l $nf [expr {$nf - ($nf % 2 == 0)}]]}] $y_odd 0.38
-        via via2 [expr {$x + [strip_x $l $nf 1]}] $y_odd
+        hwire metal2 [lindex $strip 1] [lindex $strip [expr {$nf - ($nf % 2 == 0)}]] $y_odd 0.38
+        via via2 [lindex $strip 1] $y_odd
     }
     if {$gate ne ""} {
-        set x_gate [expr {$x + [finger_x $l $nf [expr {$nf / 2}]]}]
+        set x_gate [expr {$x + $side * [finger_x $l $nf [expr {$nf / 2}]]}]
         set y_gate [expr {$bottom - 0.35}]
         via via1 $x_gate $y_gate
         vwire metal2 $x_gate $y_gate [dict get $rowbus $gate] 0.3
@@ -504,11 +523,24 @@ proc multiplier {name} {
     set lower {dummy {sl1 dq1 lgp} {sl2 dq2 lgn} {sl2 dq2 lgn} {sl1 dq1 lgp} dummy}
     set quad {dummy {dq1 OUTP ugp} {dq1 OUTN ugn} {dq2 OUTP ugn} {dq2 OUTN ugp}
               {dq2 OUTN ugp} {dq2 OUTP ugn} {dq1 OUTN ugn} {dq1 OUTP ugp} dummy}
+
+    # The outputs swap heights at x_mid, so that each runs half its length
+    # next to the ug buses and half next to the dq buses, which all span the
+    # row. Every second quad unit is wired mirrored, so that an output strip at
+    # the edge of a unit never faces a dq strip of its neighbour, which would
+    # couple one output to one dq line only.
+    set bus_q_right [dict merge $bus_q [list OUTP [dict get $bus_q OUTN] OUTN [dict get $bus_q OUTP]]]
     foreach row [list $lower $quad] y [list $y_lower $y_quad] buses [list $bus_l $bus_q] {
         set n [llength $row]
+        set is_quad [expr {$row eq $quad}]
         for {set k 0} {$k < $n} {incr k} {
             set x [expr {$x_mid + ($k - ($n - 1) / 2.0) * $unit_pitch}]
-            mos_unit $unit $unit_w 0.5 5 $x $y [lindex $row $k] $buses
+            set nets [lindex $row $k]
+            set unit_buses $buses
+            set side 1
+            if {$is_quad && $x > $x_mid} {set unit_buses $bus_q_right}
+            if {$is_quad && $k % 2 == 0 && $nets ne "dummy"} {set side -1}
+            mos_unit $unit $unit_w 0.5 5 $x $y $nets $unit_buses $side
         }
     }
     set quad_span [expr {5 * $unit_pitch}]
@@ -534,12 +566,24 @@ proc multiplier {name} {
             $bus_q dq1 [expr {$x_mid - $quad_span}] [expr {$x_mid + $quad_span}] \
             $bus_q dq2 [expr {$x_mid - $quad_span}] [expr {$x_mid + $quad_span}] \
             $bus_q VSS $x_mult_vss [expr {$x_mid + $quad_span + 3}] \
-            $bus_q OUTP [expr {$x_mid - $quad_span}] [expr {$x_mult_out(OUTP) + 0.25}] \
-            $bus_q OUTN [expr {$x_mid - $quad_span}] [expr {$x_mult_out(OUTN) + 0.25}] \
-            $bus_q ugp [dict get $x_gate ugp] [expr {$x_mid + 20.1}] \
-            $bus_q ugn [dict get $x_gate ugn] [expr {$x_mid + 20.1}]] {
+            $bus_q OUTP [expr {$x_mid - $quad_span}] $x_mid \
+            $bus_q OUTN [expr {$x_mid - $quad_span}] [expr {$x_mid - 0.75}] \
+            $bus_q_right OUTP $x_mid [expr {$x_mult_out(OUTP) + 0.25}] \
+            $bus_q_right OUTN [expr {$x_mid + 0.75}] [expr {$x_mult_out(OUTN) + 0.25}] \
+            $bus_q ugp [dict get $x_gate ugp] [expr {$x_mid + $quad_span}] \
+            $bus_q ugn [dict get $x_gate ugn] [expr {$x_mid + $quad_span}]] {
         hwire metal3 $from $to [dict get $buses $net] 0.5
     }
+
+    # output crossing: OUTP steps up in metal3, OUTN passes it in metal4
+    set y_low [dict get $bus_q OUTP]
+    set y_high [dict get $bus_q OUTN]
+    vwire metal3 $x_mid [expr {$y_low - 0.25}] [expr {$y_high + 0.25}] 0.5
+    foreach x [list [expr {$x_mid - 1.0}] [expr {$x_mid + 1.0}]] y [list $y_high $y_low] {
+        via via3 $x $y
+        vwire metal4 $x [expr {min($y, $y_quad) - 0.25}] [expr {max($y, $y_quad) + 0.25}] 0.5
+    }
+    hwire metal4 [expr {$x_mid - 1.25}] [expr {$x_mid + 1.25}] $y_quad 0.5
     foreach net {sl1 sl2} {
         vwire metal4 $jumper($net) [dict get $bus_t $net] [dict get $bus_l $net] 0.8
         via via3 $jumper($net) [dict get $bus_t $net]
@@ -563,9 +607,10 @@ proc multiplier {name} {
             stack $x [dict get $bus_q VSS] metal3
             continue
         }
+        set y_out [dict get [expr {$x > $x_mid ? $bus_q_right : $bus_q}] $net]
         stack [expr {$x - 1.5}] [expr {$y_rm - $end}] metal4
-        vwire metal4 [expr {$x - 1.5}] [expr {$y_rm - $end}] [dict get $bus_q $net] 0.8
-        via via3 [expr {$x - 1.5}] [dict get $bus_q $net]
+        vwire metal4 [expr {$x - 1.5}] [expr {$y_rm - $end}] $y_out 0.8
+        via via3 [expr {$x - 1.5}] $y_out
         stack [expr {$x + 1.5}] [expr {$y_rm + $end}] metal3
     }
     hwire metal3 [expr {$x_mid - 3.8 + 1.25}] [expr {$x_rm_vdd + 0.25}] [expr {$y_rm + $end}] 0.5
@@ -636,7 +681,7 @@ proc multiplier {name} {
 
     # OUTPUTS
     foreach net {OUTP OUTN} {
-        set y [dict get $bus_q $net]
+        set y [dict get $bus_q_right $net]
         via via3 $x_mult_out($net) $y
         vwire metal4 $x_mult_out($net) $y $y_top 0.8
     }
