@@ -90,7 +90,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 16
      - The input feedthrough under mismatch was -29 dBc on average and -24 dBc at worst, while CI sees only the nominal figure.
      - stretch row, and 2f purity in silicon
-     - Recorded after every multiplier change. Without degeneration the 30 seeds give -29.7 dBc mean and -23.4 dBc worst on the schematic, and -26.7 dBc mean and -20.4 dBc worst with the core extracted, whose own nominal feedthrough is -54 dBc. The worst seed keeps 20.4 dB of 2f purity against the function's 20 dB. Not met, listed in signoff/pending.
+     - Recorded after every multiplier change. Without degeneration the 30 seeds give -29.7 dBc mean and -23.4 dBc worst on the schematic, and -26.7 dBc mean and -20.6 dBc worst with the core extracted, whose own nominal feedthrough is -67 dBc. The worst seed keeps 20.6 dB of 2f purity against the function's 20 dB. Not met, listed in signoff/pending.
      - the 30-seed run's feedthrough, in the README.
    * - 17
      - No crossing had been run.

@@ -86,7 +86,7 @@ Phase error of +1.8 deg and feedthrough of -54 dBc from the layout
    - The diagonal adders' tail nodes carry more wiring per unit than the axis adders'. Their five make-up positions belong to the main pair, so the make-up buses and jumpers hang on sa and sb (227 fF to VSS, VBN and VCM against about 14 fF a node on the axis adders), and jumper scb1 (sb1) runs beside sa2 with 6.3 fF between them. The extra capacitance across R_E gives the I path's adders more phase lead. Removing the opposite-side coupling and a fifth of the diagonal tails' ground capacitance in the netlist took the error to +0.04 deg.
    - In each multiplier's quad row, OUTP has ugp as its next bus and OUTN has dq1, so the outputs couple unequally to the gate and source nets of the quads (ugp 4.03 against 2.76 fF, dq1 6.05 against 7.35 fF). Averaging those couplings took the feedthrough to -65 dBc, and to -69 dBc with the tail fix.
 
-   The fix for the next drawing is to tie the diagonal adders' extra tail fingers to the main bus inside the tail row and drop their make-up buses, to keep the two sides' tail jumpers apart, and to order or shield the quad row's buses so that each output sees ugp and ugn, and dq1 and dq2, alike. It is not drawn yet, and the trim removes the phase error meanwhile (code 11).
+   The diagonal adders' extra tail fingers now join the main bus inside the tail row, their make-up buses and jumpers are gone, and a VSS line in metal4 separates the two sides' jumpers. In the quad rows OUTP and OUTN swap heights at the middle, the gate buses run the whole row like the source buses, and every second unit is wired as its mirror image, so each output couples to both halves within 0.1 fF. The extracted core now gives +0.43 deg and -67.4 dBc at tt, and the trim picks code 15. The phase error stopped short of the netlist trial's +0.04 deg because dropping the buses also cut couplings that the trial had held, among them those from the tails to the adder outputs.
 
 Six minutes a transient on the extraction
    Magic extracts every finger as its own device, so the core came out with 1,044 transistors against 64 schematic instances, and one whole-circuit transient took about 6 minutes of CPU. Our own extraction (layout/extract.tcl) keeps the same capacitance, and layout/merged_netlist.py merges fingers that share all their nets into one device with m and mult set to their count, with the junction areas summed and split evenly so that each net keeps its total. On the first drawn core the merged netlist gave 4.42 and 4.40 mVp in the core bench against 4.39 and 4.38 mVp finger by finger, in 11 s of analysis against 155 s. The balance read 0.053 dB merged, 0.034 dB from our finger-by-finger extraction and 0.007 dB from signoff's flat one, so figures below about 0.05 dB are not resolved by the extraction.
@@ -116,7 +116,7 @@ On the extracted core the same target is missed, because the wiring costs about 
 
 - first drawn core, adders as 34 unit columns: about 10 dB lost, 136 mVp at tt.
 - compact adders: 151 mVp at ff_hot, 228 at tt, 322 at ss_cold. A phase-shifter load 15 % higher on top of this gave 163 mVp at ff_hot, 0.7 dB for 15 % less headroom at ss_cold, and was not kept.
-- multipliers beside their adders: 172 mVp at ff_hot, 261 at tt, 370 at ss_cold and 154 at ff, 1.62 V, 85 C (203 MHz). Missed, and listed in signoff/pending.
+- multipliers beside their adders: 172 mVp at ff_hot, 261 at tt, 370 at ss_cold and 154 at ff, 1.62 V, 85 C (203 MHz); with the tail wiring and quad buses balanced, 172, 261, 369 and 153. Missed, and listed in signoff/pending.
 - adders at 25 % less R_L and R_E (same gain ratio, a higher output pole), tried on the schematic with the extracted loads added (96 fF on each adder output, 145 fF on each input phase): 302 mVp at tt against 290, and 183 at ff_hot against 189. Not kept.
 
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.

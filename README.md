@@ -24,23 +24,23 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass / pass / pass | pass / pass / pass | | doubler |
 | Supply current (mA) | at most 6.5 at tt | 5.93 / 5.37 / 6.61 | 5.93 / 5.37 / 6.62 | 5.92, 3-sigma 5.60 to 6.24 | doubler |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 414 / 576 / 266 | 261 / 370 / 172* | 261, 3-sigma 250 to 272 | doubler |
-| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.06 | +1.76 / +2.00 / +1.47 | sigma 0.43 (schematic 0.38) | doubler, samples |
-| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.019 / +0.029 | -0.030 / -0.027 / -0.030 | sigma 0.040 (schematic 0.045) | doubler, samples |
-| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.1 / -78.2 | -54.4 / -54.6 / -54.0 | mean -26.7, worst -20.4* (schematic -29.7, -23.4) | doubler, samples |
-| Trim reach below code 16 (deg) | at least 4 | 5.75 / 6.93 / 4.97 | 5.83 / 7.01 / 5.03 | | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.39 / 6.51 / 4.66 | 5.45 / 6.55 / 4.70 | | trim |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 414 / 576 / 266 | 261 / 369 / 172* | 260, 3-sigma 249 to 271 | doubler |
+| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.06 | +0.43 / +0.48 / +0.36 | mean +0.37, sigma 0.42 (schematic 0.38) | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.019 / +0.029 | -0.002 / -0.003 / -0.002 | sigma 0.040 (schematic 0.045) | doubler, samples |
+| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.1 / -78.2 | -67.4 / -66.1 / -69.6 | mean -26.7, worst -20.6* (schematic -29.7, -23.4) | doubler, samples |
+| Trim reach below code 16 (deg) | at least 4 | 5.75 / 6.93 / 4.97 | 5.83 / 7.00 / 5.03 | | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.39 / 6.51 / 4.66 | 5.46 / 6.56 / 4.71 | | trim |
 | Largest step at the major carries (deg) | at most 0.5 | 0.358 / 0.429 / 0.310 | 0.364 / 0.436 / 0.314 | | trim |
-| Smallest step (deg) | at least 0 | 0.357 / 0.428 / 0.310 | 0.363 / 0.434 / 0.313 | | trim |
-| Chosen code | | 16 / 16 / 16 | 11 / 11 / 11 | | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.048 / 0.049 / 0.064 | 0.054 / 0.192 / 0.091 | | trim |
-| Sideband rejection after trim (dB) | at least 38 | 55.6 / 58.0 / 54.9 | 65.7 / 54.1 / 60.4 | | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.004 / 0.024 / 0.011 | | trim |
-| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.033 / 0.030 / 0.032 | | core |
+| Smallest step (deg) | at least 0 | 0.357 / 0.428 / 0.310 | 0.363 / 0.435 / 0.313 | | trim |
+| Chosen code | | 16 / 16 / 16 | 15 / 15 / 15 | | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.048 / 0.049 / 0.064 | 0.067 / 0.046 / 0.048 | | trim |
+| Sideband rejection after trim (dB) | at least 38 | 55.6 / 58.0 / 54.9 | 63.9 / 65.5 / 67.2 | | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.004 / 0.008 / 0.005 | | trim |
+| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.005 / 0.005 / 0.005 | | core |
 
-The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.43 deg. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
+The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.42 deg. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
 
-The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds a systematic phase error of +1.5 to +2.0 deg, which the trim removes at code 11 at every corner, and input feedthrough of -54 dBc, which the 30 seeds spread to -20.4 dBc at worst. That leaves 20.4 dB of 2f purity against the function's 20 dB.
+The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
 
 One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 438 s of wall time on 8 cores.
 
@@ -50,20 +50,20 @@ Output over temperature follows from the multiplier without degeneration, whose 
 
 | Crossing | Process, R and C | VDD (V) | Temp (C) | Schematic output at 200.5 / 203 MHz (mVp) | Extracted output (mVp) | Extracted phase error at code 16 (deg) | Extracted current (mA) |
 |---|---|---|---|---|---|---|---|
-| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 208 / 203 | +1.99 / +2.01 | 5.83 |
-| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 154* | +1.42 / +1.43 | 6.41 |
-| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 277 / 272 | +1.44 / +1.46 | 5.91 |
-| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 297 / 291 | +1.48 / +1.50 | 6.13 |
-| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 413 / 405 | +2.01 / +2.03 | 5.54 |
-| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 241 / 236 | +2.02 / +2.05 | 6.00 |
-| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 250 / 244 | +1.73 / +1.75 | 5.83 |
-| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +1.73 / +1.75 | 6.09 |
-| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 290 / 284 | +1.29 / +1.30 | 5.84 |
-| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +1.24 / +1.26 | 6.36 |
-| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 197* / 192* | +2.17 / +2.20 | 5.88 |
-| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 226 / 221 | +2.20 / +2.23 | 6.05 |
+| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 207 / 202 | +0.49 / +0.50 | 5.83 |
+| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 153* | +0.35 / +0.35 | 6.41 |
+| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 277 / 272 | +0.35 / +0.35 | 5.91 |
+| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 297 / 291 | +0.35 / +0.35 | 6.13 |
+| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 412 / 404 | +0.47 / +0.48 | 5.54 |
+| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 241 / 235 | +0.49 / +0.50 | 6.00 |
+| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 250 / 244 | +0.43 / +0.43 | 5.83 |
+| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +0.43 / +0.43 | 6.09 |
+| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 290 / 284 | +0.31 / +0.32 | 5.84 |
+| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +0.31 / +0.31 | 6.36 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 196* / 192* | +0.50 / +0.51 | 5.88 |
+| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 226 / 220 | +0.50 / +0.50 | 6.05 |
 
-Every crossing keeps the function on both views, with the imbalance between -0.017 and -0.042 dB on the extracted core. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+Every crossing keeps the function on both views, with the imbalance between -0.010 and +0.005 dB on the extracted core. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
 `make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection on both views.
 
@@ -96,11 +96,11 @@ On the schematic the untrimmed errors are small, so five of the eight seeds keep
 
 The whole circuit meets every transistor row of the specification at every corner with its core drawn and extracted, and the drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. These design targets are missed and stand in signoff/pending:
 
-- Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 370 mVp.
-- Input feedthrough under mismatch: -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
+- Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 369 mVp.
+- Input feedthrough under mismatch: -26.7 dBc on average and -20.6 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
 - Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
-- The drawn core's own asymmetry: +1.5 to +2.0 deg of phase error and -54 dBc of feedthrough, traced to the diagonal adders' tail wiring and the bus order in the quad rows (doc/failures.rst). The trim removes the phase error.
+- The drawn core's own phase error: +0.36 to +0.48 deg, after the diagonal adders' tail wiring and the quad rows' buses were balanced (doc/failures.rst). The trim removes it.
 
 Not built yet: the real-number model and its agreement bench, the trim logic and its flow, the datasheet, and the planted faults that guard them. Each stands in signoff/pending.
 
