@@ -81,7 +81,7 @@ Ten decibels lost to wiring
    The adders were redrawn as compact rows of fingers beside one bank of R_E units at the generator's pitch, with the upper adder flipped so that both face the input channel. The P nets fell to 141 to 149 fF and the core bench to a 5.4 dB loss. The multipliers then moved beside their own adders, with their coupling capacitors in one column next to the adder outputs and gate buses of 40 to 54 um in place of 168 um. The real load on each adder output is now about 96 fF (a further 96 fF of metal lies over the coupling capacitor's own plate and is in parallel with it), the core is 401 by 190 um, and the core bench loses 4.1 dB (9.0 against 14.5 mVp at tt). Most of what is left sits inside the adders' own rows.
 
 Phase error of +1.8 deg and feedthrough of -54 dBc from the layout
-   The extracted core gives +1.76 deg of untrimmed phase error and -54.4 dBc of input feedthrough at tt, against -0.05 deg and -74.7 dBc on the schematic. The I and Q halves are exact copies (every capacitor pair within 0.01 fF), so neither comes from the mirror. Removing classes of wiring capacitors from the extraction, and a small-signal leave-one-out over every capacitor pair, found two causes:
+   The third drawing gave +1.76 deg of untrimmed phase error and -54.4 dBc of input feedthrough at tt, against -0.05 deg and -74.7 dBc on the schematic. The I and Q halves are exact copies (every capacitor pair within 0.01 fF), so neither comes from the mirror. Removing classes of wiring capacitors from the extraction, and a small-signal leave-one-out over every capacitor pair, found two causes:
 
    - The diagonal adders' tail nodes carry more wiring per unit than the axis adders'. Their five make-up positions belong to the main pair, so the make-up buses and jumpers hang on sa and sb (227 fF to VSS, VBN and VCM against about 14 fF a node on the axis adders), and jumper scb1 (sb1) runs beside sa2 with 6.3 fF between them. The extra capacitance across R_E gives the I path's adders more phase lead. Removing the opposite-side coupling and a fifth of the diagonal tails' ground capacitance in the netlist took the error to +0.04 deg.
    - In each multiplier's quad row, OUTP has ugp as its next bus and OUTN has dq1, so the outputs couple unequally to the gate and source nets of the quads (ugp 4.03 against 2.76 fF, dq1 6.05 against 7.35 fF). Averaging those couplings took the feedthrough to -65 dBc, and to -69 dBc with the tail fix.

@@ -42,7 +42,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 438 s of wall time on 8 cores.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 687 s of wall time on 8 cores while the trim-mismatch run shared the machine, and 438 s alone on the previous drawing of the core.
 
 ### Corners, crossings and mismatch
 
@@ -69,16 +69,16 @@ Every crossing keeps the function on both views, with the imbalance between -0.0
 
 | Seed | Schematic: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted imbalance, 100 to 400 mVp (dB) |
 |---|---|---|---|
-| 101 | +0.185, 16, +0.185, 47.2 | +1.850, 11, +0.013, 63.5 | 0.012 |
-| 102 | -0.032, 16, -0.032, 50.4 | +1.579, 12, +0.125, 58.3 | 0.009 |
-| 103 | +0.179, 16, +0.179, 47.1 | +1.571, 12, +0.104, 54.1 | 0.042 |
-| 104 | +0.254, 15, -0.089, 45.4 | +0.977, 13, -0.103, 61.0 | 0.008 |
-| 105 | +0.179, 16, +0.179, 49.8 | +1.663, 12, +0.150, 53.8 | 0.027 |
-| 106 | +0.027, 16, +0.027, 50.4 | +1.388, 12, -0.030, 57.1 | 0.029 |
-| 107 | -0.427, 17, -0.054, 56.7 | +1.807, 11, -0.054, 66.4 | 0.039 |
-| 108 | -0.326, 17, +0.029, 57.8 | +1.470, 12, -0.001, 51.4 | 0.046 |
+| 101 | +0.185, 16, +0.185, 47.2 | +0.526, 15, +0.173, 55.5 | 0.012 |
+| 102 | -0.032, 16, -0.032, 50.4 | +0.248, 15, -0.116, 59.7 | 0.003 |
+| 103 | +0.179, 16, +0.179, 47.1 | +0.260, 15, -0.083, 55.7 | 0.038 |
+| 104 | +0.254, 15, -0.089, 45.4 | -0.364, 17, -0.010, 81.0 | 0.005 |
+| 105 | +0.179, 16, +0.179, 49.8 | +0.335, 15, -0.046, 57.8 | 0.021 |
+| 106 | +0.027, 16, +0.027, 50.4 | +0.057, 16, +0.057, 56.4 | 0.029 |
+| 107 | -0.427, 17, -0.054, 56.7 | +0.468, 15, +0.097, 61.4 | 0.044 |
+| 108 | -0.326, 17, +0.029, 57.8 | +0.133, 16, +0.133, 50.7 | 0.047 |
 
-On the schematic the untrimmed errors are small, so five of the eight seeds keep code 16 and the search corrects only three. On the extracted core the layout's +1.5 deg moves every seed to codes 11 to 13, and the worst trimmed error is 0.150 deg with at least 51.4 dB of rejection.
+On the schematic five of the eight seeds keep code 16 and the search corrects only three. On the extracted core the layout's +0.43 deg moves six seeds to codes 15 and 17, and the worst trimmed error is 0.173 deg with at least 50.7 dB of rejection.
 
 `make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. The largest contributors to the I/Q imbalance sigma are the phase shifter (0.026 dB, its tails, main pairs and R_O), each multiplier (0.021 to 0.023 dB, its quads and R_M) and each adder (0.011 to 0.013 dB, R_L, R_E and tails). Their root sum is 0.047 dB against 0.045 dB from the 30 seeds. The quads lead the phase sigma at about 0.24 deg per multiplier. Larger quads made the imbalance worse (0.078 dB), and R_M and R_O as two parallel strips with the adder R_E at 0.69 um took it from 0.045 to 0.041 dB for 2 % of output, which we did not take.
 
