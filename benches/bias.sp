@@ -12,9 +12,9 @@ IREF vdd iref pwl(0 0 {ramp} 20u)
 XB iref vbn vbc vbm vcm vb_lower vb_upper vdd 0 bias
 
 * GATE LOADS
-* tail gates of the whole IP, estimated from their areas
-CVBN vbn 0 4p
-CVBM vbm 0 4p
+* tail gates of the whole IP at 2/3 of C_ox: 1,715 um2 on VBN (adder tails, DAC units), 436 um2 on VBM
+CVBN vbn 0 10p
+CVBM vbm 0 3p
 CVBC vbc 0 2p
 
 .tran 1n 2u 0 5n uic

@@ -9,7 +9,7 @@ XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 
 * VBN LINE
 * gates draw no current, so VBN equals the diode voltage
-* the 4 pF of tail gates on VBN already filters it, and IREF must slew that charge at start-up
+* the 10 pF of tail gates on VBN already filters it, and IREF must slew that charge at start-up
 XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 
 * PMOS DISTRIBUTION

@@ -45,6 +45,9 @@ DAC headroom of 61 mV at ss_cold
 Bias
 ----
 
+Gate load of the bias bench too low
+   The bench put 8 pF of tail gates on VBN, and moving the multiplier and phase-shifter tails to VBM first cut it to 4 pF. Counted from the areas at two thirds of C_ox, VBN carries about 10 pF (1,715 um2 of adder tails and DAC units) and VBM about 3 pF (436 um2). With those loads every bias node settles in 0.86 to 0.93 us over the corners, against 0.51 to 0.58 us with the low estimate, inside the 1 us the plan allows.
+
 Start-up of 0.87 us
    A 20 kOhm filter between the reference diode and the VBN line, with 8 pF of tail gates behind it, set a 180 ns time constant. The resistor is 2 kOhm and the MIM on VBN is gone, because the tail gates already filter the line. IREF must still slew their charge, so every node settles in 0.75 to 0.82 us over the corners.
 

@@ -6,7 +6,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 |---|---|---|---|
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
-| bias | supply and IREF rising together over 100 ns | 4 pF on VBN and on VBM, 2 pF on VBC (tail gates) | bias voltages, settle_us (2 mV band), current |
+| bias | supply and IREF rising together over 100 ns | 10 pF on VBN, 3 pF on VBM, 2 pF on VBC (tail gates) | bias voltages, settle_us (2 mV band), current |
 | filter | 200 mVp from 50 ohm a leg, AC | four adders and both multipliers | V0 and V90 amplitude, quadrature phase and ratio |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
@@ -27,7 +27,7 @@ Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circ
 |---|---|---|---|
 | bias: VBN, VBM, VCM (V) | 0.788, 0.809, 1.023 | 0.819, 0.818, 1.069 | 0.756, 0.806, 0.966 |
 | bias: VB_LOWER, VB_UPPER (V) | 1.181, 1.567 | 1.159, 1.454 | 1.212, 1.671 |
-| bias: settling after power-up (us) | 0.54 | 0.58 | 0.51 |
+| bias: settling after power-up (us) | 0.90 | 0.93 | 0.86 |
 | filter: V0, V90 (mVp) | 77.8, 77.8 | 78.6, 78.7 | 77.2, 77.2 |
 | filter: V90 against V0 (deg, dB) | 90.36, +0.005 | 90.38, +0.012 | 90.27, -0.002 |
 | adder at 400 mVp: A0, A90 (mVp) | 193, 172 | 193, 169 | 191, 174 |
