@@ -42,7 +42,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 687 s of wall time on 8 cores while the trim-mismatch run shared the machine, and 438 s alone on the previous drawing of the core.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 444 s of wall time on 8 cores.
 
 ### Corners, crossings and mismatch
 
