@@ -4,7 +4,8 @@ CONFIG := signoff/doubler.toml
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot
+.PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
+	datasheet flow
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -75,3 +76,18 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout_plot.py
+
+# DATASHEET CURVES
+# the model and the trim search at every corner and the 32-code match at tt, then the plots
+DATASHEET := build/datasheet
+
+datasheet:
+	$(SIGNOFF) sim $(CONFIG) model -j 2 --out $(DATASHEET)/model
+	$(SIGNOFF) sim $(CONFIG) trim -j 2 --out $(DATASHEET)/trim
+	$(SIGNOFF) sim $(CONFIG) model_match --corner tt --out $(DATASHEET)/model_match
+	$(PYTHON) doc/plots/datasheet_plots.py $(DATASHEET)
+
+# LOGIC FLOW
+# trim_control through the stock OpenROAD flow into build/flow, as the flow bench runs it
+flow:
+	$(PYTHON) flow/flow.py

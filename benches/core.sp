@@ -47,22 +47,26 @@ CLIN ioutn 0 100f
 CLQP qoutp 0 100f
 CLQN qoutn 0 100f
 
-.save v(mip) v(min) v(mqp) v(mqn)
+.save v(mip) v(min) v(mqp) v(mqn) v(p0) v(p90) v(p180) v(p270) v(ioutp) v(ioutn) v(qoutp) v(qoutn)
 .tran 5p {(settle_cycles+fit_cycles)/(fin_mhz*1e6)} 0 20p
 
 .control
 set wr_singlescale
 set wr_vecnames
-foreach drive 100 400
+foreach drive 100 200 400
   alterparam ain_mvp = $drive
   reset
   run
   let vi = v(mip) - v(min)
   let vq = v(mqp) - v(mqn)
+  let v0 = v(p0) - v(p180)
+  let v90 = v(p90) - v(p270)
+  let vo_i = v(ioutp) - v(ioutn)
+  let vo_q = v(qoutp) - v(qoutn)
   let fin = 0*time + fin_hz
   let cycles = 0*time + window_cycles
   let drive_mvp = 0*time + $drive
-  wrdata core_{$drive}.dat vi vq fin cycles drive_mvp
+  wrdata core_{$drive}.dat vi vq v0 v90 vo_i vo_q fin cycles drive_mvp
   rusage time
   destroy all
 end

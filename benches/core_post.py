@@ -4,9 +4,9 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
-from measure.sinefit import MeasureError, fit_harmonics, read_wrdata
+from measure.sinefit import MeasureError, fit_harmonics, phase_error_deg, read_wrdata
 
-DRIVES_MVP = (100, 400)
+DRIVES_MVP = (100, 200, 400)
 
 
 def main():
@@ -15,7 +15,7 @@ def main():
     for drive in DRIVES_MVP:
         path = os.path.join(folder, f"core_{drive}.dat")
         try:
-            data = read_wrdata(path, ["time", "vi", "vq", "fin", "cycles", "drive_mvp"])
+            data = read_wrdata(path, ["time", "vi", "vq", "v0", "v90", "fin", "cycles", "drive_mvp"])
             if data["drive_mvp"][0] != drive:
                 raise MeasureError(f"{path}: written at {data['drive_mvp'][0]:g} mVp, not {drive}")
             fin = float(data["fin"][0])
@@ -33,7 +33,9 @@ def main():
             return 1
         imbalance = 20 * math.log10(amplitude_i / amplitude_q)
         worst = max(worst, abs(imbalance))
+        error = phase_error_deg(fit_i["phase_deg"][2], fit_q["phase_deg"][2])
         print(f"imbalance_{drive}mv_db = {imbalance:.5g}")
+        print(f"phase_error_{drive}mv_deg = {error:.5g}")
         print(f"a2_i_{drive}mv_mvp = {amplitude_i * 1e3:.5g}")
         print(f"a2_q_{drive}mv_mvp = {amplitude_q * 1e3:.5g}")
 

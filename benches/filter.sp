@@ -1,10 +1,11 @@
-* polyphase filter bench: V0 and V90 into the four adders at fin_mhz
+* polyphase filter bench: V0 and V90 into the doubler core at fin_mhz
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 .include cells/polyphase.spice
 .include cells/adder_axis.spice
 .include cells/adder_diagonal.spice
 .include cells/multiplier.spice
+.include cells/doubler_core.spice
 .param vdd=1.8
 .param fin_mhz=201.75
 .param ain_mvp=200
@@ -24,35 +25,13 @@ RSN srcn inn 50
 * FILTER
 XPP inp inn p0 p90 p180 p270 vcm 0 polyphase
 
-* ADDERS
-XA0 p0 p180 p0 p180 a0p a0n vbn vcm vdd 0 adder_axis
-XA90 p90 p270 p90 p270 a90p a90n vbn vcm vdd 0 adder_axis
-XA45 p0 p180 p90 p270 a45p a45n vbn vdd 0 adder_diagonal
-XA135 p90 p270 p180 p0 a135p a135n vbn vdd 0 adder_diagonal
-
-* MULTIPLIERS
-XMI a45p a45n a135p a135n mip min vbm vb_lower vb_upper vdd 0 multiplier
-XMQ a0p a0n a90p a90n mqp mqn vbm vb_lower vb_upper vdd 0 multiplier
+* CORE
+* the drawn core as load, so the extracted view carries its input and wiring capacitance
+XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_upper vdd 0 doubler_core
 CMIP mip 0 120f
 CMIN min 0 120f
 CMQP mqp 0 120f
 CMQN mqn 0 120f
-
-* WIRE ESTIMATES
-* drawn cells carry none, so the schematic runs take them here: 20 fF of adder output wire and
-* 25 fF of coupling bottom plate on each multiplier port, 20 fF on each multiplier output
-CWA0P a0p 0 45f
-CWA0N a0n 0 45f
-CWA45P a45p 0 45f
-CWA45N a45n 0 45f
-CWA90P a90p 0 45f
-CWA90N a90n 0 45f
-CWA135P a135p 0 45f
-CWA135N a135n 0 45f
-CWMIP mip 0 20f
-CWMIN min 0 20f
-CWMQP mqp 0 20f
-CWMQN mqn 0 20f
 
 .ac lin 1 {fin_mhz*1e6} {fin_mhz*1e6}
 

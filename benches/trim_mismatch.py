@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from trim import DRIVE_MVP, SimulationError, freeze, trim_search
+from trim import DRIVE_MVP, TEMPLATE, SimulationError, freeze, trim_search
 from measure.sinefit import MeasureError
 from measure.trimpick import CODE_ZERO
 
@@ -58,7 +58,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/trim_mismatch")).resolve()
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
-    source = freeze(folder)
+    source = freeze(folder, [TEMPLATE])
 
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool, \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``. Where the covering part is not built yet, the row says so and the part stands in ``signoff/pending``.
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -30,38 +30,38 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 4
      - The third harmonics of axis and diagonal adders lie in anti-phase and give an I/Q error of about four times the HD3.
      - eats the imbalance margin
-     - HD3 target of -60 dB at 400 mVp with gm R_S above 2 per side. The unit reaches -63 dB on a linear load at tt, but the multiplier ports pull it to -50 dB (see doc/failures.rst). Not yet met.
-     - adder bench, hd3_db at 400 mVp; row amplitude_balance (0.031 dB worst over 100 to 400 mVp).
+     - HD3 target of -60 dB at 400 mVp with gm R_S above 2 per side. The unit reaches -63 dB on a linear load at tt, but the multiplier ports pull it to -50.6 dB at worst (ss_cold). Four attempts are in doc/failures.rst, and the target stands in signoff/pending.
+     - adder bench, hd3_db at 400 mVp; row amplitude_balance (0.007 dB worst over 100 to 400 mVp on the extracted core).
    * - 5
      - With tail currents fixed by IREF, a gm R chain is weakest at ff_hot, not at the slow corner where the limit sits.
      - fails 200 mVp at the fast crossings
-     - The phase shifter keeps its gain through corners with neutralized inputs, and vout_mvp is printed at every corner. The first cut gives 145 mVp at ff_hot against the 240 mVp target. Not yet met.
-     - doubler bench vout_mvp at every corner (row output_slow at ss_cold). The crossings run comes with the corner work and is not run yet.
+     - The multiplier and phase shifter tails sit on VBM, which rises about as T/R, and the multiplier has no degeneration (finding 13). The schematic gives 266 mVp at ff_hot and 239 mVp at the worst crossing (ff, 1.62 V, 85 C). The extracted core gives 172 and 153 mVp there, against our 200 mVp target, because the wiring costs about 4 dB. That target stands in signoff/pending.
+     - doubler bench vout_mvp at every corner (row output_slow at ss_cold); ``make crossings``, recorded in the README.
    * - 6
      - One angle per DAC unit makes all 31 model steps equal, so no model row can fail.
      - empties the model rows
-     - The phase shifter bench measures the angle of each bit alone (bit0_deg to bit4_deg). The model that sums them is not built yet.
-     - phase_shifter bench; model rows and the DAC fault are pending.
+     - The phase shifter bench measures the angle of each bit alone (bit0_deg to bit4_deg), and the model (model/quad_doubler.sv) sums the five weights. It gives a smallest step of 0.343 deg at tt where the bench measures 0.360 deg across the 15 to 16 carry, so the bits do not add exactly and the model shows it.
+     - model bench, rows model_reach_negative, model_reach_positive, model_step and model_monotonic at every corner. The planted DAC fault (bit 3 of four units) takes model_monotonic to -1.10 deg at tt. model_match bench (0.012 deg worst over the 32 codes).
    * - 7
      - A configuration of kind models runs no DRC or LVS, so a layout fault aimed at LVS cannot be caught.
      - planted fault uncaught
-     - The drawn core will get its own configuration of kind analog.
-     - pending with the layout.
+     - The drawn core has its own configuration of kind analog (``signoff/doubler_core.toml``) with its locked limits and the core bench.
+     - the planted R_E fault fails that configuration's lvs.
    * - 8
      - 110 to 150 whole-circuit transients at 60 s each, with the model match run one at a time, miss the 30-minute aim.
      - misses the CI aim
-     - The trim bench runs four simulations side by side. One transient takes 12 s of CPU at tt, and a whole signoff run takes under 3 minutes on 8 cores.
+     - The trim bench runs four simulations side by side and model_match eight. One whole-circuit transient takes 17.6 s of CPU at tt with the extracted core.
      - README (CPU time and CI wall time).
    * - 9
      - The phase sigma budget left out the multiplier and phase shifter output poles, about 0.66 deg at 2.2 % RC mismatch.
      - costs the 0.6 deg stretch
-     - R_M and R_O are 2.85 um wide units of 27 to 30 um2.
-     - rows phase_sigma (0.76 deg) and phase_sigma_stretch (missed).
+     - R_M and R_O are 5.73 um wide (finding 18), and the multiplier has no degeneration.
+     - rows phase_sigma and phase_sigma_stretch: 0.377 deg on the schematic and 0.42 deg with the core extracted, over the 30 seeds at tt.
    * - 10
      - A lower-pair offset sigma of 4.3 mV gives about -22 dBc of input-frequency feedthrough at one sigma.
      - stretch row, and purity in silicon
      - Lower pair and quads are 25 um2 each (W 50 um, L 0.5 um, regular VT), about 0.67 mV sigma.
-     - row feedthrough (nominal, -72 dBc worst corner). The 30-seed run gives -29 dBc mean and -24 dBc worst, recorded in README.
+     - row feedthrough (nominal, -66 to -70 dBc on the extracted core). The 30-seed run gives -26.7 dBc mean and -20.6 dBc worst, recorded in the README (finding 16).
    * - 11
      - Second review: with hard-switched quads I follows abs(A45) and Q follows abs(A0), so a 2 % filter amplitude error gives -0.087 dB of imbalance and 0.58 deg of phase, to first order.
      - would break amplitude_balance
@@ -70,8 +70,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 12
      - Second review: the production sweep has no handshake with the tester. Logic that takes a reading on every clock while valid stays high reads one held value for all 32 codes and keeps code 0.
      - would break trimming in production
-     - The trim logic will take one reading per request, with valid required to fall before the next code, and its bench will hold valid for several clocks. The logic is not built yet.
-     - pending with the logic.
+     - trim_control takes one reading per request. It raises request only while valid is low, takes the reading at the first edge that sees valid high, drops request there, and moves to the next code only once valid has fallen.
+     - logic bench (row logic_bench): testers with latencies of 1 to 4 clocks that hold valid up to 6 clocks past request, and a stale valid held high when the sweep starts. Every sweep takes exactly 32 readings in code order.
    * - 13
      - Review of the first circuit: with tails fixed by IREF and soft products, the output fell with temperature, 362 mVp at ss_cold, 235 at tt and 145 at ff_hot, and lower at the fast hot crossing.
      - mixer drive below 200 mVp at the hot corners

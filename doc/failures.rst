@@ -94,6 +94,24 @@ Phase error of +1.8 deg and feedthrough of -54 dBc from the layout
 Six minutes a transient on the extraction
    Magic extracts every finger as its own device, so the core came out with 1,044 transistors against 64 schematic instances, and one whole-circuit transient took about 6 minutes of CPU. Our own extraction (layout/extract.tcl) keeps the same capacitance, and layout/merged_netlist.py merges fingers that share all their nets into one device with m and mult set to their count, with the junction areas summed and split evenly so that each net keeps its total. On the first drawn core the merged netlist gave 4.42 and 4.40 mVp in the core bench against 4.39 and 4.38 mVp finger by finger, in 11 s of analysis against 155 s. The balance read 0.053 dB merged, 0.034 dB from our finger-by-finger extraction and 0.007 dB from signoff's flat one, so figures below about 0.05 dB are not resolved by the extraction.
 
+Model
+-----
+
+Command benches ran ngspice without signoff's settings
+   The command benches wrote a .spiceinit of their own into each run folder, which hid the one signoff gives its decks (ngbehavior=hsa among others). The phase shifter bench run through the model bench then read 5.816 deg for bit 4 against 5.781 deg from the same deck run by signoff, and the trim reach read 5.83 deg where it is 5.78 deg. The run folders now get signoff's .spiceinit with the thread setting added (benches/decks.py), so every deck of a command bench runs as signoff runs a deck.
+
+Core gain taken against the source
+   The core bench drives the core from 1 kOhm sources, and the extracted core's input capacitance takes about a fifth of the source amplitude. The first model took the core's gain against the source and predicted 195 mVp at tt where the whole circuit gives 261 mVp. The model now fits the core against the amplitude at its own pins, and the filter bench loads the filter with the drawn core, which gives 71.3 mVp at the core's pins for 200 mVp in (77.8 mVp with the schematic adders as load).
+
+Output at 400 mVp 2 dB high in the model
+   The model took the phase shifter's small-signal gain from its AC bench, so it missed the compression of the phase shifter at large drive and gave about 1,050 mVp at 400 mVp against 811 mVp on transistors. The phase shifter's gain and compression are now fitted from its outputs in the core bench runs, against the product that feeds it, and the core runs are driven 1.3 times harder so that the fit covers the levels that 400 mVp gives instead of extrapolating past them. The model gives 68, 264 and 820 mVp at 100, 200 and 400 mVp at tt, against 66, 261 and 812 mVp on transistors.
+
+Logic and flow
+--------------
+
+Hold slack of 0.093 ns under a 0.1 ns margin
+   The input delays have a minimum of 0 ns because the tester may switch right at the clock edge, and the routed block missed its hold margin on the reset removal path at the fast corner. HOLD_SLACK_MARGIN is 0.2 ns, and the routed block keeps 0.208 ns of hold slack.
+
 Attempts on figures still missed
 --------------------------------
 
@@ -128,3 +146,11 @@ Amplitude imbalance sigma, design target 0.07 dB (the same 30 seeds at tt):
 
 - first cut: 0.158 dB.
 - every gain resistor at 5.73 um and no degeneration in the multiplier: 0.045 dB. Met.
+
+Trim DAC headroom, design target 100 mV over V_dsat (phase_shifter bench, worst DAC device at codes 0 and 31, ss_cold):
+
+- switches scaled with the bit weight and cascodes at a sixth of the unit's density: 61 mV, with the cascodes the worst devices. The units keep 160 mV.
+- cascodes at L 2 um and 3 um (W 1 um): 54 and 46 mV.
+- cascodes at W 2 um, L 1 um and W 3 um, L 0.5 um: 43 and 53 mV.
+
+The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output common mode, less an lvt V_GS), so the stack has about 0.22 V to share over the two V_dsat. Shared evenly it would give about 110 mV each, which needs a cascode gate about 50 mV below the VBC that the phase shifter's tails use, a bias line of the DAC's own. Not built, and listed in signoff/pending.

@@ -1,0 +1,236 @@
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from decks import ROOT, SimulationError, deck_text, freeze, run_deck
+
+sys.path.insert(0, str(ROOT))
+
+from measure.sinefit import MeasureError, fit_harmonics, phase_error_deg, read_wrdata
+
+FILTER = ROOT / "benches" / "filter.sp"
+SHIFTER = ROOT / "benches" / "phase_shifter.sp"
+CORE = ROOT / "benches" / "core.sp"
+MODEL_SOURCES = [ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "model_sweep.sv"]
+CORE_DRIVES_MVP = (100, 200, 400)
+MODEL_DRIVES_MVP = (100.0, 200.0, 400.0)
+DRIVE_MVP = 200.0
+CODES = range(32)
+WORKERS = 4
+
+# The core bench's 1 kOhm sources lose about a fifth to the extracted core's input capacitance,
+# so they are raised to carry the core's pins over the levels that 100 to 400 mVp give.
+CORE_SOURCE_GAIN = 1.3
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+# BLOCK BENCHES
+
+def printed_figures(text, names, what):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{what} printed {match.group(1)} as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{what} printed no {', '.join(missing)}")
+    if not all(np.isfinite(list(found.values()))):
+        raise SimulationError(f"{what} printed a value that is not finite: {found}")
+    return found
+
+
+def filter_run(header, netlist, folder, source):
+    text = deck_text(FILTER, "filter with the core as load", {"ain_mvp": DRIVE_MVP}, header, netlist, source=source)
+    figures = printed_figures(run_deck(text, folder / "filter", "the filter bench"), ["v0_mvp", "v90_mvp"],
+                              "the filter bench")
+    return (figures["v0_mvp"] + figures["v90_mvp"]) / (2 * DRIVE_MVP)
+
+
+SHIFTER_FIGURES = ["phase_deg_code16"] + [f"bit{bit}_deg" for bit in range(5)]
+
+
+def shifter_run(header, netlist, folder, source):
+    text = deck_text(SHIFTER, "phase shifter and trim DAC", {}, header, netlist, source=source)
+    return printed_figures(run_deck(text, folder / "phase_shifter", "the phase shifter bench"), SHIFTER_FIGURES,
+                           "the phase shifter bench")
+
+
+def core_run(drive, filter_gain, header, netlist, folder, source):
+    # One drive a run, so that the three transients go side by side.
+    text = deck_text(CORE, f"core at {drive} mVp", {"filter_gain": filter_gain}, header, netlist, source=source)
+    text, count = re.subn(r"(?m)^foreach drive [\d ]+$", f"foreach drive {drive}", text)
+    if count != 1:
+        raise SimulationError("the core bench has no single drive loop to narrow")
+    run = folder / f"core_{drive}mv"
+    run_deck(text, run, f"the core bench at {drive} mVp")
+    try:
+        data = read_wrdata(run / f"core_{drive}.dat", ["time", "vi", "vq", "v0", "v90", "vo_i", "vo_q", "fin",
+                                                       "cycles"])
+        fits = {name: fit_harmonics(data["time"], data[name], float(data["fin"][0]), int(data["cycles"][0]))
+                for name in ("vi", "vq", "v0", "v90", "vo_i", "vo_q")}
+    except MeasureError as error:
+        raise SimulationError(f"core at {drive} mVp: {error}") from None
+    return {
+        "u_mvp": 500 * (fits["v0"]["amp"][1] + fits["v90"]["amp"][1]),
+        "a_i_mvp": 1e3 * fits["vi"]["amp"][2],
+        "a_q_mvp": 1e3 * fits["vq"]["amp"][2],
+        "out_i_mvp": 1e3 * fits["vo_i"]["amp"][2],
+        "out_q_mvp": 1e3 * fits["vo_q"]["amp"][2],
+        "phase_deg": phase_error_deg(fits["vi"]["phase_deg"][2], fits["vq"]["phase_deg"][2]),
+    }
+
+
+def compression_fit(drive, output, power, what):
+    # output = gain drive^power / (1 + knee drive^2) is a straight line in drive^power / output
+    # against drive^2.
+    drive = np.asarray(drive, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if not np.all(output > 0):
+        raise SimulationError(f"{what} has no 2f term at some drive")
+    slope, intercept = np.polyfit(drive ** 2, drive ** power / output, 1)
+    if not intercept > 0:
+        raise SimulationError(f"{what} does not rise with its drive")
+    return 1 / intercept, slope / intercept
+
+
+def fit_core(points):
+    # The products go as u^2 and the phase as theta0 + theta2 u^2. The phase shifter's gain and
+    # compression come from its outputs in the same runs, against the product it is fed.
+    u = np.array([point["u_mvp"] for point in points])
+    parameters = {}
+    for side in ("i", "q"):
+        product = np.array([point[f"a_{side}_mvp"] for point in points])
+        parameters[f"core_gain_{side}"], parameters[f"core_knee_{side}"] = compression_fit(
+            u, product, 2, f"core output {side.upper()}")
+        parameters[f"shifter_gain_{side}"], parameters[f"shifter_knee_{side}"] = compression_fit(
+            product, [point[f"out_{side}_mvp"] for point in points], 1, f"phase shifter output {side.upper()}")
+    slope, intercept = np.polyfit(u ** 2, [point["phase_deg"] for point in points], 1)
+    parameters["core_phase_deg"] = intercept
+    parameters["core_phase_square"] = slope
+    return parameters
+
+
+def block_parameters(header, netlist, folder, pool, source=None):
+    folder = Path(folder)
+    source = source or freeze(folder, [FILTER, SHIFTER, CORE])
+    filter_job = pool.submit(filter_run, header, netlist, folder, source)
+    shifter_job = pool.submit(shifter_run, header, netlist, folder, source)
+    filter_gain = filter_job.result()
+    core_jobs = [pool.submit(core_run, drive, CORE_SOURCE_GAIN * filter_gain, header, netlist, folder, source)
+                 for drive in CORE_DRIVES_MVP]
+    points = [job.result() for job in core_jobs]
+    shifter = shifter_job.result()
+
+    parameters = {"filter_gain": filter_gain, **fit_core(points),
+                  "shifter_phase_deg": shifter["phase_deg_code16"]}
+    parameters.update({f"bit{bit}_deg": shifter[f"bit{bit}_deg"] for bit in range(5)})
+    return parameters, points
+
+
+def write_parameters(parameters, path, points=()):
+    lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    notes = [f"# core at {point['u_mvp']:.2f} mVp: I {point['a_i_mvp']:.3f} mVp, Q {point['a_q_mvp']:.3f} mVp, "
+             f"phase {point['phase_deg']:+.4f} deg" for point in points]
+    return notes
+
+
+# MODEL
+
+def run_model(parameters, folder):
+    folder = Path(folder)
+    compiled = folder / "model_sweep.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in MODEL_SOURCES],
+                           capture_output=True, text=True)
+    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise SimulationError(f"iverilog failed on the model, see {folder}/iverilog.log")
+    done = subprocess.run(["vvp", "-n", str(compiled), f"+model_parameters={Path(parameters).resolve()}"],
+                          cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
+        raise SimulationError(f"the model stopped, see {folder}/model.log")
+    return model_table(done.stdout)
+
+
+def model_table(text):
+    lines = [line for line in text.splitlines() if line.strip() and "$finish" not in line]
+    if not lines or lines[0].split() != ["drive_mvp", "code", "phase_error_deg", "amplitude_i_mvp",
+                                         "amplitude_q_mvp", "sideband_rejection_db"]:
+        raise SimulationError("the model printed no table header")
+    table = {}
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            drive, code = float(fields[0]), int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except (ValueError, IndexError):
+            raise SimulationError(f"unreadable model line: {line!r}") from None
+        if len(values) != 4 or not all(np.isfinite(values[:3])):
+            raise SimulationError(f"unreadable model line: {line!r}")
+        table[(drive, code)] = dict(zip(("phase_error_deg", "amplitude_i_mvp", "amplitude_q_mvp",
+                                         "sideband_rejection_db"), values))
+    missing = [(drive, code) for drive in MODEL_DRIVES_MVP for code in CODES if (drive, code) not in table]
+    if missing or len(table) != len(MODEL_DRIVES_MVP) * len(CODES):
+        raise SimulationError(f"the model table lacks {len(missing)} points or holds others")
+    return table
+
+
+def trim_figures(table, drive=DRIVE_MVP):
+    phase = np.array([table[(drive, code)]["phase_error_deg"] for code in CODES])
+    steps = np.diff(phase)
+    return {
+        "reach_negative_deg": phase[16] - phase[0],
+        "reach_positive_deg": phase[31] - phase[16],
+        "step_max_deg": steps.max(),
+        "step_min_deg": steps.min(),
+        "step_min_code": int(steps.argmin()),
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parameters, points = block_parameters(header, netlist, folder, pool)
+        notes = write_parameters(parameters, folder / "model_parameters.txt", points)
+        table = run_model(folder / "model_parameters.txt", folder)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    lines = ["drive_mvp,code,phase_error_deg,amplitude_i_mvp,amplitude_q_mvp,sideband_rejection_db"]
+    lines += [f"{drive:g},{code}," + ",".join(f"{value:.6g}" for value in values.values())
+              for (drive, code), values in sorted(table.items())]
+    (folder / "model_table.csv").write_text("\n".join(lines) + "\n")
+
+    figures = trim_figures(table)
+    for name in ("reach_negative_deg", "reach_positive_deg", "step_max_deg", "step_min_deg"):
+        print(f"{name} = {figures[name]:.6g}")
+    middle = table[(DRIVE_MVP, 16)]
+    print(f"phase_error_code16_deg = {middle['phase_error_deg']:.6g}")
+    print(f"vout_code16_mvp = {min(middle['amplitude_i_mvp'], middle['amplitude_q_mvp']):.6g}")
+    best = max(CODES, key=lambda code: table[(DRIVE_MVP, code)]["sideband_rejection_db"])
+    print(f"best_code = {best}")
+    print(f"# smallest step after code {figures['step_min_code']}", file=sys.stderr)
+    for line in notes + [f"# {name} {value:.6g}" for name, value in parameters.items()]:
+        print(line, file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

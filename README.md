@@ -2,7 +2,7 @@
 
 aga-quad-doubler is a SKY130 quadrature frequency doubler for the transmit and receive LO of a MedRadio implant transceiver. It takes the 200.5 to 203 MHz differential VCO signal and delivers 401 to 406 MHz I and Q, with a 5-bit phase trim. Running the VCO an octave below the LO keeps the power amplifier from pulling it.
 
-A three-stage RC polyphase filter splits the input into V0 and V90. Four degenerated adders form 0, 45, 90 and 135 degree phases, and two Gilbert multipliers take I = A45 x A135 and Q = A0 x A90. Both multipliers therefore see ports exactly 90 degrees apart, so their compression tracks at every drive level. A cross-coupled phase shifter, steered by a binary current DAC, turns the I/Q angle by about 0.36 degrees per code around code 16.
+A three-stage RC polyphase filter splits the input into V0 and V90. Four degenerated adders form 0, 45, 90 and 135 degree phases, and two Gilbert multipliers take I = A45 x A135 and Q = A0 x A90. Both multipliers therefore see ports exactly 90 degrees apart, so their compression tracks at every drive level. A cross-coupled phase shifter, steered by a binary current DAC, turns the I/Q angle by about 0.36 degrees per code around code 16. The trim logic (rtl/trim_control.sv) runs the production sweep, and a real-number model (model/quad_doubler.sv) gives phase and amplitude against code and drive. doc/datasheet.md is the datasheet, with the production trim procedure.
 
 ```
             +-----------+ V0  +----------------+ A0   +--------------+ MQ  +---------------+
@@ -28,21 +28,41 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.06 | +0.43 / +0.48 / +0.36 | mean +0.37, sigma 0.42 (schematic 0.38) | doubler, samples |
 | Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.019 / +0.029 | -0.002 / -0.003 / -0.002 | sigma 0.040 (schematic 0.045) | doubler, samples |
 | Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.1 / -78.2 | -67.4 / -66.1 / -69.6 | mean -26.7, worst -20.6* (schematic -29.7, -23.4) | doubler, samples |
-| Trim reach below code 16 (deg) | at least 4 | 5.75 / 6.93 / 4.97 | 5.83 / 7.00 / 5.03 | | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.39 / 6.51 / 4.66 | 5.46 / 6.56 / 4.71 | | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.358 / 0.429 / 0.310 | 0.364 / 0.436 / 0.314 | | trim |
-| Smallest step (deg) | at least 0 | 0.357 / 0.428 / 0.310 | 0.363 / 0.435 / 0.313 | | trim |
+| Trim reach below code 16 (deg) | at least 4 | 5.69 / 6.81 / 4.98 | 5.78 / 6.93 / 5.03 | | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.33 / 6.39 / 4.67 | 5.41 / 6.49 / 4.71 | | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.354 / 0.421 / 0.311 | 0.360 / 0.431 / 0.314 | | trim |
+| Smallest step (deg) | at least 0 | 0.354 / 0.421 / 0.310 | 0.360 / 0.430 / 0.313 | | trim |
 | Chosen code | | 16 / 16 / 16 | 15 / 15 / 15 | | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.048 / 0.049 / 0.064 | 0.067 / 0.046 / 0.048 | | trim |
-| Sideband rejection after trim (dB) | at least 38 | 55.6 / 58.0 / 54.9 | 63.9 / 65.5 / 67.2 | | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.004 / 0.008 / 0.005 | | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.049 / 0.052 / 0.064 | 0.070 / 0.050 / 0.047 | | trim |
+| Sideband rejection after trim (dB) | at least 38 | 55.8 / 58.7 / 55.0 | 63.9 / 65.7 / 67.5 | | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.003 / 0.007 / 0.004 | | trim |
 | Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.005 / 0.005 / 0.005 | | core |
+| Model: trim reach below code 16, 32 codes (deg) | at least 4 | | 5.78 / 6.70 / 5.10 | | model |
+| Model: trim reach above code 16, 32 codes (deg) | at least 4 | | 5.44 / 6.30 / 4.79 | | model |
+| Model: largest step over 32 codes (deg) | at most 0.5 | | 0.363 / 0.421 / 0.320 | | model |
+| Model: smallest step over 32 codes (deg) | at least 0 | | 0.343 / 0.400 / 0.304 | | model |
+| Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | | 0.012 / - / - | | model_match |
+| Model against transistors, largest amplitude difference (dB) | | | 0.15 / - / - | | model_match |
+| Logic bench, failed checks | 0 | | 0 | | logic |
+| Logic reset test, unknown outputs | 0 | | 0 | | logic |
+| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.72, 0.208 | | flow |
+| Routed logic, detailed-routing violations | 0 | | 0 | | flow |
+
+The model rows sit in the extracted column because the model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The trim rows were rerun for this table on both views after the command benches took signoff's ngspice settings (doc/failures.rst), which moved the reach by up to 0.07 deg.
 
 The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.42 deg. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
 
 One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 444 s of wall time on 8 cores.
+
+### Model, logic and flow
+
+The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -1.10 deg at tt, and model_monotonic fails.
+
+model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 0) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet`). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.93 against 6.70 deg below code 16, 6.49 against 6.30 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
+
+trim_control (rtl/trim_control.sv) resets to code 16, loads a code and runs the production sweep with one tester reading per request. The logic bench (verif/) runs it against the model with seven untrimmed offsets from -3 to +3 deg, two parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly) and four tester behaviours, and checks every sweep against the best code it computes itself. The planted reset-to-15 fault gives 8 failures. The flow bench takes trim_control through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 3 minutes, and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
 ### Corners, crossings and mismatch
 
@@ -94,7 +114,7 @@ On the schematic five of the eight seeds keep code 16 and the search corrects on
 
 ## Status
 
-The whole circuit meets every transistor row of the specification at every corner with its core drawn and extracted, and the drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. These design targets are missed and stand in signoff/pending:
+The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors to 0.012 deg, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. These design targets are missed and stand in signoff/pending:
 
 - Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 369 mVp.
 - Input feedthrough under mismatch: -26.7 dBc on average and -20.6 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
@@ -102,11 +122,11 @@ The whole circuit meets every transistor row of the specification at every corne
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
 - The drawn core's own phase error: +0.36 to +0.48 deg, after the diagonal adders' tail wiring and the quad rows' buses were balanced (doc/failures.rst). The trim removes it.
 
-Not built yet: the real-number model and its agreement bench, the trim logic and its flow, the datasheet, and the planted faults that guard them. Each stands in signoff/pending.
+Only the core is drawn. The filter, phase shifter, DAC, bias and trim_control's analog-side wiring stay schematics, and the settling of the outputs after a code change has not been simulated, since the code pins are static in every bench.
 
 ## Use
 
-`signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
+`signoff` is a tool this project needs. It is installed on the project's machines and is not part of this repository. The project also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts (at $FLOW_HOME) with the sky130A PDK at $PDK_ROOT. It runs the benches at every corner and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list.
 
 ```
 make sim     # the whole circuit at typical: phase error, imbalance, amplitude, current
@@ -114,14 +134,18 @@ make layout  # the drawn core's GDS and its device-merged extraction in build/
 make check   # unit tests, the layout, then signoff run on both configurations
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make crossings`, `make trim-mismatch` and `make contributors` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make trim-mismatch` and `make contributors` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| benches/ | ngspice decks, their post scripts and the command benches (trim, trim_mismatch, filter_error, contributors, crossings) |
+| benches/ | ngspice decks, their post scripts and the command benches (trim, model, model_match, trim_mismatch, filter_error, contributors, crossings) |
+| model/ | the real-number SystemVerilog model |
+| rtl/ | trim_control, the trim logic |
+| verif/ | the logic bench, the reset test, the model sweep and the script that runs them |
+| flow/ | the OpenROAD configuration, constraints and the flow bench's script |
 | measure/ | least-squares sine fitter, I/Q figures and the trim code picker |
 | layout/ | Magic script of the drawn core, its extraction and the finger merge |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits copies, pending list |
 | tests/ | unit tests, tests/cases (made here), tests/faults (planted-bug patches) |
-| doc/ | design review table, failure notes, plots/ with the layout picture and its script |
+| doc/ | datasheet, design review table, failure notes, plots/ with the curves, the layout picture and their scripts |

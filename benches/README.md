@@ -7,17 +7,33 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
 | bias | supply and IREF rising together over 100 ns | 10 pF on VBN, 3 pF on VBM, 2 pF on VBC (tail gates) | bias voltages, settle_us (2 mV band), current |
-| filter | 200 mVp from 50 ohm a leg, AC | four adders and both multipliers | V0 and V90 amplitude, quadrature phase and ratio |
+| filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
 | phase_shifter | 60 mVp I and Q behind the multipliers' 1.2 kOhm, AC over 32 codes | 100 fF on each output | trim reach and steps, bit angles, gain, input capacitance, headroom |
 | filter_error | doubler core behind ideal quadrature sources with 2 % amplitude or phase error | as doubler | shift of imbalance and phase error at 100, 200 and 400 mVp |
-| core (signoff/doubler_core.toml) | the core alone, exact quadrature behind 1 kOhm a leg at the levels that 100 and 400 mVp at the pins give | phase shifter and DAC at code 16 | 2f amplitudes, imbalance_db |
+| core (signoff/doubler_core.toml) | the core alone, exact quadrature behind 1 kOhm a leg at the levels that 100, 200 and 400 mVp give at the filter | phase shifter and DAC at code 16 | 2f amplitudes, phase error and imbalance at each level, imbalance_db |
+| model | command: the filter, phase shifter and core benches at the corner, four runs side by side, then the model in Icarus | as those benches | model reach and steps over the 32 codes at 200 mVp, its phase error and output at code 16 |
+| model_match | command: the doubler deck at all 32 codes, eight runs side by side, and the model with the same corner's parameters | as doubler | largest phase and amplitude difference, and the code where the phase differs most |
+| logic (verif/logic.py) | Icarus: trim_control against the model and its own tester, then the reset test | | failures, unknown_outputs |
+| flow (flow/flow.py) | the stock OpenROAD flow on sky130hd, slow and fast corners | | setup_slack_ns, hold_slack_ns, route_violations |
 | trim_mismatch | the trim search at tt on mismatch seeds 101 to 108 | as doubler | each seed's untrimmed error, code, trimmed error, rejection and imbalance |
 | contributors.py | the doubler deck with one matched device stepped by its one-sigma mismatch at a time | as doubler | imbalance and phase shift per device and per block |
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
 
-The post scripts (`*_post.py`) read the waveform each deck writes and fit it with `measure/sinefit.py` over whole input cycles.
+The post scripts (`*_post.py`) read the waveform each deck writes and fit it with `measure/sinefit.py` over whole input cycles. The command benches build their decks from the same files with benches/decks.py, which puts signoff's header and netlist in place of a deck's own `.lib` and cell includes and runs each deck with signoff's own ngspice settings.
+
+## Model parameters
+
+The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet`, with the core extracted.
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| filter gain (V0 against the input) | 0.357 | 0.361 | 0.354 |
+| core product at the middle level (71 to 74 mVp of core drive), I (mVp) | 51.1 | 71.2 | 35.5 |
+| core phase error at the middle level (deg) | +0.419 | +0.471 | +0.347 |
+| phase shifter gain, small signal | 5.47 | 5.82 | 4.98 |
+| bit 0 to bit 4 (deg) | 0.363, 0.726, 1.451, 2.897, 5.781 | 0.421, 0.842, 1.682, 3.359, 6.704 | 0.320, 0.640, 1.279, 2.553, 5.095 |
 
 ## Block results
 
