@@ -153,4 +153,4 @@ Trim DAC headroom, design target 100 mV over V_dsat (phase_shifter bench, worst 
 - cascodes at L 2 um and 3 um (W 1 um): 54 and 46 mV.
 - cascodes at W 2 um, L 1 um and W 3 um, L 0.5 um: 43 and 53 mV.
 
-The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output common mode, less an lvt V_GS), so the stack has about 0.22 V to share over the two V_dsat. Shared evenly it would give about 110 mV each, which needs a cascode gate about 50 mV below the VBC that the phase shifter's tails use, a bias line of the DAC's own. Not built, and listed in signoff/pending.
+The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output common mode, less an lvt V_GS), so the stack has about 0.22 V to share over the two V_dsat. Shared evenly it would give about 110 mV each. The phase shifter's main tails show the same split: at ss_cold the cascode keeps about 50 mV and the tail device about 165 mV, while at ff_hot the tail device keeps 63 mV and the cascode about 440 mV. VBC is a diode voltage plus 20 uA across a poly resistor, so it sits highest where R is high (1.147 V at ss_cold) and lowest where R is low (1.068 V at ff_hot), while the bottom devices' V_dsat rises from 0.16 to 0.25 V between those corners. A VBC that follows the bottom devices' V_dsat (a replica of V_T + 2 V_ov in place of the resistor drop) would give both stacks about 110 mV at ss_cold and keep the tails clear at ff_hot. It changes every cascode and the reference, so it waits for a bias revision, and both targets stand in signoff/pending.

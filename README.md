@@ -54,7 +54,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 319 s and the planted fault 43 s, and `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 444 s of wall time on 8 cores.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 681 s, among them the 32-code model_match and the OpenROAD flow, and the three planted faults 68 s. `signoff run signoff/doubler_core.toml` took under 3 minutes. `.ci/run` on a clean clone with an empty HOME took 859 s of wall time on 8 cores.
 
 ### Model, logic and flow
 
@@ -118,7 +118,8 @@ The whole circuit meets every row of the specification at every corner with its 
 
 - Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 369 mVp.
 - Input feedthrough under mismatch: -26.7 dBc on average and -20.6 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
-- Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there.
+- Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there. Four cascode sizings did no better.
+- Phase shifter tail headroom: 54 mV over V_dsat at ss_cold and 63 mV at ff_hot against 100 mV. VBC, the cascode gate line of both, moves the wrong way over the corners (doc/failures.rst).
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
 - The drawn core's own phase error: +0.36 to +0.48 deg, after the diagonal adders' tail wiring and the quad rows' buses were balanced (doc/failures.rst). The trim removes it.
 

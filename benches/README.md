@@ -37,15 +37,17 @@ The model bench fits the core's gain and compression against the amplitude at th
 
 ## Block results
 
-Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line.
+Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line. The filter now has the drawn core as its load, so its schematic rows come with `--schematic` and carry no wire estimates, and the rows marked core extracted come without it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | bias: VBN, VBM, VCM (V) | 0.788, 0.809, 1.023 | 0.819, 0.818, 1.069 | 0.756, 0.806, 0.966 |
 | bias: VB_LOWER, VB_UPPER (V) | 1.181, 1.567 | 1.159, 1.454 | 1.212, 1.671 |
 | bias: settling after power-up (us) | 0.90 | 0.93 | 0.86 |
-| filter: V0, V90 (mVp) | 77.8, 77.8 | 78.6, 78.7 | 77.2, 77.2 |
-| filter: V90 against V0 (deg, dB) | 90.36, +0.005 | 90.38, +0.012 | 90.27, -0.002 |
+| filter: V0, V90 (mVp) | 77.6, 77.6 | 78.4, 78.4 | 77.0, 76.9 |
+| filter, core extracted: V0, V90 (mVp) | 71.3, 71.4 | 72.1, 72.3 | 70.7, 70.8 |
+| filter: V90 against V0 (deg, dB) | 90.40, -0.002 | 90.43, +0.006 | 90.29, -0.009 |
+| filter, core extracted: V90 against V0 (deg, dB) | 90.08, +0.016 | 90.08, +0.023 | 90.00, +0.008 |
 | adder at 400 mVp: A0, A90 (mVp) | 193, 172 | 193, 169 | 191, 174 |
 | adder: A0/A45, A90/A135 (dB) | +0.008, -0.038 | +0.006, -0.036 | +0.004, -0.035 |
 | adder: worst HD3 (dB) | -51.2 | -50.6 | -51.9 |

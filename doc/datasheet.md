@@ -132,16 +132,15 @@ Handshake timing, in 20 ns clocks:
 
 | Event | Clock edge |
 |---|---|
-| code on the pins | the edge after the previous code's valid is seen low |
 | request rises | one edge after the code, or later while valid is still high |
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-A tester that answers L clocks after request and holds valid H clocks past request falling spends 5 + L + H clocks a code. The analog settling after a code change is the tester's wait in step 3. The code pins are static in every bench, so the settling time of a code change has not been simulated.
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks. The analog settling after a code change is the tester's wait in step 3. The code pins are static in every bench, so the settling time of a code change has not been simulated.
 
 ## Not done
 
 - The filter, phase shifter, DAC and bias are schematics, and only the core is drawn.
 - The output reaches our own 200 mVp target at every corner and crossing on the schematic but not with the core extracted (153 mVp at ff, 1.62 V, 85 C).
 - Under mismatch the input feedthrough misses the -35 dBc stretch (-20.6 dBc at worst over 30 seeds).
-- The DAC keeps 61 mV over V_dsat at ss_cold against our 100 mV target, and the adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
+- The DAC keeps 61 mV over V_dsat at ss_cold and the phase shifter's tails 54 to 63 mV at ss_cold and ff_hot, against our 100 mV target. The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
