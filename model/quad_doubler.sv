@@ -17,7 +17,7 @@ module quad_doubler_model #(
   localparam real PI = 3.14159265358979;
   localparam int  COUNT = 17;
 
-  // PARAMETERS, AS THE BLOCK BENCHES PRINT THEM
+  // PARAMETERS, FITTED FROM THE BLOCK BENCHES
   real filter_gain;              // V0 and V90 over the drive
   real core_phase_deg;           // core phase error at zero drive
   real core_phase_square;        // deg per mVp^2 of core drive
