@@ -120,5 +120,5 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 22
      - LVS refuses ideal capacitors, so the wire estimates left the drawn cells and the adder and multiplier benches lost them.
      - schematics simulated without wire loads
-     - The estimates (45 fF on each adder output, 25 fF on each multiplier port, 20 fF on each multiplier output) sit in the adder, filter and multiplier benches. The drawn core showed them to be low, see doc/failures.rst.
-     - adder, filter and multiplier benches.
+     - The estimates (45 fF on each adder output, 25 fF on each multiplier port, 20 fF on each multiplier output) sit in the adder and multiplier benches. The filter bench now has the drawn core as its load, so its extracted view carries the real wiring and its schematic view carries none. The drawn core showed the estimates to be low, see doc/failures.rst.
+     - adder and multiplier benches; filter bench with the core extracted.
