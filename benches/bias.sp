@@ -9,13 +9,14 @@
 * both rise from zero in 100 ns
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 IREF vdd iref pwl(0 0 {ramp} 20u)
-XB iref vbn vbc vbm vcm vb_lower vb_upper vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
 
 * GATE LOADS
 * tail gates of the whole IP at 2/3 of C_ox: 1,715 um2 on VBN (adder tails, DAC units), 436 um2 on VBM
 CVBN vbn 0 10p
 CVBM vbm 0 3p
-CVBC vbc 0 2p
+CVBCN vbcn 0 1p
+CVBCM vbcm 0 1p
 
 .tran 1n 2u 0 5n uic
 
@@ -24,6 +25,6 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(VDD)
-wrdata bias.dat vbn vbc vbm vcm vb_lower vb_upper idd
+wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper idd
 .endc
 .end

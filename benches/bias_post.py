@@ -7,7 +7,7 @@ sys.path.insert(0, os.getcwd())
 
 from measure.sinefit import MeasureError, read_wrdata
 
-NODES = ("vbn", "vbc", "vbm", "vcm", "vb_lower", "vb_upper")
+NODES = ("vbn", "vbcn", "vbcm", "vbm", "vcm", "vb_lower", "vb_upper")
 TOLERANCE_V = 0.002
 
 

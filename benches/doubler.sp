@@ -47,7 +47,7 @@ RC2 c2s code2 1k
 RC3 c3s code3 1k
 RC4 c4s code4 1k
 
-XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 vdd 0 quad_doubler
+XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 0 vdd 0 quad_doubler
 
 * LOADS
 CLIP ioutp 0 100f

@@ -12,7 +12,7 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 20u
-XB iref vbn vbc vbm vcm vb_lower vb_upper vddb 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vddb 0 bias
 
 * TRIM CODE
 .param b0={floor(code/1)-2*floor(code/2)}
@@ -30,7 +30,7 @@ RC1 c1s code1 1k
 RC2 c2s code2 1k
 RC3 c3s code3 1k
 RC4 c4s code4 1k
-XDAC code0 code1 code2 code3 code4 tip tin tqp tqn vbn vbc vdd 0 trim_dac
+XDAC code0 code1 code2 code3 code4 tip tin tqp tqn vbn vbcn vdd 0 trim_dac
 
 * MULTIPLIER OUTPUTS
 * each leg is R_M from a source at the output common mode, I leading Q by 90 deg
@@ -49,7 +49,7 @@ CIN iinn 0 80f
 CQP qinp 0 80f
 CQN qinn 0 80f
 
-XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbc tip tin tqp tqn vdd 0 phase_shifter
+XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbcm tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f

@@ -1,10 +1,10 @@
 * bias: cascoded NMOS reference, VCM and multiplier port bias generators
 
-.subckt bias IREF VBN VBC VBM VCM VB_LOWER VB_UPPER VDD VSS
+.subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VDD VSS
 
 * REFERENCE
-* low-voltage cascode diode: 20 uA at 5 uA/um, bottom VDS held near 0.3 V by VBC
-XMC0 IREF VBC nref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-voltage cascode diode: 20 uA at 5 uA/um, bottom VDS held near 0.3 V by VBCN
+XMC0 IREF VBCN nref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBN LINE
@@ -13,19 +13,26 @@ XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.
 XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 
 * PMOS DISTRIBUTION
-* plain mirror, so the PMOS current never depends on VBC and the loop has no zero-current state
+* plain mirror, so the PMOS current never depends on a cascode line and the loop has no zero-current state
 XM1 npd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP0 npd npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1 VBC npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP1 VBCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3 VB_LOWER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4 VB_UPPER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBC
-* cascode gate one bottom VDS (20 uA x 15k) above a 5 uA/um diode
-XRBC VBC nbc VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
-XMBC nbc nbc VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCBC VBC VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* VBCN
+* cascode gate of the reference and the DAC units, one bottom VDS (20 uA x 15k) above a 5 uA/um diode
+XMP7 VBCN npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRBCN VBCN nbcn VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XMBCN nbcn nbcn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBCN VBCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VBCM
+* cascode gate of the phase shifter tails, built the same way
+XRBCM VBCM nbcm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
+XMBCM nbcm nbcm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCBCM VBCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VCM
 * replica of the adder unit device at unit density, so the adder tails keep 0.3 V
@@ -59,5 +66,18 @@ XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* POWER-DOWN
+* PD high steers IREF to VSS, lifts both PMOS gate lines to VDD and pulls every tail and cascode
+* line to VSS, so no branch conducts. VCM and the port lines float down through their replicas.
+XPDN pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPDP pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIREF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSVBN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSVBM VBM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSVBCN VBCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSVBCM VBCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNPD npd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNPTP nptp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends bias
