@@ -1,9 +1,32 @@
-* bias: start-up with the supply and IREF rising together
+* bias: start-up with the supply and IREF rising together, every line loaded as the macro loads it
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 
 .param vdd=1.8
 .param ramp=100n
+
+* Gate loads are 2/3 of C_ox at 5.8 fF/um2, the figure ngspice gives for these devices at their
+* operating points. Wire estimates on the core's nets come from its extraction.
+
+* MULTIPLIER PORT
+* P and N gates returned to the port's bias line, coupled to the adder output that drives them
+.subckt port LINE DRIVE VSS gate=0.27p
+XRP gp LINE VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XRN gn LINE VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XCP gp DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCN gn DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+CGP gp VSS {gate}
+CGN gn VSS {gate}
+.ends port
+
+* FILTER OUTPUT
+* one of P0 to P270, returned to VCM and coupled to the last filter stage
+.subckt filter_output VCM DRIVE VSS
+XRB p VCM VSS sky130_fd_pr__res_high_po w=0.35 l=12.38
+XCO p DRIVE sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* 58 adder units of 2.35 um2, 136 um2, with 175 fF of wire
+CP p VSS 0.97p
+.ends filter_output
 
 * SUPPLY AND REFERENCE
 * both rise from zero in 100 ns
@@ -11,14 +34,43 @@ VDD vdd 0 pwl(0 0 {ramp} {vdd})
 IREF vdd iref pwl(0 0 {ramp} 20u)
 XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
 
-* GATE LOADS
-* tail gates of the whole IP at 2/3 of C_ox: 1,715 um2 on VBN (adder tails, DAC units), 436 um2 on VBM
-CVBN vbn 0 10p
-CVBM vbm 0 3p
-CVBCN vbcn 0 1p
-CVBCM vbcm 0 1p
+* SIGNAL SIDES
+* The driven sides of the coupling capacitors are AC grounds here. They rise with the supply to
+* the adder output common mode and to the input common mode.
+VADDER adder 0 pwl(0 0 {ramp} {vdd-0.3})
+VFILTER filter 0 pwl(0 0 {ramp} 0.9)
 
-.tran 1n 2u 0 5n uic
+* TAIL AND CASCODE LINES
+* VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6 um2, 1,715 um2, with 425 fF of wire
+CVBN vbn 0 10.4p
+* VBM: multiplier tails 2 x 50 um2 a cell, phase shifter tails 2 x 118 um2, 436 um2, with 132 fF of wire
+CVBM vbm 0 2.7p
+* VBCN: DAC cascodes 192 x 1 um2, with 30 fF of wire
+CVBCN vbcn 0 1.14p
+* VBCM: phase shifter main tail cascodes 2 x 120 um2, with 30 fF of wire
+CVBCM vbcm 0 1.42p
+
+* VB_LOWER
+* lower pair gate 25 um2 with 120 fF of wire
+XLOWI vb_lower adder 0 port gate=0.27p
+XLOWQ vb_lower adder 0 port gate=0.27p
+CWLOW vb_lower 0 81f
+
+* VB_UPPER
+* two quad gates 50 um2 with 130 fF of wire
+XUPI vb_upper adder 0 port gate=0.42p
+XUPQ vb_upper adder 0 port gate=0.42p
+CWUP vb_upper 0 60f
+
+* VCM
+XP0 vcm filter 0 filter_output
+XP90 vcm filter 0 filter_output
+XP180 vcm filter 0 filter_output
+XP270 vcm filter 0 filter_output
+* make-up units 20 x 2.35 um2 a cell, 94 um2, with 227 fF of wire
+CVCM vcm 0 0.78p
+
+.tran 1n 6u 0 5n uic
 
 .control
 run
