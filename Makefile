@@ -5,7 +5,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
-	datasheet flow
+	datasheet flow noise
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -91,3 +91,11 @@ datasheet:
 # trim_control through the stock OpenROAD flow into build/flow, as the flow bench runs it
 flow:
 	$(PYTHON) flow/flow.py
+
+# NOISE FLOOR
+# the .noise estimate at three corners, each corner's figures in build/noise/CORNER
+noise:
+	rm -rf build/noise
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise/tt
+	$(SIGNOFF) sim $(CONFIG) noise --corner ss_cold --out build/noise/ss_cold
+	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --out build/noise/ff_hot
