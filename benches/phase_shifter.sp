@@ -8,7 +8,7 @@
 .param vin=0.06
 
 * SUPPLIES
-* the bias has its own source, so idd covers the phase shifter and the DAC alone
+* the bias and the common-mode copy have their own source, so idd covers the phase shifter and the DAC alone
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 20u
@@ -33,9 +33,13 @@ RC4 c4s code4 1k
 XDAC code0 code1 code2 code3 code4 tip tin tqp tqn vbn vbcn vdd 0 trim_dac
 
 * MULTIPLIER OUTPUTS
-* each leg is R_M from a source at the output common mode, I leading Q by 90 deg
-* 0.36 V is the multiplier's R_M drop at tt
-VCM cm 0 {vdd-0.36}
+* The common mode comes from a DC copy of one multiplier output branch (R_M, two quads, a lower-pair
+* device and a tail on VBM), so it follows the corner as the real output does. The four legs carry
+* balanced currents, so the copy sees no signal. Each leg is 1.2 kOhm, I leading Q by 90 deg.
+XRM vddb cm 0 sky130_fd_pr__res_high_po w=5.73 l=19.88
+XMRQ cm vb_upper rdq 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 mult=2 m=2
+XMRL rdq vb_lower rtail 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+XMRT rtail vbm 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
 VIP sip cm dc 0 ac {vin/2} 0
 VIN sin cm dc 0 ac {vin/2} 180
 VQP sqp cm dc 0 ac {vin/2} -90
@@ -135,36 +139,66 @@ print steps
 * margin is V_DS - V_dsat, less the single-ended output peak on devices with a drain on an output
 let vse = vout/2e3
 set vsev = "$&vse"
+set pairs = ( xmi1 xmi2 xmq1 xmq2 xni1 xni2 xpi1 xpi2 xnq1 xnq2 xpq1 xpq2 )
+set tails = ( xmit xmqt )
+set tail_cascodes = ( xmic xmqc )
+set units = ( xmips xmins xmixs xmqps xmqns xmqxs xmi0s xmi1s xmi2s xmi3s xmi4s xmq0s xmq1s xmq2s xmq3s xmq4s )
+set unit_cascodes = ( xmipc xminc xmixc xmqpc xmqnc xmqxc xmi0c xmi1c xmi2c xmi3c xmi4c xmq0c xmq1c xmq2c xmq3c xmq4c )
+
+* worst over the codes, kept in a plot of its own
+setplot new
+set worst = $curplot
+let tail = 10
+let tail_cascode = 10
+let dac = 10
+let dac_cascode = 10
+let reference = 10
+let reference_cascode = 10
+
 foreach c 16 0 31
   alterparam code = $c
   reset
   op
+  set run = $curplot
   let idd = -i(vdd)*1e3
   if $c = 16
     echo "idd_ma = $&idd"
   end
+
   let hm = 10
-  foreach dev m.xps.xmi1.msky130_fd_pr__nfet_01v8_lvt m.xps.xmi2.msky130_fd_pr__nfet_01v8_lvt m.xps.xmq1.msky130_fd_pr__nfet_01v8_lvt m.xps.xmq2.msky130_fd_pr__nfet_01v8_lvt m.xps.xni1.msky130_fd_pr__nfet_01v8_lvt m.xps.xni2.msky130_fd_pr__nfet_01v8_lvt m.xps.xpi1.msky130_fd_pr__nfet_01v8_lvt m.xps.xpi2.msky130_fd_pr__nfet_01v8_lvt m.xps.xnq1.msky130_fd_pr__nfet_01v8_lvt m.xps.xnq2.msky130_fd_pr__nfet_01v8_lvt m.xps.xpq1.msky130_fd_pr__nfet_01v8_lvt m.xps.xpq2.msky130_fd_pr__nfet_01v8_lvt
-    let h = @{$dev}[vds] - @{$dev}[vdsat] - $vsev
+  foreach dev $pairs
+    let h = @m.xps.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xps.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat] - $vsev
     let hm = min(hm, h)
   end
   let ht = 10
-  foreach dev m.xps.xmic.msky130_fd_pr__nfet_01v8 m.xps.xmit.msky130_fd_pr__nfet_01v8 m.xps.xmqc.msky130_fd_pr__nfet_01v8 m.xps.xmqt.msky130_fd_pr__nfet_01v8
-    let h = @{$dev}[vds] - @{$dev}[vdsat]
+  foreach dev $tails
+    let h = @m.xps.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xps.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
     let ht = min(ht, h)
   end
-  let hd = 10
-  foreach dev m.xdac.xmips.msky130_fd_pr__nfet_01v8 m.xdac.xmipc.msky130_fd_pr__nfet_01v8 m.xdac.xmins.msky130_fd_pr__nfet_01v8 m.xdac.xminc.msky130_fd_pr__nfet_01v8 m.xdac.xmqps.msky130_fd_pr__nfet_01v8 m.xdac.xmqpc.msky130_fd_pr__nfet_01v8 m.xdac.xmqns.msky130_fd_pr__nfet_01v8 m.xdac.xmqnc.msky130_fd_pr__nfet_01v8 m.xdac.xmi0s.msky130_fd_pr__nfet_01v8 m.xdac.xmi0c.msky130_fd_pr__nfet_01v8 m.xdac.xmi1s.msky130_fd_pr__nfet_01v8 m.xdac.xmi1c.msky130_fd_pr__nfet_01v8 m.xdac.xmi2s.msky130_fd_pr__nfet_01v8 m.xdac.xmi2c.msky130_fd_pr__nfet_01v8 m.xdac.xmi3s.msky130_fd_pr__nfet_01v8 m.xdac.xmi3c.msky130_fd_pr__nfet_01v8 m.xdac.xmi4s.msky130_fd_pr__nfet_01v8 m.xdac.xmi4c.msky130_fd_pr__nfet_01v8 m.xdac.xmq0s.msky130_fd_pr__nfet_01v8 m.xdac.xmq0c.msky130_fd_pr__nfet_01v8 m.xdac.xmq1s.msky130_fd_pr__nfet_01v8 m.xdac.xmq1c.msky130_fd_pr__nfet_01v8 m.xdac.xmq2s.msky130_fd_pr__nfet_01v8 m.xdac.xmq2c.msky130_fd_pr__nfet_01v8 m.xdac.xmq3s.msky130_fd_pr__nfet_01v8 m.xdac.xmq3c.msky130_fd_pr__nfet_01v8 m.xdac.xmq4s.msky130_fd_pr__nfet_01v8 m.xdac.xmq4c.msky130_fd_pr__nfet_01v8
-    let h = @{$dev}[vds] - @{$dev}[vdsat]
-    let hd = min(hd, h)
+  let htc = 10
+  foreach dev $tail_cascodes
+    let h = @m.xps.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xps.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let htc = min(htc, h)
   end
+  let hu = 10
+  foreach dev $units
+    let h = @m.xdac.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let hu = min(hu, h)
+  end
+  let huc = 10
+  foreach dev $unit_cascodes
+    let h = @m.xdac.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdac.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let huc = min(huc, h)
+  end
+  let hr = @m.xb.xm0.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xm0.msky130_fd_pr__nfet_01v8[vdsat]
+  let hrc = @m.xb.xmc0.msky130_fd_pr__nfet_01v8[vds] - @m.xb.xmc0.msky130_fd_pr__nfet_01v8[vdsat]
+
   let hm_mv = hm*1e3
-  let ht_mv = ht*1e3
-  let hd_mv = hd*1e3
+  let ht_mv = min(ht, htc)*1e3
+  let hd_mv = min(hu, huc)*1e3
   echo "code $c: idd $&idd mA, signal devices $&hm_mv mV, tails $&ht_mv mV, DAC $&hd_mv mV"
   if $c = 16
     echo "headroom_signal_mv = $&hm_mv"
-    echo "headroom_tail_mv = $&ht_mv"
   end
   if $c = 0
     echo "headroom_dac_code0_mv = $&hd_mv"
@@ -172,6 +206,32 @@ foreach c 16 0 31
   if $c = 31
     echo "headroom_dac_code31_mv = $&hd_mv"
   end
+
+  setplot $worst
+  let tail = min(tail, {$run}.ht)
+  let tail_cascode = min(tail_cascode, {$run}.htc)
+  let dac = min(dac, {$run}.hu)
+  let dac_cascode = min(dac_cascode, {$run}.huc)
+  let reference = min(reference, {$run}.hr)
+  let reference_cascode = min(reference_cascode, {$run}.hrc)
 end
+
+* MARGINS
+let margin_tail = tail*1e3
+let margin_tail_cascode = tail_cascode*1e3
+let margin_dac = dac*1e3
+let margin_dac_cascode = dac_cascode*1e3
+let margin_reference = reference*1e3
+let margin_reference_cascode = reference_cascode*1e3
+let headroom_tail = min(margin_tail, margin_tail_cascode)
+let headroom_dac = min(margin_dac, margin_dac_cascode)
+echo "margin_tail_mv = $&margin_tail"
+echo "margin_tail_cascode_mv = $&margin_tail_cascode"
+echo "margin_dac_mv = $&margin_dac"
+echo "margin_dac_cascode_mv = $&margin_dac_cascode"
+echo "margin_reference_mv = $&margin_reference"
+echo "margin_reference_cascode_mv = $&margin_reference_cascode"
+echo "headroom_tail_mv = $&headroom_tail"
+echo "headroom_dac_mv = $&headroom_dac"
 .endc
 .end

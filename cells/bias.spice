@@ -3,8 +3,8 @@
 .subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VDD VSS
 
 * REFERENCE
-* low-voltage cascode diode: 20 uA at 5 uA/um, bottom VDS held near 0.3 V by VBCN
-XMC0 IREF VBCN nref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-voltage cascode diode: 20 uA at 5 uA/um, cascode gate on its own line VBCR
+XMC0 IREF VBCR nref VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM0 nref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VBN LINE
@@ -16,22 +16,58 @@ XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 * plain mirror, so the PMOS current never depends on a cascode line and the loop has no zero-current state
 XM1 npd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP0 npd npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP1 VBCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3 VB_LOWER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP4 VB_UPPER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* CASCODE GATE LINES
+* Each line is a stacked replica fed like the stack it biases: a diode at the real cascode's density
+* on a bottom device 1.6 to 2.3 times wider than the real one's density, which holds it in triode.
+* The triode V_DS rises only about a third as much as V_dsat from ss_cold to ff_hot, so most of the
+* offset is a poly drop from a current that rises with T/R. The resistor lengths are set on the
+* phase_shifter bench, where ss_cold and ff_hot at 1.62 V leave 7 to 40 mV to spare.
+
+* OFFSET SINK
+* Takes the nptp offset current of VBCR and VBCN back out below its resistor, so their replicas carry
+* npd current alone. It has its own diode because VBM settles late under 3 pF and the lines overshot.
+XMPK nsk nptp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK nsk nsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* VBCR
+* XMC0 has a line of its own, so XM0 keeps 0.1 V over V_dsat and stays as close as that allows to
+* the adder tails' V_DS. XMC0 runs at forty times the DAC cascodes' current per square, so on VBCN
+* XM0 would fall to about its V_dsat. Resized to their density it would sit 40 mV higher than needed,
+* because the DAC unit's V_dsat is that much above XM0's.
+XMPRF gr npd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* XMC0's 5 uA/um
+XMRC gr gr yr VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* 1.6 times XM0's width for its current
+XMRB yr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XMPRO VBCR nptp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRRO VBCR gr VSS sky130_fd_pr__res_high_po w=0.35 l=18.8
+XMRS gr nsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * VBCN
-* cascode gate of the reference and the DAC units, one bottom VDS (20 uA x 15k) above a 5 uA/um diode
-XMP7 VBCN npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRBCN VBCN nbcn VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
-XMBCN nbcn nbcn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCBCN VBCN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* DAC cascodes, replica built from the DAC's own devices
+XMPNF gn npd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* eleven cascodes at the unit current
+XMNC gn gn yn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=11 m=11
+XRNS yn xn VSS sky130_fd_pr__res_high_po w=0.35 l=8
+* 24 units, 2.3 times the width for the current
+XMNB xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
+* 24 uA keeps XRNO short, so the line's source stays near 30k under 2 pF of cascode gates
+XMPNO VBCN nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRNO VBCN gn VSS sky130_fd_pr__res_high_po w=0.35 l=8.8
+XMNS gn nsk VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * VBCM
-* cascode gate of the phase shifter tails, built the same way
-XRBCM VBCM nbcm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
-XMBCM nbcm nbcm VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* phase shifter tail cascodes, fed from nptp like the tails, so the drop across XRMS rises with T/R
+XMPMF VBCM nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* the tail cascode's density and length
+XMMC VBCM VBCM ym VSS sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
+XRMS ym xm VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
+* 1.8 times the tail's width for the current
+XMMB xm VBM VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
 XCBCM VBCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VCM
@@ -76,6 +112,7 @@ XSIREF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XSVBN VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSVBM VBM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSVBCN VBCN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSVBCR VBCR PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSVBCM VBCM PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNPD npd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNPTP nptp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

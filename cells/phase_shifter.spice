@@ -11,8 +11,8 @@ XMI2 IOUTP IINN si VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6
 XCNI1 IINP IOUTP sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCNI2 IINN IOUTN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 * tail 0.75 mA at tt from the VBM line, rising with T to hold the gain at 85 C
-* the cascode is short and wide to leave more V_DS to the bottom device at 1.62 V
-XMIC si VBC ti VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+* the cascode is short and wide, about 60 mV of V_dsat at ff_hot, to leave the tail its margin at 1.62 V
+XMIC si VBC ti VSS sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=40 ad=139.2 as=146.16 pd=971.6 ps=1020.18
 XMIT ti VBM VSS VSS sky130_fd_pr__nfet_01v8 w=118 l=1 nf=10 ad=17.11 as=20.532 pd=120.9 ps=145.08
 
 * Q INTO I
@@ -27,7 +27,7 @@ XMQ1 QOUTN QINP sq VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6
 XMQ2 QOUTP QINN sq VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XCNQ1 QINP QOUTP sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCNQ2 QINN QOUTN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-XMQC sq VBC tq VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=245.8 ps=270.38
+XMQC sq VBC tq VSS sky130_fd_pr__nfet_01v8 w=960 l=0.15 nf=40 ad=139.2 as=146.16 pd=971.6 ps=1020.18
 XMQT tq VBM VSS VSS sky130_fd_pr__nfet_01v8 w=118 l=1 nf=10 ad=17.11 as=20.532 pd=120.9 ps=145.08
 
 * I INTO Q
