@@ -45,10 +45,11 @@ VFILTER filter 0 pwl(0 0 {ramp} 0.9)
 CVBN vbn 0 10.4p
 * VBM: multiplier tails 2 x 50 um2 a cell, phase shifter tails 2 x 118 um2, 436 um2, with 132 fF of wire
 CVBM vbm 0 2.7p
-* VBCN: DAC cascodes 192 x 1 um2, with 30 fF of wire
-CVBCN vbcn 0 1.14p
-* VBCM: phase shifter main tail cascodes 2 x 120 um2, with 30 fF of wire
-CVBCM vbcm 0 1.42p
+* VBCN: DAC cascodes 192 x 2 um2 at 8.6 fF each (ngspice cgg, W 4 L 0.5), with 30 fF of wire
+CVBCN vbcn 0 1.68p
+* VBCM: phase shifter main tail cascodes 2 x 144 um2 at 0.62 pF each (ngspice cgg, W 960 L 0.15),
+* with 30 fF of wire
+CVBCM vbcm 0 1.27p
 
 * VB_LOWER
 * lower pair gate 25 um2 with 120 fF of wire

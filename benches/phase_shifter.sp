@@ -225,6 +225,7 @@ let margin_reference = reference*1e3
 let margin_reference_cascode = reference_cascode*1e3
 let headroom_tail = min(margin_tail, margin_tail_cascode)
 let headroom_dac = min(margin_dac, margin_dac_cascode)
+let headroom_reference = min(margin_reference, margin_reference_cascode)
 echo "margin_tail_mv = $&margin_tail"
 echo "margin_tail_cascode_mv = $&margin_tail_cascode"
 echo "margin_dac_mv = $&margin_dac"
@@ -233,5 +234,6 @@ echo "margin_reference_mv = $&margin_reference"
 echo "margin_reference_cascode_mv = $&margin_reference_cascode"
 echo "headroom_tail_mv = $&headroom_tail"
 echo "headroom_dac_mv = $&headroom_dac"
+echo "headroom_reference_mv = $&headroom_reference"
 .endc
 .end
