@@ -5,7 +5,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
-	datasheet flow
+	datasheet flow startup
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -91,3 +91,17 @@ datasheet:
 # trim_control through the stock OpenROAD flow into build/flow, as the flow bench runs it
 flow:
 	$(PYTHON) flow/flow.py
+
+# START-UP
+# The wake-up at the corners that CI leaves out, then IREF arriving late and the supply ramp, each
+# at tt and ff_hot, two runs at a time. A case that fails still lets the others run, and the last
+# line fails unless all six left a figure.
+STARTUP := build/startup
+
+startup: layout
+	rm -rf $(STARTUP)
+	-$(SIGNOFF) sim $(CONFIG) wake_up --corner tt,ff_hot -j 2 --out $(STARTUP)/power_down
+	-$(SIGNOFF) sim $(CONFIG) wake_up --corner tt,ff_hot --at start=1 -j 2 --out $(STARTUP)/late_iref
+	-$(SIGNOFF) sim $(CONFIG) wake_up --corner tt,ff_hot --at start=2 -j 2 --out $(STARTUP)/supply_ramp
+	for log in $(STARTUP)/*/spec/wake_up/*/post.log; do echo "$$log"; cat "$$log"; done
+	test "$$(cat $(STARTUP)/*/spec/wake_up/*/post.log | grep -c '^wake_us')" -eq 6

@@ -1,0 +1,99 @@
+* code_step: output phase settling after trim code changes through the CODE pins
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include cells/bias.spice
+.include cells/polyphase.spice
+.include cells/adder_axis.spice
+.include cells/adder_diagonal.spice
+.include cells/multiplier.spice
+.include cells/phase_shifter.spice
+.include cells/trim_dac.spice
+.include cells/doubler_core.spice
+.include cells/quad_doubler.spice
+
+.param vdd=1.8
+.param fin_mhz=201.75
+.param ain_mvp=200
+.param fit_cycles=2
+.param first_step=100n
+.param segment=160n
+.param edge=100p
+
+* CODE SEQUENCE
+* 15 to 16 crosses the major carry, then 16 to 0 and 0 to 31 are the largest steps either way
+.param code_a=15
+.param code_b=16
+.param code_c=0
+.param code_d=31
+.param step_1={first_step}
+.param step_2={first_step+segment}
+.param step_3={first_step+2*segment}
+.csparam fin_hz={fin_mhz*1e6}
+.csparam window_cycles={fit_cycles}
+.csparam step_1_s={step_1}
+.csparam step_2_s={step_2}
+.csparam step_3_s={step_3}
+.csparam code_a_value={code_a}
+.csparam code_b_value={code_b}
+.csparam code_c_value={code_c}
+.csparam code_d_value={code_d}
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 20u
+
+* VCO
+.param ramp_cycles=5
+BINP vcop 0 V = 0.9 + {ain_mvp*0.5e-3} * envelope(time) * sin(2*pi*{fin_mhz*1e6}*time)
+BINN vcon 0 V = 0.9 - {ain_mvp*0.5e-3} * envelope(time) * sin(2*pi*{fin_mhz*1e6}*time)
+.func envelope(t) {0.5 - 0.5*cos(pi*min(t*fin_mhz*1e6/ramp_cycles, 1))}
+RSP vcop inp 50
+RSN vcon inn 50
+
+* TRIM CODE
+* CMOS levels with 100 ps edges behind 1k
+.func level(c, weight) {vdd*(floor(c/weight)-2*floor(c/(2*weight)))}
+VC0 c0s 0 pwl(0 {level(code_a,1)} {step_1} {level(code_a,1)} {step_1+edge} {level(code_b,1)}
++ {step_2} {level(code_b,1)} {step_2+edge} {level(code_c,1)} {step_3} {level(code_c,1)} {step_3+edge} {level(code_d,1)})
+VC1 c1s 0 pwl(0 {level(code_a,2)} {step_1} {level(code_a,2)} {step_1+edge} {level(code_b,2)}
++ {step_2} {level(code_b,2)} {step_2+edge} {level(code_c,2)} {step_3} {level(code_c,2)} {step_3+edge} {level(code_d,2)})
+VC2 c2s 0 pwl(0 {level(code_a,4)} {step_1} {level(code_a,4)} {step_1+edge} {level(code_b,4)}
++ {step_2} {level(code_b,4)} {step_2+edge} {level(code_c,4)} {step_3} {level(code_c,4)} {step_3+edge} {level(code_d,4)})
+VC3 c3s 0 pwl(0 {level(code_a,8)} {step_1} {level(code_a,8)} {step_1+edge} {level(code_b,8)}
++ {step_2} {level(code_b,8)} {step_2+edge} {level(code_c,8)} {step_3} {level(code_c,8)} {step_3+edge} {level(code_d,8)})
+VC4 c4s 0 pwl(0 {level(code_a,16)} {step_1} {level(code_a,16)} {step_1+edge} {level(code_b,16)}
++ {step_2} {level(code_b,16)} {step_2+edge} {level(code_c,16)} {step_3} {level(code_c,16)} {step_3+edge} {level(code_d,16)})
+RC0 c0s code0 1k
+RC1 c1s code1 1k
+RC2 c2s code2 1k
+RC3 c3s code3 1k
+RC4 c4s code4 1k
+
+XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 0 vdd 0 quad_doubler
+
+* LOADS
+CLIP ioutp 0 100f
+CLIN ioutn 0 100f
+CLQP qoutp 0 100f
+CLQN qoutn 0 100f
+
+.save v(ioutp) v(ioutn) v(qoutp) v(qoutn)
+.tran 5p {step_3+segment} 0 20p
+
+.control
+run
+let vi = v(ioutp) - v(ioutn)
+let vq = v(qoutp) - v(qoutn)
+let fin = 0*time + fin_hz
+let cycles = 0*time + window_cycles
+let step_1 = 0*time + step_1_s
+let step_2 = 0*time + step_2_s
+let step_3 = 0*time + step_3_s
+let code_a = 0*time + code_a_value
+let code_b = 0*time + code_b_value
+let code_c = 0*time + code_c_value
+let code_d = 0*time + code_d_value
+set wr_singlescale
+set wr_vecnames
+wrdata code_step.dat vi vq fin cycles step_1 step_2 step_3 code_a code_b code_c code_d
+.endc
+.end
