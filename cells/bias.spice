@@ -16,9 +16,9 @@ XRBN IREF VBN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 * plain mirror, so the PMOS current never depends on a cascode line and the loop has no zero-current state
 XM1 npd IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP0 npd npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP3 VB_LOWER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMP4 VB_UPPER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 VCM npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=3 m=3
+XMP3 VB_LOWER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XMP4 VB_UPPER nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 
 * CASCODE GATE LINES
 * Each line is a stacked replica fed like the stack it biases: a diode at the real cascode's density
@@ -72,8 +72,9 @@ XCBCM VBCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VCM
 * replica of the adder unit device at unit density, so the adder tails keep 0.3 V
-XRCM VCM ncm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2
-XMCM ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 60 uA, because the line recharges 20 pF of filter couplings at wake-up
+XRCM VCM ncm VSS sky130_fd_pr__res_high_po w=0.35 l=15.2 mult=3 m=3
+XMCM ncm ncm VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=3 m=3
 XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * VBM LINE
@@ -91,16 +92,17 @@ XMVM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.5
 XCVM VBM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VB_LOWER
-* lower-pair replica at its density, fed from the VBM line, tail VDS 0.3 V at 24 uA
-XMLR VB_LOWER VB_LOWER nlr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRLR nlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.6
+* lower-pair replica at its density, fed from the VBM line, tail VDS 0.3 V at 48 uA
+* twice the first current, because the line recharges about 10 pF of port couplings at wake-up
+XMLR VB_LOWER VB_LOWER nlr VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+XRLR nlr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.6 mult=2 m=2
 XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VB_UPPER
-* quad replica at its density, quad sources 0.7 V up at 24 uA. The drop grows with T, so at 1.62 V
+* quad replica at its density, quad sources 0.7 V up at 48 uA. The drop grows with T, so at 1.62 V
 * and 85 C the PMOS feeding it runs out of room first and VB_UPPER stops near 1.43 V.
-XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5
+XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=2 m=2
+XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5 mult=2 m=2
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * POWER-DOWN
