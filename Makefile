@@ -5,11 +5,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
-<<<<<<< HEAD
-	datasheet flow noise
-=======
-	datasheet flow startup
->>>>>>> work-b
+	datasheet flow noise startup
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -96,7 +92,6 @@ datasheet:
 flow:
 	$(PYTHON) flow/flow.py
 
-<<<<<<< HEAD
 # NOISE FLOOR
 # the .noise estimate at three corners, each corner's figures in build/noise/CORNER
 noise:
@@ -104,7 +99,7 @@ noise:
 	$(SIGNOFF) sim $(CONFIG) noise --corner tt --out build/noise/tt
 	$(SIGNOFF) sim $(CONFIG) noise --corner ss_cold --out build/noise/ss_cold
 	$(SIGNOFF) sim $(CONFIG) noise --corner ff_hot --out build/noise/ff_hot
-=======
+
 # START-UP
 # The wake-up at the corners that CI leaves out, then IREF arriving late and the supply ramp, each
 # at tt and ff_hot, two runs at a time. A case that fails still lets the others run, and the last
@@ -118,4 +113,3 @@ startup: layout
 	-$(SIGNOFF) sim $(CONFIG) wake_up --corner tt,ff_hot --at start=2 -j 2 --out $(STARTUP)/supply_ramp
 	for log in $(STARTUP)/*/spec/wake_up/*/post.log; do echo "$$log"; cat "$$log"; done
 	test "$$(cat $(STARTUP)/*/spec/wake_up/*/post.log | grep -c '^wake_us')" -eq 6
->>>>>>> work-b
