@@ -20,6 +20,8 @@
 .param ain_mvp=200
 .param code=16
 .param fit_cycles=8
+* The port bias lines settle with about 0.45 us, so the record runs about 1 us past the wake-up
+* before the settled amplitude can be trusted to a quarter of the 0.1 dB band.
 .param record=3.4u
 .param pd_fall=50n
 .param lead=50n
