@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. Cases 23 to 32 come from a review of the drawn core with the model and logic, and from a review of the plan for the finished macro. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -105,7 +105,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 19
      - A tail rising as T/R gains only about 20 % through a degenerated multiplier, and the phase shifter loses another 1.7 dB at ff_hot.
      - an attempt spent on a lever that cannot close 200 mVp
-     - The first attempt (rising tail alone) gave 144 mVp at ff_hot and confirmed it. The degeneration went, and the phase shifter's tails moved to the rising line. The phase shifter bench now runs at the multiplier's real output common mode (0.36 V below the supply).
+     - The first attempt (rising tail alone) gave 144 mVp at ff_hot and confirmed it. The degeneration went, and the phase shifter's tails moved to the rising line. The phase shifter bench now takes its input common mode from a DC copy of the multiplier's output branch, so it follows the real one at every corner (0.36 to 0.42 V below the supply).
      - doubler bench vout_mvp at every corner; ``make crossings``; phase_shifter bench.
    * - 20
      - The trim bench wrote ``.include cells/doubler_core.spice`` into its decks, so once the core's children left the cell list ngspice would find no adder or multiplier, or the trim rows would stay on the schematic.
@@ -122,3 +122,53 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - schematics simulated without wire loads
      - The estimates (45 fF on each adder output, 25 fF on each multiplier port, 20 fF on each multiplier output) sit in the adder and multiplier benches. The filter bench now has the drawn core as its load, so its extracted view carries the real wiring and its schematic view carries none. The drawn core showed the estimates to be low, see doc/failures.rst.
      - adder and multiplier benches; filter bench with the core extracted.
+   * - 23
+     - Under mismatch the input feedthrough reaches -26.5 dBc on average and -20.1 dBc at worst over 50 seeds on the extracted core, a Rayleigh spread that leaves about 1 % of parts under the function's 20 dB of 2f purity.
+     - function yield and the stretch row in silicon
+     - Offset knobs at the four multiplier ports, trimmed in production. Not built yet. Our own 30 seeds at tt now give -26.7 dBc mean and -21.2 dBc worst on the extracted core.
+     - Not built yet. Listed in signoff/pending (feedthrough_mismatch).
+   * - 24
+     - The cascode line VBC was a diode plus 20 uA across poly and moved against the bottom devices' V_dsat, so the DAC cascodes kept 61 mV and the phase shifter tails 54 to 63 mV over V_dsat.
+     - tail currents that move with supply and common mode
+     - Three cascode lines from stacked replicas (finding 28). Every stack keeps at least 107 mV on both devices at tt, ss_cold, ff_hot and ff at 1.62 V and 85 C. At the hot low-supply crossings (ss, tt and ff with high R and C, each at 1.62 V and 85 C) the cascodes keep -4 to 66 mV, because the multiplier's output common mode falls there, see doc/failures.rst.
+     - rows shifter_tail_headroom, dac_headroom and reference_headroom at every corner and at 1.62 and 1.98 V (phase_shifter bench, which prints both margins of each stack).
+   * - 25
+     - The macro had no off state, and no bench turned anything on or off.
+     - an LO that cannot sleep, start-up untested
+     - PD pin on the bias and the top level. PD high steers IREF to VSS, lifts both PMOS gate lines to VDD and pulls every line, VCM and both port lines to VSS. The power_down bench reads 0.07 to 0.40 uA with PD high, and the wake-up takes 1.26 us at ss_cold.
+     - rows pd_current (every corner) and wake_up (ss_cold); ``make startup`` for the wake-up at tt and ff_hot, IREF arriving 1 us late and a 10 us supply ramp; the planted port-line fault fails pd_current.
+   * - 26
+     - The production procedure waited for the outputs to settle after each code, but no bench changed a code.
+     - the tester's wait was a guess
+     - code_step bench through the pins' own drivers behind 1 kOhm: 16 to 0, 0 to 31 and 15 to 16 settle within 0.05 deg inside the first two-cycle fit window (14.9 ns) at every corner. The procedure waits 200 ns.
+     - row code_settle at every corner.
+   * - 27
+     - Only the core is drawn, and its own wiring already costs 4 dB at the hot low-supply crossing.
+     - no macro to place, the real output at the crossings unknown
+     - Every block drawn and the macro assembled. Not built yet.
+     - Not built yet. Listed in signoff/pending (output_hot).
+   * - 28
+     - A replica of the bottom device alone leaves it in triode, because the bottom device keeps the cascode line less the cascode's own V_GS with its overdrive and body effect.
+     - the headroom fix misses everywhere
+     - Each line stacks a diode at the real cascode's density on a bottom replica at its density, one line for each kind of stack and current (VBCM on VBM, VBCN on VBN, VBCR for the reference). The bottom replica is held in triode and a poly drop from a T/R current adds the rest.
+     - the three headroom rows; bias bench for the line voltages and settling.
+   * - 29
+     - The two knob axes of each multiplier can be 5 to 10 deg from orthogonal, so one pass of two sweeps leaves up to -35 dBc on the worst parts.
+     - feedthrough after trim misses -40 dBc
+     - Two passes over each multiplier's pair of knobs. Not built yet.
+     - Not built yet.
+   * - 30
+     - With code 16 at zero a 5-bit knob of fixed step cannot hold both its reach at ff_hot and its step at ss_cold.
+     - the knob trim misses at one end of the corners
+     - Reach sized at the corner with the smallest step, step judged by its half-step residual at the largest, 6 bits if needed. Not built yet.
+     - Not built yet.
+   * - 31
+     - The new benches would take CI to 35 to 55 minutes if every case ran there.
+     - CI over its time limit
+     - CI runs pd_current at every corner, the wake-up at ss_cold only and code_settle at every corner. The wake-up at tt and ff_hot, late IREF and the supply ramp are ``make startup``. One run takes about 5 s (power_down), 75 s (code_step) and 345 s (wake_up at ss_cold) of CPU.
+     - README (CPU times and CI wall time).
+   * - 32
+     - The bias bench put no load on VB_LOWER, VB_UPPER or VCM, so a knob DAC's current through its return resistors could move a line unseen.
+     - multiplier headroom lost at ss_cold
+     - The bias bench carries the port networks (45 kOhm and 2 pF on each of the eight port returns) and the filter's four output returns on VCM as a subcircuit that the knob DACs can join. With the load the lines settled too slowly, so VCM and the port lines run at three and two times their first current. The knob DACs are not built yet.
+     - bias bench line voltages and settle_us (1.64 to 1.71 us).

@@ -51,6 +51,18 @@ Gate load of the bias bench too low
 Start-up of 0.87 us
    A 20 kOhm filter between the reference diode and the VBN line, with 8 pF of tail gates behind it, set a 180 ns time constant. The resistor is 2 kOhm and the MIM on VBN is gone, because the tail gates already filter the line. IREF must still slew their charge, so every node settles in 0.75 to 0.82 us over the corners.
 
+Cascode lines that moved against V_dsat
+   VBC was a diode plus 20 uA across poly, so it sat highest where R is high and lowest where R is low, while the bottom devices' V_dsat rose from ss_cold to ff_hot. Each cascode line is now a stacked replica: a diode at the real cascode's density on a bottom device 1.6 to 2.3 times wider than its current needs, which holds it in triode, with a poly drop above. The triode V_DS rises only about a third as fast as V_dsat from ss_cold to ff_hot, so most of the offset is a poly drop from a current that rises with T/R. There are three lines, VBCM for the phase shifter tails, VBCN for the DAC cascodes and VBCR for the reference cascode alone, because the reference cascode runs at about forty times the DAC cascodes' current per square. The phase shifter's tail cascodes went to W 960 um, L 0.15 um and the DAC cascodes to W 4 um, L 0.5 um for less V_dsat. Attempts are listed at the end.
+
+Supply current of 2.2 to 2.8 uA with PD high
+   The first power-down pulled the tail and cascode lines down and let VCM and the port lines float down through their replicas. The port lines then drained the multipliers' 2 pF port couplings through the adders' R_L from the supply, and the MB device of the VBM cell, 400 um wide with its drain pulled to VDD, conducted while its gate floated down through MA. The power_down bench read 2.2 to 2.8 uA over 1.5 to 2 us after the edge, falling to about 0.4 uA only after 8 us. VCM, VB_LOWER, VB_UPPER, the VBM cell's gate and the offset sink's gate now have their own pull-downs, and the bench reads 0.07 to 0.40 uA.
+
+VBM pull-down fault hidden by the port-line pull-downs
+   The first planted power-down fault left out the VBM pull-down. Once the port lines and VBCM are pulled down, the multiplier's lower pairs and the phase shifter's cascodes are off, so VBM floating costs 0.4 uA at ff_hot and the fault no longer fails pd_current. The planted fault now leaves out the pull-downs of both port lines, which gives 1.30 to 1.60 uA.
+
+Lines settling in 2.6 to 3.4 us under their real load
+   The bias bench carried no load on VCM, VB_LOWER and VB_UPPER. With the filter's four 4 pF output couplings on VCM (about 20 pF through 13.3 kOhm returns) and four 2 pF port couplings through 45 kOhm on each port line, VCM settled to 2 mV in 3.4 us after power-up and the port lines in 2.1 to 2.2 us at ss_cold (bias bench), and the wake-up took 2.23 us. VCM now has three times its replica current (60 uA) and the port lines twice theirs (48 uA), which costs 89 uA at tt. The lines settle in 1.64 to 1.71 us after power-up and the wake-up takes 1.26 us at ss_cold. The remaining time is the VBN line, whose 10.4 pF IREF charges alone in about 0.45 us, and the port networks' own 0.1 us time constants.
+
 Benches
 -------
 
@@ -153,4 +165,15 @@ Trim DAC headroom, design target 100 mV over V_dsat (phase_shifter bench, worst 
 - cascodes at L 2 um and 3 um (W 1 um): 54 and 46 mV.
 - cascodes at W 2 um, L 1 um and W 3 um, L 0.5 um: 43 and 53 mV.
 
-The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output common mode, less an lvt V_GS), so the stack has about 0.22 V to share over the two V_dsat. Shared evenly it would give about 110 mV each. The phase shifter's main tails show the same split: at ss_cold the cascode keeps about 50 mV and the tail device about 165 mV, while at ff_hot the tail device keeps 63 mV and the cascode about 440 mV. VBC is a diode voltage plus 20 uA across a poly resistor, so it sits highest where R is high (1.147 V at ss_cold) and lowest where R is low (1.068 V at ff_hot), while the bottom devices' V_dsat rises from 0.16 to 0.25 V between those corners. A VBC that follows the bottom devices' V_dsat (a replica of V_T + 2 V_ov in place of the resistor drop) would give both stacks about 110 mV at ss_cold and keep the tails clear at ff_hot. It changes every cascode and the reference, so it waits for a bias revision, and both targets stand in signoff/pending.
+The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output common mode, less an lvt V_GS), so the stack has about 0.22 V to share over the two V_dsat. The old VBC moved the wrong way over the corners, so the stacked-replica lines were built (phase_shifter bench, now at the multiplier's real output common mode from a DC copy of its output branch, worst over codes 0, 16 and 31):
+
+- a poly drop from each stack's own current above the replica, with an offset from the other current kind sunk on VBN or VBM: 95 mV on the phase shifter tail at ff, 1.62 V, 85 C and 43 mV on the DAC cascode at ss_cold, because a drop from a fixed current falls 14 % from ss_cold to ff_hot.
+- drops from T/R currents on every line, sunk on VBM: every margin at least 108 mV, but the lines overshot to 1.35 and 1.48 V at start-up because VBM settles late under its 3 pF.
+- the offset current sunk by a small diode of its own, VBCM's offset branch dropped, and the DAC replica's current restored: every margin at least 107 mV at tt, ss_cold, ff_hot and ff, 1.62 V, 85 C (tail 107, tail cascode 111, DAC unit 122, DAC cascode 131, reference 116 mV there). Met.
+
+At the hot low-supply crossings the margins fall short again, because the multiplier's output common mode drops with its rising tail current (phase_shifter bench, once, outside CI). At ss, 1.62 V, 85 C the main tail stack has only 123 mV over its two V_dsat, so two margins of 100 mV cannot both hold, and the cascodes keep -4 mV (tail) and 10 mV (DAC), against -69 and -59 mV with the old VBC. At tt, 1.62 V, 85 C they keep 50 and 66 mV, at ff with high R and C, 1.62 V, 85 C 58 and 44 mV, and at ss with low R and C, 1.62 V, 85 C 48 and 93 mV. The trim stays monotonic at every one of them (smallest step 0.30 to 0.38 deg).
+
+Wake-up, design target 2 us at ss_cold (wake_up bench):
+
+- replica lines at their first currents (VCM 20 uA, port lines 24 uA): 2.23 us, the amplitude settling last with VCM and the port lines.
+- VCM at 60 uA and the port lines at 48 uA: 1.26 us at ss_cold, 0.87 us at tt, 0.97 us at ff_hot. Met.

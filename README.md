@@ -23,36 +23,43 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Extracted, 30 seeds at tt | Run |
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass / pass / pass | pass / pass / pass | | doubler |
-| Supply current (mA) | at most 6.5 at tt | 5.93 / 5.37 / 6.61 | 5.93 / 5.37 / 6.62 | 5.92, 3-sigma 5.60 to 6.24 | doubler |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 414 / 576 / 266 | 261 / 369 / 172* | 260, 3-sigma 249 to 271 | doubler |
-| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.06 | +0.43 / +0.48 / +0.36 | mean +0.37, sigma 0.42 (schematic 0.38) | doubler, samples |
-| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.019 / +0.029 | -0.002 / -0.003 / -0.002 | sigma 0.040 (schematic 0.045) | doubler, samples |
-| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.1 / -78.2 | -67.4 / -66.1 / -69.6 | mean -26.7, worst -20.6* (schematic -29.7, -23.4) | doubler, samples |
-| Trim reach below code 16 (deg) | at least 4 | 5.69 / 6.81 / 4.98 | 5.78 / 6.93 / 5.03 | | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.33 / 6.39 / 4.67 | 5.41 / 6.49 / 4.71 | | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.354 / 0.421 / 0.311 | 0.360 / 0.431 / 0.314 | | trim |
-| Smallest step (deg) | at least 0 | 0.354 / 0.421 / 0.310 | 0.360 / 0.430 / 0.313 | | trim |
+| Supply current (mA) | at most 6.5 at tt | 6.06 / 5.51 / 6.72 | 6.06 / 5.51 / 6.73 | 6.03, 3-sigma 5.66 to 6.39 | doubler |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 413 / 575 / 265 | 260 / 367 / 171* | 259, 3-sigma 246 to 272 | doubler |
+| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.07 | +0.43 / +0.48 / +0.36 | mean +0.42, sigma 0.33 | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.018 / +0.029 | -0.002 / -0.003 / -0.001 | sigma 0.031 | doubler, samples |
+| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.2 / -78.4 | -67.3 / -66.0 / -69.6 | mean -26.7, worst -21.2* | doubler, samples |
+| Trim reach below code 16 (deg) | at least 4 | 5.70 / 6.91 / 4.87 | 5.76 / 6.96 / 4.92 | | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.34 / 6.48 / 4.57 | 5.39 / 6.52 / 4.60 | | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.355 / 0.434 / 0.304 | 0.359 / 0.436 / 0.310 | | trim |
+| Smallest step (deg) | at least 0 | 0.355 / 0.431 / 0.303 | 0.359 / 0.435 / 0.307 | | trim |
 | Chosen code | | 16 / 16 / 16 | 15 / 15 / 15 | | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.049 / 0.052 / 0.064 | 0.070 / 0.050 / 0.047 | | trim |
-| Sideband rejection after trim (dB) | at least 38 | 55.8 / 58.7 / 55.0 | 63.9 / 65.7 / 67.5 | | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.033 / 0.030 / 0.030 | 0.003 / 0.007 / 0.004 | | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.047 / 0.046 / 0.070 | 0.070 / 0.046 / 0.049 | | trim |
+| Sideband rejection after trim (dB) | at least 38 | 55.9 / 59.0 / 55.1 | 63.8 / 65.9 / 67.0 | | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.030 / 0.030 / 0.030 | 0.005 / 0.005 / 0.005 | | trim |
 | Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.005 / 0.005 / 0.005 | | core |
-| Model: trim reach below code 16, 32 codes (deg) | at least 4 | | 5.78 / 6.70 / 5.10 | | model |
-| Model: trim reach above code 16, 32 codes (deg) | at least 4 | | 5.44 / 6.30 / 4.79 | | model |
-| Model: largest step over 32 codes (deg) | at most 0.5 | | 0.363 / 0.421 / 0.320 | | model |
-| Model: smallest step over 32 codes (deg) | at least 0 | | 0.343 / 0.400 / 0.304 | | model |
+| Model: trim reach below code 16, 32 codes (deg) | at least 4 | | 5.76 / 6.73 / 4.99 | | model |
+| Model: trim reach above code 16, 32 codes (deg) | at least 4 | | 5.41 / 6.32 / 4.69 | | model |
+| Model: largest step over 32 codes (deg) | at most 0.5 | | 0.362 / 0.422 / 0.313 | | model |
+| Model: smallest step over 32 codes (deg) | at least 0 | | 0.342 / 0.402 / 0.299 | | model |
 | Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | | 0.012 / - / - | | model_match |
 | Model against transistors, largest amplitude difference (dB) | | | 0.15 / - / - | | model_match |
 | Logic bench, failed checks | 0 | | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | | 0 | | logic |
 | Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.72, 0.208 | | flow |
 | Routed logic, detailed-routing violations | 0 | | 0 | | flow |
+| Phase shifter tail stack, smaller margin over V_dsat at 1.62 / 1.98 V (mV) | at least 100, our own | 121, 156 / 127, 157 / 107, 150 | | | phase_shifter |
+| Trim DAC stacks at codes 0, 16 and 31, smaller margin at 1.62 / 1.98 V (mV) | at least 100, our own | 125, 151 / 124, 151 / 122, 150 | | | phase_shifter |
+| Reference stack, smaller margin at 1.62 / 1.98 V (mV) | at least 100, our own | 114, 139 / 113, 138 / 116, 144 | | | phase_shifter |
+| Supply current with PD high, less IREF (uA) | at most 1, our own | | 0.076 / 0.072 / 0.40 | | power_down |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | | 0.87 / 1.26 / 0.97 | | wake_up (tt and ff_hot from `make startup`) |
+| Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | | 14.9 / 14.9 / 14.9 | | code_step |
+| Additive noise floor near 2f, an estimate (dBc/Hz) | | | -125.1 / -126.3 / -123.3 | | noise (`make noise`) |
 
 The model rows sit in the extracted column because the model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The trim rows were rerun for this table on both views after the command benches took signoff's ngspice settings (doc/failures.rst), which moved the reach by up to 0.07 deg.
 
-The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.42 deg. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
+The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.33 deg. The same seeds gave 0.42 deg before the bias revision. The bias now holds more devices, so each seed's draws most likely fall differently on the core, and the 50 and 300 fresh seeds of the design review (0.35 and 0.37 deg) sit between the two. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
 
-The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -20.6 dBc at worst, which leaves 20.6 dB of 2f purity against the function's 20 dB.
+The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
 
 One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 681 s, among them the 32-code model_match and the OpenROAD flow, and the three planted faults 68 s. `signoff run signoff/doubler_core.toml` took under 3 minutes. `.ci/run` on a clean clone with an empty HOME took 859 s of wall time on 8 cores.
 
@@ -64,26 +71,58 @@ model_match runs the whole circuit with the core extracted at all 32 codes at tt
 
 trim_control (rtl/trim_control.sv) resets to code 16, loads a code and runs the production sweep with one tester reading per request. The logic bench (verif/) runs it against the model with seven untrimmed offsets from -3 to +3 deg, two parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly) and four tester behaviours, and checks every sweep against the best code it computes itself. The planted reset-to-15 fault gives 8 failures. The flow bench takes trim_control through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 3 minutes, and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
+### Power-down, wake-up and code settling
+
+PD (1.8 V CMOS, high for off) reaches the bias cell alone. With PD high the bias steers IREF to VSS through a switch, lifts the two PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current and the outputs sit at VDD through R_O. The trim code stays on its pins. Each cascode gate line is a stacked replica of the stack it biases (a diode at the real cascode's density on a bottom device held in triode, with a poly drop from a current that rises with T/R), so both devices of every cascoded stack keep at least 100 mV over V_dsat over the corners. VCM and the two port lines run at three and two times their first replica current, because they recharge about 20 pF and 10 pF of couplings at wake-up.
+
+These are design targets of our own, in rows of `signoff/doubler.toml`. Every figure comes from `signoff sim signoff/doubler.toml BENCH --corner C` on this tree, with the core extracted where the bench holds it.
+
+| Figure | Target | tt | ss_cold | ff_hot | ff, 1.62 V, 85 C | Bench |
+|---|---|---|---|---|---|---|
+| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 121 / 131 | 127 / 137 | 150 / 372 | 107 / 111 | phase_shifter |
+| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 125 / 137 | 124 / 139 | 150 / 410 | 122 / 131 | phase_shifter |
+| Reference diode / its cascode (mV) | at least 100 | 114 / 312 | 113 / 393 | 144 / 192 | 116 / 221 | phase_shifter |
+| Supply current with PD high, less IREF (uA) | at most 1 | 0.076 | 0.072 | 0.40 | | power_down |
+| Wake-up, PD falling (us) | at most 2 | 0.87 | 1.26 | 0.97 | | wake_up |
+| Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
+| Bias lines settled to 2 mV after power-up (us) | | 1.71 | 1.70 | 1.64 | | bias |
+
+The tt margins are at 1.62 V, where they are smallest. The phase shifter bench takes its input common mode from a DC copy of the multiplier's output branch, so the stacks see the real common mode at every corner (0.36 to 0.42 V below the supply). At the other hot low-supply crossings the multiplier's output common mode falls further and the cascodes lose their margin: -4 mV (tail cascode) and 10 mV (DAC cascode) at ss, 1.62 V, 85 C, where the stack has only 123 mV over its two V_dsat, 50 and 66 mV at tt, 1.62 V, 85 C, and 58 and 44 mV at ff with high R and C, 1.62 V, 85 C (phase_shifter bench, once, outside CI). The trim stays monotonic there, with steps of 0.30 to 0.38 deg. The old VBC left -69 and -59 mV at ss, 1.62 V, 85 C.
+
+The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 10.4 pF in about 0.45 us.
+
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands on this tree, two runs side by side.
+
+| Case | tt (us) | ff_hot (us) | CPU a run (s) |
+|---|---|---|---|
+| PD falling | 0.87 | 0.97 | about 360 |
+| IREF arriving 1 us after VDD | 0.71 | 0.86 | about 485 |
+| VDD and IREF ramped over 10 us, input starting 50 ns before the end | 0.015 | 0.020 | about 1,200 |
+
+In the ramp case the bias settles during the ramp, so the figure is only the input's own five-cycle start. CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner.
+
+The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.3 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise`, 17 s of CPU a corner). A one-off breakdown by device at tt put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
+
 ### Corners, crossings and mismatch
 
 Output over temperature follows from the multiplier without degeneration, whose gain follows its tail current, and from the tails of the multipliers and of the phase shifter on VBM, a current that rises about as T/R. `make crossings` runs the doubler bench at both band edges at the crossings below. An asterisk marks an output under our 200 mVp target.
 
 | Crossing | Process, R and C | VDD (V) | Temp (C) | Schematic output at 200.5 / 203 MHz (mVp) | Extracted output (mVp) | Extracted phase error at code 16 (deg) | Extracted current (mA) |
 |---|---|---|---|---|---|---|---|
-| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 207 / 202 | +0.49 / +0.50 | 5.83 |
-| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 153* | +0.35 / +0.35 | 6.41 |
-| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 277 / 272 | +0.35 / +0.35 | 5.91 |
-| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 297 / 291 | +0.35 / +0.35 | 6.13 |
-| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 412 / 404 | +0.47 / +0.48 | 5.54 |
-| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 241 / 235 | +0.49 / +0.50 | 6.00 |
-| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 250 / 244 | +0.43 / +0.43 | 5.83 |
-| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +0.43 / +0.43 | 6.09 |
-| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 290 / 284 | +0.31 / +0.32 | 5.84 |
-| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +0.31 / +0.31 | 6.36 |
-| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 196* / 192* | +0.50 / +0.51 | 5.88 |
-| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 226 / 220 | +0.50 / +0.50 | 6.05 |
+| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 207 / 202 | +0.49 / +0.49 | 5.95 |
+| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 153* | +0.34 / +0.35 | 6.48 |
+| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 276 / 270 | +0.35 / +0.35 | 6.02 |
+| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 296 / 290 | +0.35 / +0.35 | 6.26 |
+| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 411 / 403 | +0.47 / +0.48 | 5.69 |
+| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 240 / 234 | +0.49 / +0.50 | 6.14 |
+| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 249 / 243 | +0.43 / +0.43 | 5.95 |
+| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +0.43 / +0.43 | 6.19 |
+| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 288 / 282 | +0.31 / +0.32 | 5.93 |
+| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +0.30 / +0.30 | 6.41 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 196* / 191* | +0.50 / +0.51 | 6.01 |
+| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 225 / 220 | +0.50 / +0.50 | 6.20 |
 
-Every crossing keeps the function on both views, with the imbalance between -0.010 and +0.005 dB on the extracted core. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+Every crossing keeps the function on both views, with the imbalance between -0.010 and +0.004 dB on the extracted core. The extracted columns were rerun after the bias revision, which moved the outputs by at most 3 mVp and raised the current by about 0.1 mA. The schematic column is from the run before it. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
 `make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection on both views.
 
@@ -111,19 +150,19 @@ On the schematic five of the eight seeds keep code 16 and the search corrects on
 | IOUTP, IOUTN, QOUTP, QOUTN | output | 401 to 406 MHz, 100 fF on each pin, I leads Q by 90 deg |
 | IREF | input | 20 uA reference current into the pin |
 | CODE0 to CODE4 | input | static 1.8 V CMOS trim code, 16 is zero offset, the phase error rises with the code |
+| PD | input | 1.8 V CMOS, high turns every block off; low in every bench except power_down and wake_up |
 
 ## Status
 
-The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors to 0.012 deg, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. These design targets are missed and stand in signoff/pending:
+The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. The macro now has a power-down mode (0.07 to 0.40 uA, awake again within 1.26 us), every cascoded stack keeps 100 mV over V_dsat on both devices at the three corners and at ff, 1.62 V, 85 C, and a code change settles inside the first two-cycle fit window. These design targets are missed or not built, and stand in signoff/pending:
 
-- Output at every corner and crossing, 200 mVp: the schematic reaches 266 mVp at ff_hot, the extracted core 172 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 369 mVp.
-- Input feedthrough under mismatch: -26.7 dBc on average and -20.6 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point.
-- Trim DAC headroom at ss_cold: 61 mV over V_dsat against 100 mV, because the multiplier's output common mode sits 0.365 V below the supply there. Four cascode sizings did no better.
-- Phase shifter tail headroom: 54 mV over V_dsat at ss_cold and 63 mV at ff_hot against 100 mV. VBC, the cascode gate line of both, moves the wrong way over the corners (doc/failures.rst).
+- Output at every corner and crossing, 200 mVp: the schematic reaches 265 mVp at ff_hot, the extracted core 171 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 367 mVp.
+- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. The offset knobs that trim it are not built yet.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
-- The drawn core's own phase error: +0.36 to +0.48 deg, after the diagonal adders' tail wiring and the quad rows' buses were balanced (doc/failures.rst). The trim removes it.
+- Bias settling after power-up: 1.64 to 1.71 us with the circuit's real load on the lines, against the 1 us the plan gave for unloaded lines. The wake-up target holds.
+- The filter, phase shifter, DACs and bias are schematics with estimated wires, and the macro is not assembled.
 
-Only the core is drawn. The filter, phase shifter, DAC, bias and trim_control's analog-side wiring stay schematics, and the settling of the outputs after a code change has not been simulated, since the code pins are static in every bench.
+Not targets, but recorded: the drawn core's own phase error of +0.36 to +0.48 deg, which the trim removes, and the cascode margins at the hot low-supply crossings other than ff, 1.62 V, 85 C (down to -4 mV at ss, 1.62 V, 85 C), above.
 
 ## Use
 
@@ -135,17 +174,17 @@ make layout  # the drawn core's GDS and its device-merged extraction in build/
 make check   # unit tests, the layout, then signoff run on both configurations
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make trim-mismatch` and `make contributors` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make trim-mismatch`, `make contributors`, `make startup` and `make noise` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| benches/ | ngspice decks, their post scripts and the command benches (trim, model, model_match, trim_mismatch, filter_error, contributors, crossings) |
+| benches/ | ngspice decks, their post scripts and the command benches (trim, model, model_match, trim_mismatch, filter_error, noise, contributors, crossings) |
 | model/ | the real-number SystemVerilog model |
 | rtl/ | trim_control, the trim logic |
 | verif/ | the logic bench, the reset test, the model sweep and the script that runs them |
 | flow/ | the OpenROAD configuration, constraints and the flow bench's script |
-| measure/ | least-squares sine fitter, I/Q figures and the trim code picker |
+| measure/ | least-squares sine fitter, I/Q figures, the trim code picker and the sliding-window settling measure |
 | layout/ | Magic script of the drawn core, its extraction and the finger merge |
 | signoff/ | configurations of the whole circuit and of the drawn core, locked limits copies, pending list |
 | tests/ | unit tests, tests/cases (made here), tests/faults (planted-bug patches) |

@@ -6,11 +6,11 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 |---|---|---|---|
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
-| bias | supply and IREF rising together over 100 ns | 10 pF on VBN, 3 pF on VBM, 2 pF on VBC (tail gates) | bias voltages, settle_us (2 mV band), current |
+| bias | supply and IREF rising together over 100 ns | tail and cascode gates counted from the areas (10.4 pF on VBN, 2.7 pF on VBM, 1.68 pF on VBCN, 1.27 pF on VBCM), the eight multiplier port returns (45 kOhm and a 2 pF coupling each) on VB_LOWER and VB_UPPER, the filter's four output returns and the make-up gates on VCM | line voltages, settle_us (2 mV band, slowest line), current |
 | filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
-| phase_shifter | 60 mVp I and Q behind the multipliers' 1.2 kOhm, AC over 32 codes | 100 fF on each output | trim reach and steps, bit angles, gain, input capacitance, headroom |
+| phase_shifter | 60 mVp I and Q behind the multipliers' 1.2 kOhm, AC over 32 codes, input common mode from a DC copy of a multiplier output branch | 100 fF on each output | trim reach and steps, bit angles, gain, input capacitance, both margins over V_dsat of every cascoded stack (main tails, DAC units at codes 0, 16 and 31, the bias reference) |
 | filter_error | doubler core behind ideal quadrature sources with 2 % amplitude or phase error | as doubler | shift of imbalance and phase error at 100, 200 and 400 mVp |
 | core (signoff/doubler_core.toml) | the core alone, exact quadrature behind 1 kOhm a leg at the levels that 100, 200 and 400 mVp give at the filter | phase shifter and DAC at code 16 | 2f amplitudes, phase error and imbalance at each level, imbalance_db |
 | model | command: the filter, phase shifter and core benches at the corner, four runs side by side, then the model in Icarus | as those benches | model reach and steps over the 32 codes at 200 mVp, its phase error and output at code 16 |
@@ -20,6 +20,10 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | trim_mismatch | the trim search at tt on mismatch seeds 101 to 108 | as doubler | each seed's untrimmed error, code, trimmed error, rejection and imbalance |
 | contributors.py | the doubler deck with one matched device stepped by its one-sigma mismatch at a time | as doubler | imbalance and phase shift per device and per block |
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
+| power_down | whole circuit running, PD rising with a 100 ps edge behind 1 kOhm, input held at its common mode | as doubler | pd_current_ua (supply current 1.5 to 2 us after the edge, less IREF), output common mode |
+| wake_up | whole circuit off at its operating point, then PD falling (start=0), IREF arriving 1 us after VDD (start=1) or VDD ramped over 10 us (start=2), 200 mVp input | as doubler | wake_us from sliding 8-cycle fits (measure/settle.py), settled phase and amplitudes |
+| code_step | code pins stepped 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm, one transient | as doubler | settle_ns, the worst of the three steps from sliding 2-cycle fits, and each step's figure |
+| noise | command: the doubler deck's 200 mVp transient for the conversion gains, then `.noise` at 2f on both outputs and at f on the four multiplier ports | as doubler | densities, gains and noise_floor_dbc_hz, an estimate |
 
 The post scripts (`*_post.py`) read the waveform each deck writes and fit it with `measure/sinefit.py` over whole input cycles. The command benches build their decks from the same files with benches/decks.py, which puts signoff's header and netlist in place of a deck's own `.lib` and cell includes and runs each deck with signoff's own ngspice settings.
 
@@ -41,9 +45,10 @@ Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circ
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| bias: VBN, VBM, VCM (V) | 0.788, 0.809, 1.023 | 0.819, 0.818, 1.069 | 0.756, 0.806, 0.966 |
-| bias: VB_LOWER, VB_UPPER (V) | 1.181, 1.567 | 1.159, 1.454 | 1.212, 1.671 |
-| bias: settling after power-up (us) | 0.90 | 0.93 | 0.86 |
+| bias: VBN, VBM, VCM (V) | 0.787, 0.808, 1.019 | 0.819, 0.818, 1.070 | 0.752, 0.805, 0.955 |
+| bias: VBCN, VBCM (V) | 1.020, 1.021 | 1.024, 1.038 | 1.008, 1.012 |
+| bias: VB_LOWER, VB_UPPER (V) | 1.179, 1.566 | 1.159, 1.454 | 1.206, 1.665 |
+| bias: settling after power-up with the circuit's load (us) | 1.71 | 1.70 | 1.64 |
 | filter: V0, V90 (mVp) | 77.6, 77.6 | 78.4, 78.4 | 77.0, 76.9 |
 | filter, core extracted: V0, V90 (mVp) | 71.3, 71.4 | 72.1, 72.3 | 70.7, 70.8 |
 | filter: V90 against V0 (deg, dB) | 90.40, -0.002 | 90.43, +0.006 | 90.29, -0.009 |
@@ -57,9 +62,9 @@ Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circ
 | phase shifter: reach below and above code 16 (deg) | 5.78, 5.42 | 6.70, 6.28 | 5.10, 4.78 |
 | phase shifter: step range (deg) | 0.360 to 0.363 | 0.418 to 0.421 | 0.318 to 0.320 |
 | phase shifter: gain (dB), input capacitance (fF) | 14.7, 39 | 15.3, 18 | 13.9, 59 |
-| phase shifter: margin over V_dsat, signal, tail, DAC (mV) | 244, 127, 148 | 299, 54, 61 | 185, 63, 125 |
+| phase shifter: margin over V_dsat, signal devices, then the smaller of each stack's two (tail, DAC, reference) (mV) | 281, 156, 151, 139 | 307, 127, 124, 113 | 229, 150, 150, 144 |
 | phase shifter and DAC current (mA) | 1.74 | 1.49 | 2.06 |
 
-The phase shifter bench now holds its inputs 0.36 V below the supply, the multiplier's output common mode at tt. At ss_cold the real common mode sits 0.365 V down, and the DAC keeps 61 mV over V_dsat against our 100 mV target. The trim steps stay monotonic there (trim bench, 0.418 to 0.429 deg).
+The phase shifter bench takes its input common mode from a DC copy of one multiplier output branch (R_M, two quads, one lower-pair device and one tail on the bias lines), which matches a real multiplier to seven digits. The R_M drop is 0.390 V at tt, 0.360 V at ss_cold and 0.420 V at ff_hot. The margins in the table are at each corner's own supply; at ff, 1.62 V, 85 C the tail stack keeps 107 mV, the DAC 122 mV and the reference 116 mV. The bias rows come from the bias bench with the circuit's load after the stacked-replica lines and the faster VCM and port lines went in. The other block rows predate that revision.
 
 The filter_error bench (first cut, tt) moved the imbalance by +0.004, +0.005 and +0.021 dB at 100, 200 and 400 mVp for a 2 % amplitude error between V90 and V0, and by -0.003, -0.004 and -0.023 dB for a 2 % quadrature error. It has not been rerun on the present circuit.

@@ -14,6 +14,7 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 | QOUTP, QOUTN | output | Q at 401 to 406 MHz |
 | IREF | input | 20 uA reference current into the pin |
 | CODE0 to CODE4 | input | static 1.8 V CMOS trim code from trim_control, 16 is zero offset, the phase error rises with the code |
+| PD | input | 1.8 V CMOS, high turns every block off; the outputs then sit at VDD |
 
 trim_control is a separate synthesised block on the same supply. Its inputs are synchronous to its clock, which the tester supplies.
 
@@ -49,41 +50,60 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_h
 | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass | pass | pass | extracted |
-| Supply current (mA) | at most 6.5 at tt | 5.93 | 5.37 | 6.62 | extracted |
-| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 261 | 369 | 172 | extracted |
+| Supply current (mA) | at most 6.5 at tt | 6.06 | 5.51 | 6.73 | extracted |
+| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 260 | 367 | 171 | extracted |
 | Untrimmed phase error at code 16 (deg) | | +0.43 | +0.48 | +0.36 | extracted |
-| Input feedthrough (dBc) | stretch below -35 | -67.4 | -66.1 | -69.6 | extracted |
-| Trim reach below code 16 (deg) | at least 4 | 5.78 | 6.93 | 5.03 | extracted |
-| Trim reach above code 16 (deg) | at least 4 | 5.41 | 6.49 | 4.71 | extracted |
-| Largest step at the major carries (deg) | at most 0.5 | 0.360 | 0.431 | 0.314 | extracted |
-| Smallest step (deg) | at least 0 | 0.360 | 0.430 | 0.313 | extracted |
+| Input feedthrough (dBc) | stretch below -35 | -67.3 | -66.0 | -69.6 | extracted |
+| Trim reach below code 16 (deg) | at least 4 | 5.76 | 6.96 | 4.92 | extracted |
+| Trim reach above code 16 (deg) | at least 4 | 5.39 | 6.52 | 4.60 | extracted |
+| Largest step at the major carries (deg) | at most 0.5 | 0.359 | 0.436 | 0.310 | extracted |
+| Smallest step (deg) | at least 0 | 0.359 | 0.435 | 0.307 | extracted |
 | Chosen code | | 15 | 15 | 15 | extracted |
-| Phase error after trim (deg) | at most 0.5 | 0.070 | 0.050 | 0.047 | extracted |
-| Sideband rejection after trim (dB) | at least 38 | 63.9 | 65.7 | 67.5 | extracted |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.003 | 0.007 | 0.004 | extracted |
+| Phase error after trim (deg) | at most 0.5 | 0.070 | 0.046 | 0.049 | extracted |
+| Sideband rejection after trim (dB) | at least 38 | 63.8 | 65.9 | 67.0 | extracted |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted |
 | Core alone, I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted (core bench) |
-| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.78 | 6.70 | 5.10 | model |
-| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.44 | 6.30 | 4.79 | model |
-| Largest step, all 32 codes (deg) | at most 0.5 | 0.363 | 0.421 | 0.320 | model |
-| Smallest step, all 32 codes (deg) | at least 0 | 0.343 | 0.400 | 0.304 | model |
+| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.76 | 6.73 | 4.99 | model |
+| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.41 | 6.32 | 4.69 | model |
+| Largest step, all 32 codes (deg) | at most 0.5 | 0.362 | 0.422 | 0.313 | model |
+| Smallest step, all 32 codes (deg) | at least 0 | 0.342 | 0.402 | 0.299 | model |
 | Largest phase difference, model against transistors, 32 codes (deg) | at most 0.3 at tt | 0.012 | | | model and extracted |
 | Largest amplitude difference, model against transistors, 32 codes (dB) | | 0.15 | | | model and extracted |
 
-At ss_cold the transistors turn about 3 % further than the model (6.93 against 6.70 deg below code 16). The model's smallest step sits at the 15 to 16 carry. There the five bit weights, each measured alone, add to 0.017 deg less than the phase shifter bench measures when all five bits switch, so the bits do not add exactly and the model shows it.
+At ss_cold the transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16). The model's smallest step sits at the 15 to 16 carry. There the five bit weights, each measured alone, add to 0.017 deg less than the phase shifter bench measures when all five bits switch, so the bits do not add exactly and the model shows it.
 
 Mismatch, from the rows' 30-seed run at tt on the extracted core:
 
 | Figure | Mean | Sigma | Worst | Limit |
 |---|---|---|---|---|
-| Untrimmed phase error at code 16 (deg) | +0.37 | 0.42 (schematic 0.38) | | sigma at most 1.2, stretch 0.6 |
-| I/Q imbalance at 200 mVp (dB) | | 0.040 (schematic 0.045) | | |
-| Input feedthrough (dBc) | -26.7 | | -20.6 | stretch below -35 (missed under mismatch) |
-| Supply current (mA) | 5.92 | 3-sigma 5.60 to 6.24 | | |
-| Output (mVp) | 260 | 3-sigma 249 to 271 | | |
+| Untrimmed phase error at code 16 (deg) | +0.42 | 0.33 | | sigma at most 1.2, stretch 0.6 |
+| I/Q imbalance at 200 mVp (dB) | | 0.031 | | |
+| Input feedthrough (dBc) | -26.7 | | -21.2 | stretch below -35 (missed under mismatch) |
+| Supply current (mA) | 6.03 | 3-sigma 5.66 to 6.39 | | |
+| Output (mVp) | 259 | 3-sigma 246 to 272 | | |
 
 `make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.173 deg with at least 50.7 dB of sideband rejection.
 
-`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 153 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 369 mVp.
+`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 153 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 367 mVp.
+
+## Power-down, wake-up and noise
+
+PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts its PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current. IREF still flows into the pin and on to VSS. The trim code stays on the pins, held by trim_control. The figures are our own design targets, with the core extracted.
+
+| Figure | Target | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.076 | 0.072 | 0.40 | power_down |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 0.87 | 1.26 | 0.97 | wake_up |
+| Wake-up with IREF arriving 1 us after VDD (us) | | 0.71 | | 0.86 | wake_up (`make startup`) |
+| Wake-up after a 10 us supply ramp (us) | | 0.015 | | 0.020 | wake_up (`make startup`) |
+| Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
+| Additive noise floor near 2f, an estimate (dBc/Hz) | | -125.1 | -126.3 | -123.3 | noise |
+
+CI runs the wake-up at ss_cold alone, and the tt and ff_hot figures come from `make startup`. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
+
+The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
+
+Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 107 mV over V_dsat at tt, ss_cold, ff_hot and ff at 1.62 V and 85 C (phase_shifter bench, schematic). At the other hot low-supply crossings the cascodes keep less, down to -4 mV at ss, 1.62 V, 85 C, while the trim stays monotonic.
 
 ## Trim logic
 
@@ -115,7 +135,7 @@ Sideband rejection from the specification's formula at every code, from the mode
 
 The drawn core is 401 by 190 um. The filter, phase shifter, DAC and bias are not drawn yet.
 
-The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. The layout picture comes from `make layout-plot`.
+The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. They were drawn before the bias revision, which moved the bit weights by up to 2.4 % at ff_hot. The layout picture comes from `make layout-plot`.
 
 ## Production trim procedure
 
@@ -123,7 +143,7 @@ The sweep measures each code and keeps the one with the best sideband rejection.
 
 1. Power the part, apply 20 uA to IREF and drive INP and INN with 200 mVp at the channel's VCO frequency. Release rst_n on a clock edge, which leaves the code at 16.
 2. Raise sweep for one clock. trim_control puts code 0 on the pins and raises request.
-3. At each request, wait for the outputs to settle, then measure the I and Q outputs at twice the input frequency, fitting amplitude and phase over whole cycles. Take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. Compute the sideband rejection as 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)), put it on `reading` in 1/256 dB (all ones for 256 dB and above) and raise valid.
+3. At each request, wait 200 ns from the code change for the outputs to settle, then measure the I and Q outputs at twice the input frequency, fitting amplitude and phase over whole cycles. Take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. Compute the sideband rejection as 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)), put it on `reading` in 1/256 dB (all ones for 256 dB and above) and raise valid.
 4. Hold valid until request falls, then drop it. trim_control takes one reading per request. It raises request for the next code only once valid is low, so a reading held for several clocks is never counted twice.
 5. After code 31, busy falls and the code pins hold the kept code, the lowest code among those with the highest reading. Read it from the code pins and store it.
 6. Reject the part if the kept code is 0 or 31 (the error lies past the trim range) or its reading is below 38 dB. At later power-ups, load the stored code through load and code_in.
@@ -136,11 +156,12 @@ Handshake timing, in 20 ns clocks:
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks. The analog settling after a code change is the tester's wait in step 3. The code pins are static in every bench, so the settling time of a code change has not been simulated.
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks. The 200 ns wait in step 3 is the code_settle target. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin.
 
 ## Not done
 
-- The filter, phase shifter, DAC and bias are schematics, and only the core is drawn.
+- The filter, phase shifter, DACs and bias are schematics, and only the core is drawn.
 - The output reaches our own 200 mVp target at every corner and crossing on the schematic but not with the core extracted (153 mVp at ff, 1.62 V, 85 C).
-- Under mismatch the input feedthrough misses the -35 dBc stretch (-20.6 dBc at worst over 30 seeds).
-- The DAC keeps 61 mV over V_dsat at ss_cold and the phase shifter's tails 54 to 63 mV at ss_cold and ff_hot, against our 100 mV target. The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
+- Under mismatch the input feedthrough misses the -35 dBc stretch (-21.2 dBc at worst over 30 seeds). The offset knobs that trim it are not built yet.
+- The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
+- The bias lines settle in 1.64 to 1.71 us after power-up with their real load, against 1 us in the plan.
