@@ -61,13 +61,13 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). In `signoff run signoff/doubler.toml` on 8 cores the rows took 681 s, among them the 32-code model_match and the OpenROAD flow, and the three planted faults 68 s. `signoff run signoff/doubler_core.toml` took under 3 minutes. `.ci/run` on a clean clone with an empty HOME took 859 s of wall time on 8 cores.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. CI_TIMES
 
 ### Model, logic and flow
 
 The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -1.10 deg at tt, and model_monotonic fails.
 
-model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 0) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet`). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.93 against 6.70 deg below code 16, 6.49 against 6.30 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
+model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 16) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet` before the bias revision). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16, 6.52 against 6.32 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
 trim_control (rtl/trim_control.sv) resets to code 16, loads a code and runs the production sweep with one tester reading per request. The logic bench (verif/) runs it against the model with seven untrimmed offsets from -3 to +3 deg, two parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly) and four tester behaviours, and checks every sweep against the best code it computes itself. The planted reset-to-15 fault gives 8 failures. The flow bench takes trim_control through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 3 minutes, and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
@@ -128,18 +128,18 @@ Every crossing keeps the function on both views, with the imbalance between -0.0
 
 | Seed | Schematic: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted imbalance, 100 to 400 mVp (dB) |
 |---|---|---|---|
-| 101 | +0.185, 16, +0.185, 47.2 | +0.526, 15, +0.173, 55.5 | 0.012 |
-| 102 | -0.032, 16, -0.032, 50.4 | +0.248, 15, -0.116, 59.7 | 0.003 |
-| 103 | +0.179, 16, +0.179, 47.1 | +0.260, 15, -0.083, 55.7 | 0.038 |
-| 104 | +0.254, 15, -0.089, 45.4 | -0.364, 17, -0.010, 81.0 | 0.005 |
-| 105 | +0.179, 16, +0.179, 49.8 | +0.335, 15, -0.046, 57.8 | 0.021 |
-| 106 | +0.027, 16, +0.027, 50.4 | +0.057, 16, +0.057, 56.4 | 0.029 |
-| 107 | -0.427, 17, -0.054, 56.7 | +0.468, 15, +0.097, 61.4 | 0.044 |
-| 108 | -0.326, 17, +0.029, 57.8 | +0.133, 16, +0.133, 50.7 | 0.047 |
+| 101 | +0.185, 16, +0.185, 47.2 | -0.138, 16, -0.138, 54.2 | 0.050 |
+| 102 | -0.032, 16, -0.032, 50.4 | +0.461, 15, +0.142, 55.9 | 0.023 |
+| 103 | +0.179, 16, +0.179, 47.1 | +0.516, 14, -0.189, 50.8 | 0.049 |
+| 104 | +0.254, 15, -0.089, 45.4 | +0.759, 14, +0.036, 69.7 | 0.028 |
+| 105 | +0.179, 16, +0.179, 49.8 | +0.829, 14, +0.098, 51.8 | 0.042 |
+| 106 | +0.027, 16, +0.027, 50.4 | -0.072, 16, -0.072, 53.2 | 0.047 |
+| 107 | -0.427, 17, -0.054, 56.7 | +0.539, 14, -0.134, 58.5 | 0.008 |
+| 108 | -0.326, 17, +0.029, 57.8 | +0.556, 14, -0.132, 57.5 | 0.019 |
 
-On the schematic five of the eight seeds keep code 16 and the search corrects only three. On the extracted core the layout's +0.43 deg moves six seeds to codes 15 and 17, and the worst trimmed error is 0.173 deg with at least 50.7 dB of rejection.
+On the schematic five of the eight seeds keep code 16 and the search corrects only three. The schematic column is from the run before the bias revision. The extracted columns were rerun after it (6.9 minutes on 4 cores). The seeds now draw differently, and the layout's +0.43 deg moves six seeds to codes 14 and 15. The worst trimmed error is 0.189 deg with at least 50.8 dB of rejection.
 
-`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. The largest contributors to the I/Q imbalance sigma are the phase shifter (0.026 dB, its tails, main pairs and R_O), each multiplier (0.021 to 0.023 dB, its quads and R_M) and each adder (0.011 to 0.013 dB, R_L, R_E and tails). Their root sum is 0.047 dB against 0.045 dB from the 30 seeds. The quads lead the phase sigma at about 0.24 deg per multiplier. Larger quads made the imbalance worse (0.078 dB), and R_M and R_O as two parallel strips with the adder R_E at 0.69 um took it from 0.045 to 0.041 dB for 2 % of output, which we did not take.
+`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. It was run before the bias revision and not again. The revision changed the phase shifter's tail cascodes and the DAC cascodes, whose mismatch reaches the outputs only through their small effect on the tail currents. The largest contributors to the I/Q imbalance sigma are the phase shifter (0.026 dB, its tails, main pairs and R_O), each multiplier (0.021 to 0.023 dB, its quads and R_M) and each adder (0.011 to 0.013 dB, R_L, R_E and tails). Their root sum is 0.047 dB against 0.045 dB from the 30 seeds. The quads lead the phase sigma at about 0.24 deg per multiplier. Larger quads made the imbalance worse (0.078 dB), and R_M and R_O as two parallel strips with the adder R_E at 0.69 um took it from 0.045 to 0.041 dB for 2 % of output, which we did not take.
 
 ## Ports
 

@@ -82,7 +82,7 @@ Mismatch, from the rows' 30-seed run at tt on the extracted core:
 | Supply current (mA) | 6.03 | 3-sigma 5.66 to 6.39 | | |
 | Output (mVp) | 259 | 3-sigma 246 to 272 | | |
 
-`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.173 deg with at least 50.7 dB of sideband rejection.
+`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.189 deg with at least 50.8 dB of sideband rejection.
 
 `make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 153 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 367 mVp.
 
@@ -135,7 +135,7 @@ Sideband rejection from the specification's formula at every code, from the mode
 
 The drawn core is 401 by 190 um. The filter, phase shifter, DAC and bias are not drawn yet.
 
-The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. They were drawn before the bias revision, which moved the bit weights by up to 2.4 % at ff_hot. The layout picture comes from `make layout-plot`.
+The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. The layout picture comes from `make layout-plot`.
 
 ## Production trim procedure
 
