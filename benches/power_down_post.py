@@ -5,22 +5,10 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from measure.sinefit import MeasureError, read_wrdata
+from measure.sinefit import MeasureError, read_wrdata, window_mean
 
 IREF_A = 20e-6  # the bench's reference source, drawn from VDD even with PD high
 ON_WINDOW_S = 50e-9  # running current, taken just before the edge
-
-
-def window_mean(t, y, start, stop):
-    """Time average of y over [start, stop], with linear end values."""
-    if not t[0] <= start < stop <= t[-1]:
-        raise MeasureError(
-            f"window {start:.4g} to {stop:.4g} s lies outside the record "
-            f"({t[0]:.4g} to {t[-1]:.4g} s)")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
-    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def main():

@@ -356,9 +356,15 @@ def _ratio_db(num, den, what):
     return 20.0 * math.log10(num / den)
 
 
-def _window_mean(t, y, t_start, t_stop):
+def window_mean(t, y, t_start, t_stop):
     """Mean of y over [t_start, t_stop] by trapezoidal integration on the
-    samples, with linear end values."""
+    samples, with linear end values.
+
+    Raises MeasureError when the window does not lie inside the record."""
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        raise MeasureError(
+            f"window {t_start:.4g} to {t_stop:.4g} s lies outside the record "
+            f"({t[0]:.4g} to {t[-1]:.4g} s)")
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
     values = np.concatenate(
@@ -424,7 +430,7 @@ def doubler_figures(t, vi, vq, idd, fin_hz, cycles=8):
 
     error = phase_error_deg(fit_i["phase_deg"][2], fit_q["phase_deg"][2])
 
-    idd_mean = _window_mean(t, vectors["idd"], fit_i["t_start"], fit_i["t_stop"])
+    idd_mean = window_mean(t, vectors["idd"], fit_i["t_start"], fit_i["t_stop"])
     if not idd_mean > 0.0:
         raise MeasureError(
             f"mean supply current {idd_mean:.6g} A is not positive; "

@@ -13,6 +13,7 @@ from measure.sinefit import (
     phase_error_deg,
     read_wrdata,
     sideband_rejection_db,
+    window_mean,
     wrap_deg,
 )
 
@@ -577,3 +578,19 @@ def test_file_to_figures(tmp_path):
     assert fig["imbalance_db"] == pytest.approx(db20(0.3 / 0.28), abs=0.01)
     check_rel(fig["idd_ma"], 5.1)
     assert fig["function"] == 1
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0.0, 1e-6, 101)
+    y = 2.0 * t / 1e-6
+    assert window_mean(t, y, 0.25e-6, 0.75e-6) == pytest.approx(1.0, rel=1e-12)
+    assert window_mean(t, y, 0.123e-6, 0.5e-6) == pytest.approx(0.623, rel=1e-12)
+
+
+def test_window_mean_outside_the_record():
+    t = np.linspace(0.0, 1e-6, 11)
+    y = np.ones_like(t)
+    with pytest.raises(MeasureError):
+        window_mean(t, y, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError):
+        window_mean(t, y, 0.5e-6, 0.4e-6)
