@@ -61,7 +61,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 842 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 976 s of wall time on 8 cores.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
 
 ### Model, logic and flow
 
