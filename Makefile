@@ -5,12 +5,14 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
-	datasheet flow noise startup
+	datasheet flow noise startup feedthrough-mismatch
 
-sim:
+EXTRACTION := build/pex/doubler_core.spice
+
+sim: $(EXTRACTION)
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
 
-bench:
+bench: $(EXTRACTION)
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:
@@ -33,9 +35,15 @@ contributors:
 clean:
 	rm -rf build spec .pytest_cache
 
-trim-mismatch:
+trim-mismatch: $(EXTRACTION)
 	$(SIGNOFF) sim $(CONFIG) trim_mismatch --corner tt --out build/trim_mismatch
 	cat build/trim_mismatch/spec/trim_mismatch/tt/trim_mismatch.md
+
+# KNOB TRIM ON MISMATCH SEEDS
+# eight fixed seeds at each corner, two corners at a time with four ngspice runs each
+feedthrough-mismatch: $(EXTRACTION)
+	$(SIGNOFF) sim $(CONFIG) knob_mismatch --corner tt,ss_cold,ff_hot -j 2 --out build/knob_mismatch
+	for corner in tt ss_cold ff_hot; do echo "$$corner"; cat build/knob_mismatch/spec/knob_mismatch/$$corner/knob_mismatch.md; done
 
 # CROSSINGS
 # signoff exits 1 when a crossing misses a row, so those exits are ignored and crossings.py
@@ -73,6 +81,10 @@ layout:
 	$(MAGIC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1
 	test -s build/pex/doubler_core.raw.spice || { tail -40 build/pex/magic.log; exit 1; }
 	$(PYTHON) layout/merged_netlist.py build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
+
+# the extraction that the benches need, made once on a fresh clone
+$(EXTRACTION):
+	$(MAKE) layout
 
 layout-plot: layout
 	$(PYTHON_EXE) doc/plots/layout_plot.py

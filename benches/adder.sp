@@ -34,8 +34,8 @@ XA45 p0 p180 p90 p270 a45p a45n vbn vdda 0 adder_diagonal
 XA135 p90 p270 p180 p0 a135p a135n vbn vdda 0 adder_diagonal
 
 * MULTIPLIERS
-XMI a45p a45n a135p a135n mip min vbm vb_lower vb_upper vdd 0 multiplier
-XMQ a0p a0n a90p a90n mqp mqn vbm vb_lower vb_upper vdd 0 multiplier
+XMI a45p a45n a135p a135n mip min vbm vb_lower vb_lower vb_upper vb_upper vdd 0 multiplier
+XMQ a0p a0n a90p a90n mqp mqn vbm vb_lower vb_lower vb_upper vb_upper vdd 0 multiplier
 CMIP mip 0 120f
 CMIN min 0 120f
 CMQP mqp 0 120f

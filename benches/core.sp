@@ -35,7 +35,7 @@ RP90 p90s p90 1k
 RP180 p180s p180 1k
 RP270 p270s p270 1k
 
-XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_upper vdd 0 doubler_core
+XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_lower vb_upper vb_upper vb_lower vb_lower vb_upper vb_upper vdd 0 doubler_core
 
 * LOAD
 * phase shifter and DAC at code 16

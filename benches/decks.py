@@ -54,13 +54,14 @@ def cell_files(netlist_text, body, levels, source):
     # the upper levels may come from cells/, so that a leaf left out of the bench's cell list
     # fails here rather than running on its schematic.
     held = defined_cells(netlist_text)
+    own = defined_cells(body)
     files = {}
     wanted = instanced_cells(body)
     while wanted:
         name = wanted.pop()
         if name in levels and name in held:
             raise SimulationError(f"the signoff netlist defines {name}, which this bench replaces")
-        if name in held or name in files or name.startswith(KIT_PREFIX):
+        if name in held or name in own or name in files or name.startswith(KIT_PREFIX):
             continue
         if name not in UPPER_LEVELS and name not in levels:
             raise SimulationError(f"cell {name} is not in the signoff netlist")
@@ -99,7 +100,7 @@ def deck_text(template, title, params, header, netlist, levels=None, source=ROOT
         lower = line.lower()
         if lower.startswith(".lib") or re.match(r"\.include\s+cells/", lower):
             continue
-        if lower.startswith(".end") and not lower.startswith(".endc"):
+        if re.match(r"\.end\s*$", lower):
             continue
         lines.append(line)
 

@@ -27,7 +27,7 @@ XPP inp inn p0 p90 p180 p270 vcm 0 polyphase
 
 * CORE
 * the drawn core as load, so the extracted view carries its input and wiring capacitance
-XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_upper vdd 0 doubler_core
+XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_lower vb_upper vb_upper vb_lower vb_lower vb_upper vb_upper vdd 0 doubler_core
 CMIP mip 0 120f
 CMIN min 0 120f
 CMQP mqp 0 120f

@@ -29,7 +29,7 @@ RLN sln lon 2k
 RUP sup upp 2k
 RUN sun upn 2k
 
-XM lop lon upp upn mip min vbm vb_lower vb_upper vdd 0 multiplier
+XM lop lon upp upn mip min vbm vb_lower vb_lower vb_upper vb_upper vdd 0 multiplier
 
 * WIRE ESTIMATES
 * coupling bottom plate and wire on each port, wire on each output

@@ -16,7 +16,8 @@ TEMPLATE = ROOT / "benches" / "doubler.sp"
 FIN_MHZ = 201.75
 DRIVE_MVP = 200.0
 CORE_PATH = "xdut.xcore."
-LINES = {"vb_lower": "lower", "vb_upper": "upper"}
+LINES = {name: port for port, names in (("lower", ("rilp", "riln", "rqlp", "rqln")),
+                                       ("upper", ("riup", "riun", "rqup", "rqun"))) for name in names}
 OUTPUTS = {"i": ("mip", "min"), "q": ("mqp", "mqn")}
 SUPPLIES = ("vdd", "vss", "0")
 
@@ -57,8 +58,8 @@ def flat_devices(cells, cell, nets=None, prefix=""):
 
 
 def port_gates(netlist_text):
-    # The multiplier port gates are the nets returned to VB_LOWER or VB_UPPER through a
-    # resistor. A gate belongs to the multiplier whose outputs its device reaches directly
+    # The multiplier port gates are the nets returned to the core's lower or upper port
+    # return pins through a resistor. A gate belongs to the multiplier whose outputs its device reaches directly
     # (a quad) or through one neighbouring device (a lower pair through its quad).
     cells = subcircuits(netlist_text)
     if "doubler_core" not in cells:

@@ -7,6 +7,7 @@
 .include cells/multiplier.spice
 .include cells/phase_shifter.spice
 .include cells/trim_dac.spice
+.include cells/offset_dac.spice
 .include cells/doubler_core.spice
 .include cells/quad_doubler.spice
 
@@ -49,7 +50,29 @@ RC4 c4s code4 1k
 VPD pds 0 pwl(0 0 {edge} 0 {edge+100p} {vdd})
 RPD pds pd 1k
 
-XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 pd vdd 0 quad_doubler
+* KNOB CODES
+* static CMOS levels behind 1k, 16 for zero offset
+.param ilo=16 iup=16 qlo=16 qup=16
+.subckt knob_pins B0 B1 B2 B3 B4 code=16 supply=1.8
+V0 s0 0 {supply*(floor(code/1)-2*floor(code/2))}
+V1 s1 0 {supply*(floor(code/2)-2*floor(code/4))}
+V2 s2 0 {supply*(floor(code/4)-2*floor(code/8))}
+V3 s3 0 {supply*(floor(code/8)-2*floor(code/16))}
+V4 s4 0 {supply*(floor(code/16)-2*floor(code/32))}
+R0 s0 B0 1k
+R1 s1 B1 1k
+R2 s2 B2 1k
+R3 s3 B3 1k
+R4 s4 B4 1k
+.ends knob_pins
+XKIL ilo0 ilo1 ilo2 ilo3 ilo4 knob_pins code={ilo} supply={vdd}
+XKIU iup0 iup1 iup2 iup3 iup4 knob_pins code={iup} supply={vdd}
+XKQL qlo0 qlo1 qlo2 qlo3 qlo4 knob_pins code={qlo} supply={vdd}
+XKQU qup0 qup1 qup2 qup3 qup4 knob_pins code={qup} supply={vdd}
+
+XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 pd
++ ilo0 ilo1 ilo2 ilo3 ilo4 iup0 iup1 iup2 iup3 iup4 qlo0 qlo1 qlo2 qlo3 qlo4 qup0 qup1 qup2 qup3 qup4
++ vdd 0 quad_doubler
 
 * LOADS
 CLIP ioutp 0 100f

@@ -1,6 +1,6 @@
 * multiplier: Gilbert cell with R_M loads and RC-biased ports
 
-.subckt multiplier LOP LON UPP UPN OUTP OUTN VBM VB_LOWER VB_UPPER VDD VSS
+.subckt multiplier LOP LON UPP UPN OUTP OUTN VBM LRP LRN URP URN VDD VSS
 
 * PORT COUPLING
 * bottom plate (c1) on the driven adder side, top plate on the gate
@@ -9,10 +9,11 @@ XCLN lgn LON sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCUP ugp UPP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCUN ugn UPN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * 45k with 2 pF puts the high-pass corner near 1.8 MHz
-XRLP lgp VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-XRLN lgn VB_LOWER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-XRUP ugp VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-XRUN ugn VB_UPPER VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+* Each gate returns on a pin of its own, where the port's offset knob sets its DC level.
+XRLP lgp LRP VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XRLN lgn LRN VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XRUP ugp URP VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XRUN ugn URN VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 
 * LOWER PAIR
 * 25 um2 each for 0.7 mV offset sigma, in weak inversion so more of the tail is signal current

@@ -478,13 +478,16 @@ set y_top 186.0
 # outer capacitors.
 set y_feed {LOP 90.5 UPP 92.5}
 
-# bias and tail lines to the channel, under the lower adder
-set y_route {VBM -1.4 VB_LOWER -2.3 VB_UPPER -3.2}
+# tail line to the channel, under the lower adder
+set y_route {VBM -1.4}
+
+# port returns end on pads of their own below the resistors
+set y_return -2.3
 
 proc multiplier {name} {
     global tail_w tail_l tail_nf rm_w rm_l re_w re_l quad_w port_r_l cap_unit
     global x_mid y_tailrow y_lower y_quad channel_gap x_cap y_cap x_gate y_feed
-    global x_mult_vss x_mult_vbm x_port_r x_rm_vdd x_mult_out y_vdd y_top y_route x_vss_bank y_vss
+    global x_mult_vss x_mult_vbm x_port_r x_rm_vdd x_mult_out y_vdd y_top y_route y_return x_vss_bank y_vss
     load $name -force
     set x_left [expr {-$channel_gap}]
 
@@ -654,7 +657,7 @@ proc multiplier {name} {
     set rb [res 0.35 $port_r_l]
     set end [res_end $port_r_l]
     set y_rb [expr {[dict get $bus_t VBM] - 0.5 - $end}]
-    foreach k {0 1 2 3} gate {lgp lgn ugp ugn} bias {VB_LOWER VB_LOWER VB_UPPER VB_UPPER} {
+    foreach k {0 1 2 3} gate {lgp lgn ugp ugn} {
         set x [expr {$x_port_r + 2.5 * $k}]
         place $rb $x $y_rb
         set buses [expr {[string index $gate 0] eq "l" ? $bus_l : $bus_q}]
@@ -662,16 +665,15 @@ proc multiplier {name} {
         vwire metal2 $x [expr {$y_rb + $end}] [dict get $buses $gate] 0.3
         via via2 $x [dict get $buses $gate]
         via via1 $x [expr {$y_rb - $end}]
-        vwire metal2 $x [expr {$y_rb - $end}] [dict get $y_route $bias] 0.3
-        via via2 $x [dict get $y_route $bias]
+        vwire metal2 $x [expr {$y_rb - $end}] $y_return 0.3
+        via via2 $x $y_return
+        square metal3 $x $y_return 0.6
     }
 
     # SUPPLY AND BIAS LINES
     # VSS joins the lower adder's own line, the rest run on to the channel.
     hwire metal3 $x_vss_bank [expr {$x_mult_vss + 0.25}] $y_vss 0.5
-    foreach net {VBM VB_LOWER VB_UPPER} x_end [list $x_mult_vbm [expr {$x_port_r + 7.5}] [expr {$x_port_r + 7.5}]] {
-        hwire metal3 $x_left [expr {$x_end + 0.25}] [dict get $y_route $net] 0.5
-    }
+    hwire metal3 $x_left [expr {$x_mult_vbm + 0.25}] [dict get $y_route VBM] 0.5
     foreach x [list $x_mult_vss $x_mult_vbm] ys [list \
             [list $y_vss [dict get $bus_t VSS] [dict get $bus_l VSS] [dict get $bus_q VSS]] \
             [list [dict get $y_route VBM] [dict get $bus_t VBM]]] {
@@ -733,7 +735,7 @@ proc signal_path {name lower upper multiplier} {
 # the input and bias channel between them. Each side has its own copy of
 # every channel line, strapped to the other across the channel.
 
-set channel {P0 P90 P180 P270 VCM VBN VSS VBM VB_LOWER VB_UPPER}
+set channel {P0 P90 P180 P270 VCM VBN VSS VBM}
 set x_path 16.6
 
 # adder buses onto the channel: bus net -> channel line
@@ -796,9 +798,14 @@ proc pin {net number x y layer} {
 }
 
 set number 0
-foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD VSS} {
+foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM RILP RILN RIUP RIUN RQLP RQLN RQUP RQUN VDD VSS} {
     incr number
     switch -glob $net {
+        RI* - RQ* {
+            set k [lsearch {LP LN UP UN} [string range $net 2 end]]
+            set x [expr {$x_path + $x_port_r + 2.5 * $k}]
+            pin $net $number [expr {[string index $net 1] eq "I" ? -$x : $x}] $y_return metal3
+        }
         MI* - MQ* {
             set side [string index $net 1]
             set x $x_mult_out([expr {[string index $net 2] eq "N" ? "OUTN" : "OUTP"}])

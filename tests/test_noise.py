@@ -15,11 +15,11 @@ CORE_CELLS = ["doubler_core", "adder_axis", "adder_diagonal", "multiplier"]
 # A flat core in the manner of the extraction: one multiplier per side, unnamed nets, and the
 # I lower pair drawn with drain and source swapped.
 FLAT_CORE = """
-.subckt doubler_core P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD VSS
-X1 a_1 VB_LOWER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X2 a_2 VB_LOWER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X3 VB_UPPER a_3 VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X4 a_4 VB_UPPER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+.subckt doubler_core P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM RILP RILN RIUP RIUN RQLP RQLN RQUP RQUN VDD VSS
+X1 a_1 RILP VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X2 a_2 RILN VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X3 RIUP a_3 VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X4 a_4 RIUN VSS sky130_fd_pr__res_high_po_0p35 l=47.5
 XM1 a_t a_1 a_d1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM2 a_d2 a_2 a_t VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM3 MIP a_3 a_d1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
@@ -27,10 +27,10 @@ XM4 MIN a_4 a_d1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM5 MIP a_4 a_d2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM6 MIN a_3 a_d2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM7 a_t VBM VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 mult=10 m=10
-X5 a_5 VB_LOWER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X6 a_6 VB_LOWER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X7 a_7 VB_UPPER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
-X8 a_8 VB_UPPER VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X5 a_5 RQLP VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X6 a_6 RQLN VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X7 a_7 RQUP VSS sky130_fd_pr__res_high_po_0p35 l=47.5
+X8 a_8 RQUN VSS sky130_fd_pr__res_high_po_0p35 l=47.5
 XM11 a_e1 a_5 a_u VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM12 a_e2 a_6 a_u VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
 XM13 MQP a_7 a_e1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=10 m=10
@@ -88,7 +88,7 @@ def test_port_gates_of_a_flat_core():
 
 def test_port_gates_refuse_a_missing_return():
     with pytest.raises(SimulationError):
-        noise.port_gates(FLAT_CORE.replace("X6 a_6 VB_LOWER", "X6 a_6 a_9"))
+        noise.port_gates(FLAT_CORE.replace("X6 a_6 RQLN", "X6 a_6 a_9"))
 
 
 def test_port_gates_refuse_a_netlist_without_the_core():
