@@ -19,6 +19,7 @@ FILTER = ROOT / "benches" / "filter.sp"
 SHIFTER = ROOT / "benches" / "phase_shifter.sp"
 CORE = ROOT / "benches" / "core.sp"
 MODEL_SOURCES = [ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "model_sweep.sv"]
+TRIM_SOURCES = [ROOT / "rtl" / "trim_control.sv", ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "model_trim.sv"]
 CORE_DRIVES_MVP = (100, 200, 400)
 MODEL_DRIVES_MVP = (100.0, 200.0, 400.0)
 DRIVE_MVP = 200.0
@@ -29,6 +30,12 @@ WORKERS = 4
 # so they are raised to carry the core's pins over the levels that 100 to 400 mVp give.
 CORE_SOURCE_GAIN = 1.3
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+# knob of each multiplier port, and the output whose f term it moves
+KNOBS = {"ilo": "i", "iup": "i", "qlo": "q", "qup": "q"}
+KNOB_NAMES = ["f0_i_re", "f0_i_im", "f0_q_re", "f0_q_im"] + [
+    f"{knob}_{name}" for knob in KNOBS
+    for name in ["axis_re", "axis_im", "zero_mv"] + [f"bit{bit}_mv" for bit in range(5)]]
 
 
 # BLOCK BENCHES
@@ -138,6 +145,38 @@ def block_parameters(header, netlist, folder, pool, source=None):
     return parameters, points
 
 
+# OFFSET KNOBS
+
+class BenchMissing(SimulationError):
+    pass
+
+
+def knob_parameters(folder, header, netlist, source):
+    """Untrimmed f vectors and knob weights at the corner, as a dict keyed by KNOB_NAMES."""
+    raise BenchMissing("offset bench not built")
+
+
+def checked_knobs(parameters):
+    names = set(parameters)
+    if names != set(KNOB_NAMES):
+        raise SimulationError(f"the knob parameters lack {sorted(set(KNOB_NAMES) - names)} "
+                              f"or hold {sorted(names - set(KNOB_NAMES))}")
+    values = [parameters[name] for name in KNOB_NAMES]
+    if not all(isinstance(value, (int, float)) and np.isfinite(value) for value in values):
+        raise SimulationError(f"a knob parameter is not a finite number: {parameters}")
+    return {name: float(parameters[name]) for name in KNOB_NAMES}
+
+
+def knob_model(parameters, knobs, folder):
+    # The knob figures over 32 codes of each knob, and what trim_control's sweep leaves.
+    path = Path(folder) / "knob_parameters.txt"
+    write_parameters(checked_knobs(knobs), path)
+    figures = knob_figures(run_knob_model(parameters, path, folder), knobs)
+    trim = run_knob_trim(parameters, path, folder)
+    figures["knob_trimmed_dbc"] = max(trim["trimmed_i_dbc"], trim["trimmed_q_dbc"])
+    return figures, trim
+
+
 def write_parameters(parameters, path, points=()):
     lines = [f"{name} {value:.9g}" for name, value in parameters.items()]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -148,20 +187,42 @@ def write_parameters(parameters, path, points=()):
 
 # MODEL
 
-def run_model(parameters, folder):
+def simulate(top, sources, arguments, folder):
     folder = Path(folder)
-    compiled = folder / "model_sweep.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(path) for path in MODEL_SOURCES],
+    compiled = folder / f"{top}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(compiled)] + [str(path) for path in sources],
                            capture_output=True, text=True)
-    (folder / "iverilog.log").write_text(build.stdout + build.stderr)
+    (folder / f"{top}.iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
-        raise SimulationError(f"iverilog failed on the model, see {folder}/iverilog.log")
-    done = subprocess.run(["vvp", "-n", str(compiled), f"+model_parameters={Path(parameters).resolve()}"],
-                          cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
+        raise SimulationError(f"iverilog failed on {top}, see {folder}/{top}.iverilog.log")
+    done = subprocess.run(["vvp", "-n", str(compiled)] + arguments, cwd=folder, capture_output=True, text=True)
+    (folder / f"{top}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^(FATAL|ERROR)", done.stdout + done.stderr):
-        raise SimulationError(f"the model stopped, see {folder}/model.log")
-    return model_table(done.stdout)
+        raise SimulationError(f"{top} stopped, see {folder}/{top}.log")
+    return done.stdout
+
+
+def run_model(parameters, folder):
+    return model_table(simulate("model_sweep", MODEL_SOURCES,
+                                [f"+model_parameters={Path(parameters).resolve()}"], folder))
+
+
+def run_knob_model(parameters, knobs, folder):
+    text = simulate("model_sweep", MODEL_SOURCES, [f"+model_parameters={Path(parameters).resolve()}",
+                                                   f"+knob_parameters={Path(knobs).resolve()}"], folder)
+    header = "knob code f_i_re f_i_im f_q_re f_q_im"
+    if text.count(header) != 1:
+        raise SimulationError("the model printed no knob table")
+    return knob_table(text.split(header)[1])
+
+
+def run_knob_trim(parameters, knobs, folder):
+    # trim_control's own sweep, knobs and then phase, with an exact tester
+    text = simulate("model_trim", TRIM_SOURCES, [f"+model_parameters={Path(parameters).resolve()}",
+                                                  f"+knob_parameters={Path(knobs).resolve()}"], folder)
+    names = ["untrimmed_i_dbc", "untrimmed_q_dbc", *KNOBS, "code", "trimmed_i_dbc", "trimmed_q_dbc",
+             "phase_error_deg"]
+    return printed_figures(text, names, "the model's trim run")
 
 
 def model_table(text):
@@ -187,6 +248,51 @@ def model_table(text):
     return table
 
 
+def knob_table(text):
+    table = {}
+    for line in text.splitlines():
+        if not line.strip() or "$finish" in line:
+            continue
+        fields = line.split()
+        try:
+            knob, code = fields[0], int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except (ValueError, IndexError):
+            raise SimulationError(f"unreadable knob line: {line!r}") from None
+        if knob not in KNOBS or len(values) != 4 or not all(np.isfinite(values)) or (knob, code) in table:
+            raise SimulationError(f"unreadable knob line: {line!r}")
+        table[(knob, code)] = {"i": complex(values[0], values[1]), "q": complex(values[2], values[3])}
+    if set(table) != {(knob, code) for knob in KNOBS for code in CODES}:
+        raise SimulationError(f"the knob table holds {len(table)} of {len(KNOBS) * len(CODES)} points")
+    return table
+
+
+def knob_figures(table, knobs):
+    # Each knob's position along its own axis, in mV of offset from code 16, is the change of its
+    # output's f vector divided by the axis. Only the real part counts, so the figure sees what the
+    # knob does along its own axis even if the model put a stray term across it.
+    figures = {"step_min": [], "step_max": [], "reach": [], "half_step": []}
+    for knob, output in KNOBS.items():
+        axis = complex(knobs[f"{knob}_axis_re"], knobs[f"{knob}_axis_im"])
+        if abs(axis) == 0:
+            raise SimulationError(f"knob {knob} has no axis")
+        position = np.array([((table[(knob, code)][output] - table[(knob, 16)][output]) / axis).real
+                             for code in CODES])
+        steps = np.diff(position)
+        figures["step_min"].append(steps.min())
+        figures["step_max"].append(steps.max())
+        figures["reach"].append(min(position[16] - position[0], position[31] - position[16]))
+        figures["half_step"].append(steps.max() * abs(axis) / 2)
+    untrimmed = max(abs(table[("ilo", 16)]["i"]), abs(table[("qlo", 16)]["q"]))
+    return {
+        "knob_step_min_mv": min(figures["step_min"]),
+        "knob_step_max_mv": max(figures["step_max"]),
+        "knob_reach_mv": min(figures["reach"]),
+        "knob_half_step_dbc": 20 * np.log10(max(figures["half_step"])),
+        "knob_untrimmed_dbc": 20 * np.log10(untrimmed),
+    }
+
+
 def trim_figures(table, drive=DRIVE_MVP):
     phase = np.array([table[(drive, code)]["phase_error_deg"] for code in CODES])
     steps = np.diff(phase)
@@ -204,11 +310,24 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    source = freeze(folder, [FILTER, SHIFTER, CORE])
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            parameters, points = block_parameters(header, netlist, folder, pool)
+            parameters, points = block_parameters(header, netlist, folder, pool, source)
         notes = write_parameters(parameters, folder / "model_parameters.txt", points)
         table = run_model(folder / "model_parameters.txt", folder)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    # Until the offset bench exists the knob figures are left out, so that their rows fail on a
+    # missing figure while the phase rows still stand. Any other failure stops the bench.
+    try:
+        knobs = knob_parameters(folder, header, netlist, source)
+        knob, trim = knob_model(folder / "model_parameters.txt", knobs, folder)
+    except BenchMissing as error:
+        knob, trim = {}, {}
+        print(f"model: no knob figures, {error}", file=sys.stderr)
     except SimulationError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -226,6 +345,12 @@ def main():
     print(f"vout_code16_mvp = {min(middle['amplitude_i_mvp'], middle['amplitude_q_mvp']):.6g}")
     best = max(CODES, key=lambda code: table[(DRIVE_MVP, code)]["sideband_rejection_db"])
     print(f"best_code = {best}")
+    for name, value in knob.items():
+        print(f"{name} = {value:.6g}")
+    if trim:
+        print(f"# knobs kept by the sweep: ILO {trim['ilo']:.0f}, IUP {trim['iup']:.0f}, QLO {trim['qlo']:.0f}, "
+              f"QUP {trim['qup']:.0f}, from {trim['untrimmed_i_dbc']:.1f} and {trim['untrimmed_q_dbc']:.1f} dBc "
+              f"to {trim['trimmed_i_dbc']:.1f} and {trim['trimmed_q_dbc']:.1f} dBc", file=sys.stderr)
     print(f"# smallest step after code {figures['step_min_code']}", file=sys.stderr)
     for line in notes + [f"# {name} {value:.6g}" for name, value in parameters.items()]:
         print(line, file=sys.stderr)

@@ -134,3 +134,113 @@ def test_model_stops_on_a_missing_parameter(tmp_path):
     (tmp_path / "parameters.txt").write_text("filter_gain 0.35\n")
     with pytest.raises(SimulationError):
         model.run_model(tmp_path / "parameters.txt", tmp_path)
+
+
+# OFFSET KNOBS
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def knob_case(name):
+    return {line.split()[0]: float(line.split()[1]) for line in (CASES / name).read_text().splitlines()}
+
+
+def linear_knob_table(knobs, bits=None):
+    # the model's equations written out again, for known answers
+    table = {}
+    for knob, output in model.KNOBS.items():
+        weights = bits or [knobs[f"{knob}_bit{bit}_mv"] for bit in range(5)]
+        axis = complex(knobs[f"{knob}_axis_re"], knobs[f"{knob}_axis_im"])
+        for code in model.CODES:
+            shift = sum(weights[bit] for bit in range(5) if code >> bit & 1) - weights[4]
+            vectors = {side: complex(knobs[f"f0_{side}_re"], knobs[f"f0_{side}_im"]) for side in ("i", "q")}
+            vectors[output] += axis * shift
+            table[(knob, code)] = vectors
+    return table
+
+
+def knob_text(table):
+    lines = [f"{knob} {code} {vectors['i'].real:.9f} {vectors['i'].imag:.9f} {vectors['q'].real:.9f} "
+             f"{vectors['q'].imag:.9f}" for (knob, code), vectors in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_knob_parameters_wait_for_the_offset_bench(tmp_path):
+    with pytest.raises(SimulationError, match="offset bench not built"):
+        model.knob_parameters(tmp_path, "header", "netlist", tmp_path)
+
+
+def test_knob_parameters_need_exactly_their_names():
+    knobs = knob_case("knob_worst.txt")
+    assert len(model.KNOB_NAMES) == 36
+    assert model.checked_knobs(knobs) == knobs
+    with pytest.raises(SimulationError, match="qup_bit4_mv"):
+        model.checked_knobs({name: value for name, value in knobs.items() if name != "qup_bit4_mv"})
+    with pytest.raises(SimulationError, match="ilo_bit5_mv"):
+        model.checked_knobs(knobs | {"ilo_bit5_mv": 8.0})
+    with pytest.raises(SimulationError):
+        model.checked_knobs(knobs | {"f0_q_im": float("nan")})
+
+
+def test_knob_figures_from_a_known_table():
+    # Every knob of knob_worst steps 0.25 mV from -4 mV at code 0. The axes turn from 10 to
+    # 200 deg, so a swapped real and imaginary part or a conjugate would show.
+    knobs = knob_case("knob_worst.txt")
+    figures = model.knob_figures(model.knob_table(knob_text(linear_knob_table(knobs))), knobs)
+    assert figures["knob_step_min_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["knob_step_max_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["knob_reach_mv"] == pytest.approx(3.75, abs=1e-6)
+    assert figures["knob_half_step_dbc"] == pytest.approx(20 * math.log10(0.0336 * 0.125), abs=1e-3)
+    assert figures["knob_untrimmed_dbc"] == pytest.approx(20 * math.log10(0.099), abs=1e-4)
+
+
+def test_a_bit_with_half_its_units_makes_a_negative_step():
+    # Bit 3 at 1 mV: code 7 to 8 steps by 1 - (0.25 + 0.5 + 1) = -0.75 mV, and code 15 to 16
+    # by 4 - (0.25 + 0.5 + 1 + 1) = 1.25 mV.
+    knobs = knob_case("knob_worst.txt")
+    table = linear_knob_table(knobs, bits=[0.25, 0.5, 1.0, 1.0, 4.0])
+    figures = model.knob_figures(model.knob_table(knob_text(table)), knobs)
+    assert figures["knob_step_min_mv"] == pytest.approx(-0.75, abs=1e-6)
+    assert figures["knob_step_max_mv"] == pytest.approx(1.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["short", "garbled", "unknown", "repeated"])
+def test_knob_table_rejects_damaged_output(damage):
+    lines = knob_text(linear_knob_table(knob_case("knob_worst.txt"))).splitlines()
+    if damage == "short":
+        lines = lines[:-1]
+    elif damage == "garbled":
+        lines[7] = lines[7].replace(".", ",", 1)
+    elif damage == "unknown":
+        lines[7] = "ihi" + lines[7][3:]
+    else:
+        lines[8] = lines[7]
+    with pytest.raises(SimulationError):
+        model.knob_table("\n".join(lines))
+
+
+def test_knob_model_in_icarus(tmp_path):
+    # Known answers from the sweep written out in Python: two passes over each pair of knobs,
+    # lowest code of a tie, keeping codes 17 and 28 for I and 15 and 23 for Q.
+    knobs = knob_case("knob_worst.txt")
+    figures, trim = model.knob_model(CASES / "model_nominal.txt", knobs, tmp_path)
+    assert figures["knob_step_min_mv"] == pytest.approx(0.25, abs=1e-6)
+    assert figures["knob_reach_mv"] == pytest.approx(3.75, abs=1e-6)
+    assert figures["knob_untrimmed_dbc"] == pytest.approx(-20.087, abs=1e-3)
+    assert (trim["ilo"], trim["iup"], trim["qlo"], trim["qup"]) == (17, 28, 15, 23)
+    assert trim["untrimmed_q_dbc"] == pytest.approx(-24.437, abs=1e-3)
+    assert figures["knob_trimmed_dbc"] == pytest.approx(-48.38, abs=0.01)
+
+    faulty = knobs | {"qup_bit3_mv": 1.0}
+    figures, _ = model.knob_model(CASES / "model_nominal.txt", faulty, tmp_path)
+    assert figures["knob_step_min_mv"] == pytest.approx(-0.75, abs=1e-6)
+
+
+def test_model_stops_on_a_short_knob_file(tmp_path):
+    knobs = tmp_path / "knobs.txt"
+    knobs.write_text("".join(line + "\n" for line in (CASES / "knob_worst.txt").read_text().splitlines()[:-1]))
+    with pytest.raises(SimulationError):
+        model.run_knob_model(CASES / "model_nominal.txt", knobs, tmp_path)
+    knobs.write_text((CASES / "knob_worst.txt").read_text().replace("ilo_bit2_mv 1", "ilo_bit2_mv one"))
+    with pytest.raises(SimulationError):
+        model.run_knob_model(CASES / "model_nominal.txt", knobs, tmp_path)

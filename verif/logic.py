@@ -10,6 +10,7 @@ OUT = Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
 RTL = "rtl/trim_control.sv"
 MODEL = "model/quad_doubler.sv"
 CASES = ["tests/cases/model_nominal.txt", "tests/cases/model_uneven.txt"]
+KNOB_CASES = ["tests/cases/knob_worst.txt", "tests/cases/knob_small.txt", "tests/cases/knob_coarse.txt"]
 
 
 class LogicError(Exception):
@@ -58,12 +59,20 @@ def main():
     bench = compile_bench("trim_control_tb", [RTL, MODEL, "verif/trim_control_tb.sv"])
     reset = compile_bench("trim_control_reset_tb", [RTL, "verif/trim_control_reset_tb.sv"])
 
-    failures = 0
-    for case in CASES:
-        path = ROOT / case
-        if not path.is_file():
+    for case in CASES + KNOB_CASES:
+        if not (ROOT / case).is_file():
             raise LogicError(f"{case} is missing")
-        failures += run_bench(bench, f"{path.stem}.log", [f"+model_parameters={path}"], "failures")
+
+    # each run draws its reading noise from a seed of its own
+    failures = 0
+    seed = 2718
+    for knob_case in KNOB_CASES:
+        for case in CASES:
+            phase, knob = ROOT / case, ROOT / knob_case
+            failures += run_bench(bench, f"{phase.stem}_{knob.stem}.log",
+                                  [f"+model_parameters={phase}", f"+knob_parameters={knob}", f"+noise_seed={seed}"],
+                                  "failures")
+            seed += 1
     unknown_outputs = run_bench(reset, "reset.log", [], "unknown_outputs")
 
     print(f"failures = {failures}")

@@ -3,8 +3,10 @@
 module trim_control_reset_tb;
 
   logic        clk = 1'bx, rst_n = 1'bx, load = 1'bx, sweep = 1'bx, valid = 1'bx;
-  logic [4:0]  code_in = 'x, code;
+  logic [4:0]  code_in = 'x, ilo_in = 'x, iup_in = 'x, qlo_in = 'x, qup_in = 'x;
+  logic [4:0]  code, ilo, iup, qlo, qup;
   logic [15:0] reading = 'x;
+  logic [1:0]  measure;
   logic        busy, request;
 
   // clock starts with the reset
@@ -19,11 +21,12 @@ module trim_control_reset_tb;
   int unknown_outputs = 0;
 
   task automatic count_unknown(input string when);
-    logic [6:0] outputs;
-    outputs = {busy, request, code};
+    logic [28:0] outputs;
+    outputs = {busy, request, measure, code, ilo, iup, qlo, qup};
     foreach (outputs[index])
       if ($isunknown(outputs[index])) unknown_outputs++;
-    $display("%s: busy %b, request %b, code %b", when, busy, request, code);
+    $display("%s: busy %b, request %b, measure %b, code %b, knobs %b %b %b %b", when, busy, request, measure,
+             code, ilo, iup, qlo, qup);
   endtask
 
   initial begin
@@ -35,6 +38,7 @@ module trim_control_reset_tb;
     sweep = 0;
     valid = 0;
     code_in = 0;
+    {ilo_in, iup_in, qlo_in, qup_in} = 0;
     reading = 0;
     repeat (2) @(posedge clk);
     count_unknown("before release");
