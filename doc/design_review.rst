@@ -71,7 +71,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Second review: the production sweep has no handshake with the tester. Logic that takes a reading on every clock while valid stays high reads one held value for all 32 codes and keeps code 0.
      - would break trimming in production
      - trim_control takes one reading per request. It raises request only while valid is low, takes the reading at the first edge that sees valid high, drops request there, and moves to the next code only once valid has fallen.
-     - logic bench (row logic_bench): testers with latencies of 1 to 4 clocks that hold valid up to 6 clocks past request, and a stale valid held high when the sweep starts. Every sweep takes exactly 32 readings in code order.
+     - logic bench (row logic_bench): testers with latencies of 1 to 4 clocks that hold valid up to 6 clocks past request, and a stale valid held high when the sweep starts. Every sweep takes exactly 288 readings, 32 for each knob pass and 32 for the phase, in code order and with the measure select of its stage.
    * - 13
      - Review of the first circuit: with tails fixed by IREF and soft products, the output fell with temperature, 362 mVp at ss_cold, 235 at tt and 145 at ff_hot, and lower at the fast hot crossing.
      - mixer drive below 200 mVp at the hot corners
@@ -155,8 +155,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 29
      - The two knob axes of each multiplier can be 5 to 10 deg from orthogonal, so one pass of two sweeps leaves up to -35 dBc on the worst parts.
      - feedthrough after trim misses -40 dBc
-     - Two passes over each multiplier's pair of knobs. Not built yet.
-     - Not built yet.
+     - trim_control sweeps each multiplier's lower and then upper knob twice, I before Q, ahead of the phase sweep. The knob DACs are not built yet, so the trim has run only on the model with parameter files of our own.
+     - logic bench (row logic_bench): the model as plant with axes 80 and 100 deg apart and noisy readings, three files of untrimmed f terms from -50.5 to -20.1 dBc, every kept code leaving at most -40 dBc (-43.2 dBc at worst). With exact readings the worst file's I output keeps -34.4 dBc after one pass and -48.4 dBc after two in a Python copy of the sweep, and trim_control on the model gives the same -48.4 dBc (tests/test_model.py). Row knob_trimmed of the model bench waits for the offset bench.
    * - 30
      - With code 16 at zero a 5-bit knob of fixed step cannot hold both its reach at ff_hot and its step at ss_cold.
      - the knob trim misses at one end of the corners

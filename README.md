@@ -41,11 +41,13 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Model: trim reach above code 16, 32 codes (deg) | at least 4 | | 5.41 / 6.32 / 4.69 | | model |
 | Model: largest step over 32 codes (deg) | at most 0.5 | | 0.362 / 0.422 / 0.313 | | model |
 | Model: smallest step over 32 codes (deg) | at least 0 | | 0.342 / 0.402 / 0.299 | | model |
+| Model: smallest offset knob step along its own axis, worst knob (mV) | at least 0, our own | | no figure, offset bench not built* | | model |
+| Model: f term left by the knob sweep, worse output (dBc) | at most -40, our own | | no figure, offset bench not built* | | model |
 | Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | | 0.012 / - / - | | model_match |
 | Model against transistors, largest amplitude difference (dB) | | | 0.15 / - / - | | model_match |
 | Logic bench, failed checks | 0 | | 0 | | logic |
 | Logic reset test, unknown outputs | 0 | | 0 | | logic |
-| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.72, 0.208 | | flow |
+| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.22, 0.281 | | flow |
 | Routed logic, detailed-routing violations | 0 | | 0 | | flow |
 | Phase shifter tail stack, smaller margin over V_dsat at 1.62 / 1.98 V (mV) | at least 100, our own | 121, 156 / 127, 157 / 107, 150 | | | phase_shifter |
 | Trim DAC stacks at codes 0, 16 and 31, smaller margin at 1.62 / 1.98 V (mV) | at least 100, our own | 125, 151 / 124, 151 / 122, 150 | | | phase_shifter |
@@ -55,7 +57,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | | 14.9 / 14.9 / 14.9 | | code_step |
 | Additive noise floor near 2f, an estimate (dBc/Hz) | | | -125.1 / -126.3 / -123.3 | | noise (`make noise`) |
 
-The model rows sit in the extracted column because the model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The trim rows were rerun for this table on both views after the command benches took signoff's ngspice settings (doc/failures.rst), which moved the reach by up to 0.07 deg.
+The model rows sit in the extracted column because the model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own, and were rerun with `signoff sim` after the knob registers went into trim_control. The trim rows were rerun for this table on both views after the command benches took signoff's ngspice settings (doc/failures.rst), which moved the reach by up to 0.07 deg.
 
 The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.33 deg. The same seeds gave 0.42 deg before the bias revision. The bias now holds more devices, so each seed's draws most likely fall differently on the core, and the 50 and 300 fresh seeds of the design review (0.35 and 0.37 deg) sit between the two. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
 
@@ -69,7 +71,9 @@ The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scale
 
 model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 16) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet` before the bias revision). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16, 6.52 against 6.32 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
-trim_control (rtl/trim_control.sv) resets to code 16, loads a code and runs the production sweep with one tester reading per request. The logic bench (verif/) runs it against the model with seven untrimmed offsets from -3 to +3 deg, two parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly) and four tester behaviours, and checks every sweep against the best code it computes itself. The planted reset-to-15 fault gives 8 failures. The flow bench takes trim_control through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 3 minutes, and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
+The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. These knob parameters come from a second file (+knob_parameters), which the offset bench will write at each corner. That bench is not built, so the model bench prints no knob figures yet and rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) stand in signoff/pending. The knob figures were checked against parameter files of our own in tests/test_model.py, where a bit 3 of half its units takes the smallest step to -0.75 mV.
+
+trim_control (rtl/trim_control.sv) holds the phase code and four offset knob codes (ILO, IUP, QLO, QUP), resets them all to 16 and loads them together. Its sweep makes two passes over each multiplier's pair of knobs, lower and then upper, I before Q, and then sweeps the phase, 32 codes a register with one tester reading per request. A measure output tells the tester whether it wants the sideband rejection or the I or Q output's rejection of f against 2f. The logic bench (verif/) runs it against the model with seven untrimmed phase offsets from -3 to +3 deg, two phase parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly), three knob files (tests/cases/knob_*.txt, untrimmed f terms from -50.5 to -20.1 dBc, knob axes 80 and 100 deg apart) and four tester behaviours. It checks every reading's codes and measure select, every kept code against the readings it served, the phase code against the best code it computes itself, and that the kept knobs leave at most -40 dBc on each output of the model. The f readings carry noise from fixed seeds. Over 174 sweeps the worst f term left was -43.2 dBc. The planted reset-to-15 fault gives 100,260 failures. The logic bench takes 25 s of CPU on one thread (`signoff sim signoff/doubler.toml logic`). The flow bench takes trim_control, now 52 flip-flops, through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 5 minutes of wall time (385 s of CPU on two threads), and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
 ### Power-down, wake-up and code settling
 
@@ -157,7 +161,7 @@ On the schematic five of the eight seeds keep code 16 and the search corrects on
 The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. The macro now has a power-down mode (0.07 to 0.40 uA, awake again within 1.26 us), every cascoded stack keeps 100 mV over V_dsat on both devices at the three corners and at ff, 1.62 V, 85 C, and a code change settles inside the first two-cycle fit window. These design targets are missed or not built, and stand in signoff/pending:
 
 - Output at every corner and crossing, 200 mVp: the schematic reaches 265 mVp at ff_hot, the extracted core 171 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 367 mVp.
-- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. The offset knobs that trim it are not built yet.
+- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. trim_control sweeps the offset knobs that trim it and the model carries their f terms, but the offset DACs and their offset bench are not built yet, so the model's knob rows have no figures.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
 - Bias settling after power-up: 1.64 to 1.71 us with the circuit's real load on the lines, against the 1 us the plan gave for unloaded lines. The wake-up target holds.
 - The filter, phase shifter, DACs and bias are schematics with estimated wires, and the macro is not assembled.
@@ -182,7 +186,7 @@ make check   # unit tests, the layout, then signoff run on both configurations
 | benches/ | ngspice decks, their post scripts and the command benches (trim, model, model_match, trim_mismatch, filter_error, noise, contributors, crossings) |
 | model/ | the real-number SystemVerilog model |
 | rtl/ | trim_control, the trim logic |
-| verif/ | the logic bench, the reset test, the model sweep and the script that runs them |
+| verif/ | the logic bench, the reset test, the model sweep, the model's trim run and the script that runs the logic bench |
 | flow/ | the OpenROAD configuration, constraints and the flow bench's script |
 | measure/ | least-squares sine fitter, I/Q figures, the trim code picker and the sliding-window settling measure |
 | layout/ | Magic script of the drawn core, its extraction and the finger merge |

@@ -2,7 +2,7 @@
 
 aga-quad-doubler is a quadrature frequency doubler on SKY130 for the transmit and receive LO of a MedRadio implant transceiver. It takes a 200.5 to 203 MHz differential VCO signal and delivers I and Q at 401 to 406 MHz, with a 5-bit phase trim. The VCO runs an octave below the LO, so the power amplifier cannot pull it.
 
-A three-stage RC polyphase filter splits the input into V0 and V90. Four degenerated adders form the 0, 45, 90 and 135 degree phases, and two Gilbert multipliers take I = A45 x A135 and Q = A0 x A90. Each multiplier sees ports exactly 90 degrees apart, so the compression of I and Q tracks at every drive level and the I/Q balance holds from 100 to 400 mVp. A cross-coupled phase shifter, steered by a binary current DAC, turns the I/Q angle by about 0.36 degrees per code around code 16. The trim logic (trim_control) runs the production sweep and holds the code.
+A three-stage RC polyphase filter splits the input into V0 and V90. Four degenerated adders form the 0, 45, 90 and 135 degree phases, and two Gilbert multipliers take I = A45 x A135 and Q = A0 x A90. Each multiplier sees ports exactly 90 degrees apart, so the compression of I and Q tracks at every drive level and the I/Q balance holds from 100 to 400 mVp. A cross-coupled phase shifter, steered by a binary current DAC, turns the I/Q angle by about 0.36 degrees per code around code 16. The trim logic (trim_control) runs the production sweep and holds the phase code and the four offset knob codes.
 
 ## Pins
 
@@ -16,19 +16,22 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 | CODE0 to CODE4 | input | static 1.8 V CMOS trim code from trim_control, 16 is zero offset, the phase error rises with the code |
 | PD | input | 1.8 V CMOS, high turns every block off; the outputs then sit at VDD |
 
-trim_control is a separate synthesised block on the same supply. Its inputs are synchronous to its clock, which the tester supplies.
+trim_control is a separate synthesised block on the same supply. Its inputs are synchronous to its clock, which the tester supplies. Besides the phase code it holds four offset knob codes, one for each multiplier port (ILO and IUP on the I multiplier's lower and upper port, QLO and QUP on the Q multiplier's). The offset DACs that these codes will drive are not built yet, so the macro has no knob pins.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
 | clk | input | 1 | 50 MHz |
-| rst_n | input | 1 | active low, asynchronous assert, released on a clock edge; the code resets to 16 |
-| load | input | 1 | takes code_in onto the code pins at a clock edge while no sweep runs |
-| code_in | input | 5 | code to load, for example the stored result of a production sweep |
+| rst_n | input | 1 | active low, asynchronous assert, released on a clock edge; the phase code and every knob code reset to 16 |
+| load | input | 1 | takes code_in and the four knob inputs onto the code and knob outputs at a clock edge while no sweep runs |
+| code_in | input | 5 | phase code to load, for example the stored result of a production sweep |
+| ilo_in, iup_in, qlo_in, qup_in | input | 5 each | knob codes to load with code_in |
 | sweep | input | 1 | starts the production sweep; a sweep wins over a load in the same clock |
 | busy | output | 1 | high while the sweep runs; load and sweep are ignored then |
-| request | output | 1 | asks for one sideband-rejection reading at the code on the pins |
+| request | output | 1 | asks for one reading, of the figure that measure selects, at the codes on the outputs |
+| measure | output | 2 | the figure wanted with each request (table below); 0 while no sweep runs |
 | valid | input | 1 | the reading is on `reading`; held until request falls, then dropped |
-| reading | input | 16 | sideband rejection, unsigned, 1/256 dB per LSB |
+| reading | input | 16 | the selected figure, unsigned, 1/256 dB per LSB |
+| ilo, iup, qlo, qup | output | 5 each | knob codes, 16 for zero offset; after a sweep they hold the kept codes |
 | code | output | 5 | drives CODE0 to CODE4; after a sweep it holds the kept code |
 
 ## Operating conditions
@@ -107,15 +110,17 @@ Both devices of every cascoded stack (the phase shifter's main tails, every trim
 
 ## Trim logic
 
-trim_control is 28 flip-flops. `signoff run` takes it through the stock OpenROAD flow on sky130hd (flow bench) at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% timing derate. The tester ports carry 6 ns of input and output delay and may switch right at the clock edge.
+trim_control is 52 flip-flops and 737 cells on a 13,400 um2 die. The flow bench takes it through the stock OpenROAD flow on sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% timing derate. The tester ports carry 6 ns of input and output delay and may switch right at the clock edge. The figures below come from `signoff sim signoff/doubler.toml flow` and `signoff sim signoff/doubler.toml logic` on the design with its knob registers.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Worst setup slack, slow and fast corners (ns) | at least 0 | 8.72 |
-| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.208 |
+| Worst setup slack, slow and fast corners (ns) | at least 0 | 8.22 (slow) |
+| Worst hold slack, slow and fast corners (ns) | at least 0 | 0.281 (fast) |
 | Detailed-routing violations | 0 | 0 |
 | Failed checks of the self-checking bench | 0 | 0 |
 | Outputs unknown after reset in Icarus | 0 | 0 |
+
+The self-checking bench runs the whole sweep against the model with 10 deg of skew between each multiplier's two knob axes and noise on every f reading (a complex floor of 0.0005 of the 2f term on each component and 0.05 dB of gain noise, from fixed seeds). Three parameter files of our own give untrimmed f terms from -50.5 to -20.1 dBc at different angles. Over 174 sweeps the kept knob codes left at most -43.2 dBc on either output in the model, against the bench's -40 dBc check.
 
 ## Curves
 
@@ -139,14 +144,22 @@ The plots come from `make datasheet`, which runs the model and trim benches at e
 
 ## Production trim procedure
 
-The sweep measures each code and keeps the one with the best sideband rejection. Amplitude imbalance is not trimmed, so the rejection, not the phase alone, ranks the codes.
+One sweep trims the input feedthrough first and the phase last. Each knob moves its output's f term along an axis of its own, and the two axes of a multiplier can be 5 to 10 deg from orthogonal. The sweep therefore makes two passes over each multiplier's pair of knobs, the lower knob and then the upper one, which leaves about sin^2 of that angle of the untrimmed f term. Every knob and the phase code are swept over codes 0 to 31, one reading per code, and each keeps the code with the best reading. Amplitude imbalance is not trimmed, so the sideband rejection, not the phase alone, ranks the phase codes.
 
-1. Power the part, apply 20 uA to IREF and drive INP and INN with 200 mVp at the channel's VCO frequency. Release rst_n on a clock edge, which leaves the code at 16.
-2. Raise sweep for one clock. trim_control puts code 0 on the pins and raises request.
-3. At each request, wait 200 ns from the code change for the outputs to settle, then measure the I and Q outputs at twice the input frequency, fitting amplitude and phase over whole cycles. Take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. Compute the sideband rejection as 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)), put it on `reading` in 1/256 dB (all ones for 256 dB and above) and raise valid.
-4. Hold valid until request falls, then drop it. trim_control takes one reading per request. It raises request for the next code only once valid is low, so a reading held for several clocks is never counted twice.
-5. After code 31, busy falls and the code pins hold the kept code, the lowest code among those with the highest reading. Read it from the code pins and store it.
-6. Reject the part if the kept code is 0 or 31 (the error lies past the trim range) or its reading is below 38 dB. At later power-ups, load the stored code through load and code_in.
+| Stage | Register swept | Other registers | measure | Reading |
+|---|---|---|---|---|
+| 1 to 4 | ILO, IUP, ILO, IUP | the other knobs at 16 or at their kept codes, phase code 16 | 1 | I output's rejection of f against 2f |
+| 5 to 8 | QLO, QUP, QLO, QUP | the same | 2 | Q output's rejection of f against 2f |
+| 9 | phase code | every knob at its kept code | 0 | sideband rejection |
+
+1. Power the part, apply 20 uA to IREF and drive INP and INN with 200 mVp at the channel's VCO frequency. Release rst_n on a clock edge, which leaves the phase code and the knobs at 16.
+2. Raise sweep for one clock. trim_control sets every knob to 16 and the phase code to 16, puts code 0 on ILO and raises request with measure at 1.
+3. At each request, wait 200 ns from the code change for the outputs to settle, then fit the I and Q outputs over whole input cycles with terms at f and 2f. Put the figure that measure selects on `reading` in 1/256 dB, all ones for 256 dB and above, and raise valid.
+   - measure 1 or 2: the rejection of f against 2f on the I or Q output, 20 log10(A_2f / A_f).
+   - measure 0: take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. The sideband rejection is 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)).
+4. Hold valid until request falls, then drop it. trim_control takes one reading per request. It raises request for the next code only once valid is low, so a reading held for several clocks is never counted twice. measure and every code stay fixed from request rising until valid falls.
+5. After code 31 of a stage, the swept register takes the lowest code among those with the highest reading, and the next stage starts at its code 0. After the phase stage busy falls, and the outputs hold the kept codes. Read the phase code and the four knob codes and store them.
+6. Reject the part if the kept phase code is 0 or 31 (the error lies past the trim range) or its reading is below 38 dB. At later power-ups, load the stored codes through load, code_in and the four knob inputs.
 
 Handshake timing, in 20 ns clocks:
 
@@ -156,12 +169,12 @@ Handshake timing, in 20 ns clocks:
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks. The 200 ns wait in step 3 is the code_settle target. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin.
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. No settling of the knob codes has been simulated, since the offset DACs are not built.
 
 ## Not done
 
 - The filter, phase shifter, DACs and bias are schematics, and only the core is drawn.
 - The output reaches our own 200 mVp target at every corner and crossing on the schematic but not with the core extracted (153 mVp at ff, 1.62 V, 85 C).
-- Under mismatch the input feedthrough misses the -35 dBc stretch (-21.2 dBc at worst over 30 seeds). The offset knobs that trim it are not built yet.
+- Under mismatch the input feedthrough misses the -35 dBc stretch (-21.2 dBc at worst over 30 seeds). trim_control sweeps the offset knobs that trim it, and the model carries their f terms, but the offset DACs and the offset bench that gives the model its knob parameters are not built yet, so the knob trim has run only against parameter files of our own.
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.64 to 1.71 us after power-up with their real load, against 1 us in the plan.
