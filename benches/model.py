@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from decks import ROOT, SimulationError, deck_text, freeze, run_deck
+import offset
 
 sys.path.insert(0, str(ROOT))
 
@@ -147,13 +148,10 @@ def block_parameters(header, netlist, folder, pool, source=None):
 
 # OFFSET KNOBS
 
-class BenchMissing(SimulationError):
-    pass
-
-
 def knob_parameters(folder, header, netlist, source):
     """Untrimmed f vectors and knob weights at the corner, as a dict keyed by KNOB_NAMES."""
-    raise BenchMissing("offset bench not built")
+    values, _ = offset.measure(header, netlist, Path(folder) / "offset", source)
+    return {name: values[name] for name in KNOB_NAMES}
 
 
 def checked_knobs(parameters):
@@ -310,7 +308,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    source = freeze(folder, [FILTER, SHIFTER, CORE])
+    source = freeze(folder, [FILTER, SHIFTER, CORE, offset.TEMPLATE, offset.DC_DECK])
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
             parameters, points = block_parameters(header, netlist, folder, pool, source)
@@ -320,15 +318,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # Until the offset bench exists the knob figures are left out, so that their rows fail on a
-    # missing figure while the phase rows still stand. Any other failure stops the bench.
     try:
         knobs = knob_parameters(folder, header, netlist, source)
         knob, trim = knob_model(folder / "model_parameters.txt", knobs, folder)
-    except BenchMissing as error:
-        knob, trim = {}, {}
-        print(f"model: no knob figures, {error}", file=sys.stderr)
-    except SimulationError as error:
+    except (SimulationError, MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -347,10 +340,9 @@ def main():
     print(f"best_code = {best}")
     for name, value in knob.items():
         print(f"{name} = {value:.6g}")
-    if trim:
-        print(f"# knobs kept by the sweep: ILO {trim['ilo']:.0f}, IUP {trim['iup']:.0f}, QLO {trim['qlo']:.0f}, "
-              f"QUP {trim['qup']:.0f}, from {trim['untrimmed_i_dbc']:.1f} and {trim['untrimmed_q_dbc']:.1f} dBc "
-              f"to {trim['trimmed_i_dbc']:.1f} and {trim['trimmed_q_dbc']:.1f} dBc", file=sys.stderr)
+    print(f"# knobs kept by the sweep: ILO {trim['ilo']:.0f}, IUP {trim['iup']:.0f}, QLO {trim['qlo']:.0f}, "
+          f"QUP {trim['qup']:.0f}, from {trim['untrimmed_i_dbc']:.1f} and {trim['untrimmed_q_dbc']:.1f} dBc "
+          f"to {trim['trimmed_i_dbc']:.1f} and {trim['trimmed_q_dbc']:.1f} dBc", file=sys.stderr)
     print(f"# smallest step after code {figures['step_min_code']}", file=sys.stderr)
     for line in notes + [f"# {name} {value:.6g}" for name, value in parameters.items()]:
         print(line, file=sys.stderr)

@@ -27,7 +27,10 @@ DC_NAMES = ["knob_reach_mv", "knob_step_max_mv", "knob_step_min_mv", "knob_zero_
 
 def dc_offsets(header, netlist, folder, source):
     text = deck_text(DC_DECK, "knob offsets at rest", {}, header, netlist, source=source)
-    printed = run_deck(text, Path(folder) / "dc", "the knob DC sweep")
+    return dc_figures(run_deck(text, Path(folder) / "dc", "the knob DC sweep"))
+
+
+def dc_figures(printed):
     found = {}
     for line in printed.splitlines():
         match = FIGURE.match(line)

@@ -165,11 +165,6 @@ def knob_text(table):
     return "\n".join(lines) + "\n"
 
 
-def test_knob_parameters_wait_for_the_offset_bench(tmp_path):
-    with pytest.raises(SimulationError, match="offset bench not built"):
-        model.knob_parameters(tmp_path, "header", "netlist", tmp_path)
-
-
 def test_knob_parameters_need_exactly_their_names():
     knobs = knob_case("knob_worst.txt")
     assert len(model.KNOB_NAMES) == 36
