@@ -1,18 +1,22 @@
 * bias: start-up with the supply and IREF rising together, every line loaded as the macro loads it
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
+.include cells/offset_dac.spice
 
 .param vdd=1.8
 .param ramp=100n
+.param code=16
 
 * Gate loads are 2/3 of C_ox at 5.8 fF/um2, the figure ngspice gives for these devices at their
 * operating points. Wire estimates on the core's nets come from its extraction.
 
 * MULTIPLIER PORT
-* P and N gates returned to the port's bias line, coupled to the adder output that drives them
-.subckt port LINE DRIVE VSS gate=0.27p
-XRP gp LINE VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-XRN gn LINE VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+* P and N gates returned through 45k to RP and RN, which a knob joins to the port's bias line,
+* coupled to the adder output that drives them
+.subckt port LINE DRIVE OFS0 OFS1 OFS2 OFS3 OFS4 VBK VDD VSS gate=0.27p
+XRP gp rp VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XRN gn rn VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
+XK OFS0 OFS1 OFS2 OFS3 OFS4 rp rn LINE VBK VDD VSS offset_dac
 XCP gp DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCN gn DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 CGP gp VSS {gate}
@@ -29,16 +33,29 @@ CP p VSS 0.97p
 .ends filter_output
 
 * SUPPLY AND REFERENCE
-* both rise from zero in 100 ns
-VDD vdd 0 pwl(0 0 {ramp} {vdd})
-IREF vdd iref pwl(0 0 {ramp} 20u)
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+* both rise from zero in 100 ns, and the DC values serve the operating points at the end
+VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+IREF vdd iref dc 20u pwl(0 0 {ramp} 20u)
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vdd 0 bias
+
+* KNOB CODE
+* one code for the four knobs, pins rising with the supply behind 1k
+VO0 o0s 0 dc {vdd*(floor(code/1)-2*floor(code/2))} pwl(0 0 {ramp} {vdd*(floor(code/1)-2*floor(code/2))})
+VO1 o1s 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 {ramp} {vdd*(floor(code/2)-2*floor(code/4))})
+VO2 o2s 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 {ramp} {vdd*(floor(code/4)-2*floor(code/8))})
+VO3 o3s 0 dc {vdd*(floor(code/8)-2*floor(code/16))} pwl(0 0 {ramp} {vdd*(floor(code/8)-2*floor(code/16))})
+VO4 o4s 0 dc {vdd*(floor(code/16)-2*floor(code/32))} pwl(0 0 {ramp} {vdd*(floor(code/16)-2*floor(code/32))})
+RO0 o0s ofs0 1k
+RO1 o1s ofs1 1k
+RO2 o2s ofs2 1k
+RO3 o3s ofs3 1k
+RO4 o4s ofs4 1k
 
 * SIGNAL SIDES
 * The driven sides of the coupling capacitors are AC grounds here. They rise with the supply to
 * the adder output common mode and to the input common mode.
-VADDER adder 0 pwl(0 0 {ramp} {vdd-0.3})
-VFILTER filter 0 pwl(0 0 {ramp} 0.9)
+VADDER adder 0 dc {vdd-0.3} pwl(0 0 {ramp} {vdd-0.3})
+VFILTER filter 0 dc 0.9 pwl(0 0 {ramp} 0.9)
 
 * TAIL AND CASCODE LINES
 * VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6 um2, 1,715 um2, with 425 fF of wire
@@ -53,14 +70,14 @@ CVBCM vbcm 0 1.27p
 
 * VB_LOWER
 * lower pair gate 25 um2 with 120 fF of wire
-XLOWI vb_lower adder 0 port gate=0.27p
-XLOWQ vb_lower adder 0 port gate=0.27p
+XLOWI vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.27p
+XLOWQ vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.27p
 CWLOW vb_lower 0 81f
 
 * VB_UPPER
 * two quad gates 50 um2 with 130 fF of wire
-XUPI vb_upper adder 0 port gate=0.42p
-XUPQ vb_upper adder 0 port gate=0.42p
+XUPI vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.42p
+XUPQ vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.42p
 CWUP vb_upper 0 60f
 
 * VCM
@@ -71,6 +88,16 @@ XP270 vcm filter 0 filter_output
 * make-up units 20 x 2.35 um2 a cell, 94 um2, with 227 fF of wire
 CVCM vcm 0 0.78p
 
+* VBK
+* four knobs of 33 units at 4 um2, with 40 fF of wire
+CVBK vbk 0 0.55p
+
+* KNOBS OFF
+* 1 TOhm in the transient. The operating points at the end bring it to 1 Ohm, which holds VBK at VSS
+* and stops the units and the top-ups, for the lines without knobs.
+RKOFF vbk 0 1T
+
+.csparam vdd_v={vdd}
 .tran 1n 6u 0 5n uic
 
 .control
@@ -78,6 +105,33 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(VDD)
-wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper idd
+wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbk idd
+
+* LINE MOVEMENT
+* port lines at codes 0, 16 and 31 against the same lines with the knobs off
+alter rkoff = 1
+op
+let lower_off = v(vb_lower)
+let upper_off = v(vb_upper)
+alter rkoff = 1e12
+set keep = $curplot
+let move = 0
+foreach c 0 16 31
+  let rest = $c
+  foreach b 0 1 2 3 4
+    let level = (rest - 2*floor(rest/2))*vdd_v
+    let rest = floor(rest/2)
+    alter vo$b dc = $&level
+  end
+  op
+  set run = $curplot
+  let lower = (v(vb_lower) - {$keep}.lower_off)*1e3
+  let upper = (v(vb_upper) - {$keep}.upper_off)*1e3
+  echo "code $c: VB_LOWER $&lower mV, VB_UPPER $&upper mV"
+  let worst = max(abs(lower), abs(upper))
+  setplot $keep
+  let move = max(move, {$run}.worst)
+end
+echo "line_move_mv = $&move"
 .endc
 .end

@@ -20,7 +20,8 @@
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+* knob units and top-ups off, as this bench carries no knobs
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper 0 vdd 0 bias
 
 * QUADRATURE PHASES
 * V0 = cos, V90 = -sin leads it by 90 deg; the amplitude is what the filter gives for ain_mvp at the pins

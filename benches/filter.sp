@@ -13,7 +13,8 @@
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+* knob units and top-ups off, as this bench carries no knobs
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper 0 vdd 0 bias
 
 * SOURCE
 * 100 ohm differential source, amplitude given as its open-circuit voltage

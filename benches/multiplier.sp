@@ -15,7 +15,8 @@
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+* knob units and top-ups off, as this bench carries no knobs
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper 0 vdd 0 bias
 
 * ADDER OUTPUTS
 * 2k R_L and 0.7 V drop as in the adders; the upper port leads by 90 deg

@@ -12,7 +12,8 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vddb 0 bias
+* knob units and top-ups off, as this bench carries no knobs
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper 0 vddb 0 bias
 
 * TRIM CODE
 .param b0={floor(code/1)-2*floor(code/2)}

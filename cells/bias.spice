@@ -1,6 +1,6 @@
 * bias: cascoded NMOS reference, VCM and multiplier port bias generators
 
-.subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VDD VSS
+.subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBK VDD VSS
 
 * REFERENCE
 * low-voltage cascode diode: 20 uA at 5 uA/um, cascode gate on its own line VBCR
@@ -104,6 +104,21 @@ XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=2 m=2
 XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5 mult=2 m=2
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VBK
+* knob unit line, a diode at the offset_dac unit's density fed from the PMOS distribution
+XMPKF VBK npd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKD VBK VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64
+* Each port line feeds two knobs of 32 units through R_S. A reference of 32 units on VBK gives the
+* line twice its current back through a PMOS mirror, so the line sits where it sits with the knobs off.
+XMKTL ktl VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMPTLD ktl ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPTL VB_LOWER ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+XMKTU ktu VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XMPTUD ktu ktu VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPTU VB_UPPER ktu VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
+* npd rises to VDD in power-down and stops the feed
+XSVBK VBK PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN
 * PD high steers IREF to VSS, lifts both PMOS gate lines to VDD and pulls every line to VSS, so
