@@ -118,10 +118,10 @@ echo "knob_unit_drain_min_mv = $&drain_mv"
 
 * SUPPLY CURRENT AT CODE 16
 op
-let knob_idd = (@m.xb.xmpkf.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptld.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptl.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptud.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptu.msky130_fd_pr__pfet_01v8[id])*1e6
+let knob_idd = abs(@m.xb.xmpkf.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptld.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptl.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptud.msky130_fd_pr__pfet_01v8[id] + @m.xb.xmptu.msky130_fd_pr__pfet_01v8[id])*1e6
 echo "knob_idd_ua = $&knob_idd"
-let unit_na = @m.xb.xmpkf.msky130_fd_pr__pfet_01v8[id]*1e9/64
-echo "knob_unit_na = $&unit_na"
+let feed_ua = abs(@m.xb.xmpkf.msky130_fd_pr__pfet_01v8[id])*1e6
+echo "knob_feed_ua = $&feed_ua"
 echo "vbk_v = $&v(vbk)"
 
 * POWER-DOWN
@@ -136,7 +136,7 @@ foreach dev xmkd xmktl xmktu
   let leak = leak + abs(@m.xb.{$dev}.msky130_fd_pr__nfet_01v8[id])
 end
 foreach k $knobs
-  foreach dev xmxs xm0s xm1s xm2s xm3s xm4s
+  foreach dev xux xu0_0 xu1_0 xu1_1 xu2_0 xu2_1 xu2_2 xu2_3 xu3_0 xu3_1 xu3_2 xu3_3 xu3_4 xu3_5 xu3_6 xu3_7 xu4_0 xu4_1 xu4_2 xu4_3 xu4_4 xu4_5 xu4_6 xu4_7 xu4_8 xu4_9 xu4_10 xu4_11 xu4_12 xu4_13 xu4_14 xu4_15
     let leak = leak + abs(@m.xk{$k}.{$dev}.msky130_fd_pr__nfet_01v8[id])
   end
 end

@@ -63,6 +63,18 @@ VBM pull-down fault hidden by the port-line pull-downs
 Lines settling in 2.6 to 3.4 us under their real load
    The bias bench carried no load on VCM, VB_LOWER and VB_UPPER. With the filter's four 4 pF output couplings on VCM (about 20 pF through 13.3 kOhm returns) and four 2 pF port couplings through 45 kOhm on each port line, VCM settled to 2 mV in 3.4 us after power-up and the port lines in 2.1 to 2.2 us at ss_cold (bias bench), and the wake-up took 2.23 us. VCM now has three times its replica current (60 uA) and the port lines twice theirs (48 uA), which costs 89 uA at tt. The lines settle in 1.64 to 1.71 us after power-up and the wake-up takes 1.26 us at ss_cold. The remaining time is the VBN line, whose 10.4 pF IREF charges alone in about 0.45 us, and the port networks' own 0.1 us time constants.
 
+Feedthrough knobs
+-----------------
+
+Knob steps 9 % apart at ss_cold
+   The first knob had R_S of 1.75 kOhm, units of about 100 nA and one pair of minimum switches (W 0.42 um, L 0.5 um) for every bit, whatever its current. Its steps ran from 0.334 to 0.364 mV at ss_cold (offset_dac bench, schematic). Each bit's switch sat at a different density, so the units of the 16-unit bit saw a drain voltage about 0.1 V lower than the single unit's, and the bit weights were not binary. The switches now come one to a unit, and the steps at every corner lie within 0.6 % of each other (0.2811 mV at ss_cold).
+
+Reach of 3.63 mV at ff, 1.62 V and 85 C
+   With R_S at 2.08 kOhm the knob reached 3.80 mV over 15 steps at ff_hot, but the unit current falls with the supply, and at ff, 1.62 V and 85 C the reach was 3.63 mV against the 3.7 mV the plan asks at the corner with the smallest step. R_S is now 2.15 kOhm (W 0.69 um, L 3.45 um). The reach is 3.76 mV there and 3.93 mV at ff_hot, and the largest step is 0.281 mV at ss_cold and 0.301 mV at ss, 1.98 V, -20 C.
+
+Knob bench at 35 s a run
+   The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.
+
 Benches
 -------
 

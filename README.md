@@ -61,7 +61,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s (7.3 s since it carries the knobs). The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
 
 ### Model, logic and flow
 
@@ -85,7 +85,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.076 | 0.072 | 0.40 | | power_down |
 | Wake-up, PD falling (us) | at most 2 | 0.87 | 1.26 | 0.97 | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Bias lines settled to 2 mV after power-up (us) | | 1.71 | 1.70 | 1.64 | | bias |
+| Bias lines settled to 2 mV after power-up, with the knobs (us) | | 1.78 | 1.77 | 1.69 | | bias |
 
 The tt margins are at 1.62 V, where they are smallest. The phase shifter bench takes its input common mode from a DC copy of the multiplier's output branch, so the stacks see the real common mode at every corner (0.36 to 0.42 V below the supply). At the other hot low-supply crossings the multiplier's output common mode falls further and the cascodes lose their margin: -4 mV (tail cascode) and 10 mV (DAC cascode) at ss, 1.62 V, 85 C, where the stack has only 123 mV over its two V_dsat, 50 and 66 mV at tt, 1.62 V, 85 C, and 58 and 44 mV at ff with high R and C, 1.62 V, 85 C (phase_shifter bench, once, outside CI). The trim stays monotonic there, with steps of 0.30 to 0.38 deg. The old VBC left -69 and -59 mV at ss, 1.62 V, 85 C.
 
@@ -102,6 +102,30 @@ The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running c
 In the ramp case the bias settles during the ramp, so the figure is only the input's own five-cycle start. CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner.
 
 The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.3 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise`, 17 s of CPU a corner). A one-off breakdown by device at tt put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
+
+### Feedthrough knobs
+
+Each multiplier port gets a knob (cells/offset_dac.spice) that puts a DC offset between its P and N gates. The port's two 45 kOhm returns end on RP and RN, and two resistors R_S of 2.15 kOhm join them to the port's line. A signed 5-bit NMOS current DAC on its own line, VBK, sinks each bit's units from RN when the bit is high and from RP when it is low, and one extra unit always sinks from RP. V(RP) - V(RN) is then (2 code - 32) u R_S, zero at code 16, and the knob draws 32 units at every code. The bias makes VBK with a diode of 64 units fed about 4 uA from its PMOS distribution, so u follows IREF. Each port line feeds two knobs, 64 units, and the bias gives them back through a reference of 32 units on VBK and a PMOS mirror of twice its current, so the lines stay where they sit with the knobs off. PD pulls VBK to VSS and stops its feed, which stops the units and both top-ups.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| R_S (kOhm), from the kit's model | 2.15 | 2.36 | 1.92 | |
+| Unit u (nA), step / 2 R_S | 64.2 | 59.4 | 68.3 | offset_dac |
+| Step (mV), smallest to largest of the 31 | 0.2761 to 0.2762 | 0.2811 to 0.2812 | 0.2617 to 0.2633 | offset_dac |
+| Offset at code 0 / 31 (mV) | -4.42 / +4.14 | -4.50 / +4.22 | -4.19 / +3.93 | offset_dac |
+| Offset at code 16 (mV) | below 0.001 | below 0.001 | below 0.001 | offset_dac |
+| Bit weights 0 to 4 (mV) | 0.276, 0.552, 1.105, 2.209, 4.418 | 0.281, 0.562, 1.125, 2.249, 4.498 | 0.263, 0.525, 1.050, 2.100, 4.200 | offset_dac |
+| Largest port-line movement over codes 0 to 31, against the knobs off (mV) | 1.78 | 1.87 | 1.59 | offset_dac, bias |
+| VB_LOWER / VB_UPPER with the knobs (V) | 1.178 / 1.564 | 1.157 / 1.452 | 1.205 / 1.663 | offset_dac |
+| Lowest unit drain (V) | 1.05 | 0.83 | 1.19 | offset_dac |
+| Supply current of the knobs, VBK and top-ups (uA) | 15.8 | 14.6 | 17.0 | offset_dac |
+| Current of every knob branch with PD high (nA) | 0.25 | 0.18 | 0.84 | offset_dac |
+
+Every figure is from `signoff sim signoff/doubler.toml BENCH --corner C` on the schematic (the knobs, their ports and the bias are schematics). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is therefore at ff, 1.62 V and 85 C, where 15 steps give 3.76 mV, and the largest step at ss, 1.98 V and -20 C, 0.301 mV, with the port lines within 3.5 mV of their places without knobs (offset_dac bench, once each, with `--at`). At ss, 1.62 V and 85 C VB_UPPER sits at 1.455 V and the steps are 0.293 mV. The switches cascode the units there, so the lowest unit drain stays at 0.90 V.
+
+Over 8 mismatch seeds at tt (`--samples 8`) every knob stays monotonic, but its steps spread from 0.15 to 0.43 mV, because the major carry sets 31 units of W 1 um and L 4 um in weak inversion against each other. Code 16 sits within 0.11 mV of zero, the reach at code 31 is at least 3.86 mV and the lines move by at most 2.5 mV.
+
+With the 9.0 mV of f term per mV of offset measured at an upper port of the worst seed at tt, half of the nominal ss_cold step leaves about 1.3 mV of f term, -46 dBc against 268 mVp of 2f, and half of the largest step over the 8 seeds about 1.9 mV, -43 dBc. These are estimates from the tt sensitivity, not runs. The knobs are not yet wired into quad_doubler, so no whole-circuit figure includes them. The offset_dac bench takes 13.5 s of CPU at tt, most of it gmin stepping at every point of the code sweep, and the bias bench, now with the four knobs as load, 7.3 s (one thread, `/usr/bin/time` on ngspice in signoff's run folder, on a loaded machine).
 
 ### Corners, crossings and mismatch
 
@@ -157,9 +181,9 @@ On the schematic five of the eight seeds keep code 16 and the search corrects on
 The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. The macro now has a power-down mode (0.07 to 0.40 uA, awake again within 1.26 us), every cascoded stack keeps 100 mV over V_dsat on both devices at the three corners and at ff, 1.62 V, 85 C, and a code change settles inside the first two-cycle fit window. These design targets are missed or not built, and stand in signoff/pending:
 
 - Output at every corner and crossing, 200 mVp: the schematic reaches 265 mVp at ff_hot, the extracted core 171 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 367 mVp.
-- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. The offset knobs that trim it are not built yet.
+- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. The offset knobs that trim it are built as a cell with their bias but are not yet wired into the top level.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
-- Bias settling after power-up: 1.64 to 1.71 us with the circuit's real load on the lines, against the 1 us the plan gave for unloaded lines. The wake-up target holds.
+- Bias settling after power-up: 1.69 to 1.78 us with the circuit's real load and the knobs on the lines (VB_UPPER last), against the 1 us the plan gave for unloaded lines. The wake-up target holds without the knobs and has not been run with them.
 - The filter, phase shifter, DACs and bias are schematics with estimated wires, and the macro is not assembled.
 
 Not targets, but recorded: the drawn core's own phase error of +0.36 to +0.48 deg, which the trim removes, and the cascode margins at the hot low-supply crossings other than ff, 1.62 V, 85 C (down to -4 mV at ss, 1.62 V, 85 C), above.
