@@ -121,7 +121,7 @@ Each multiplier port gets a knob (cells/offset_dac.spice) that puts a DC offset 
 | Supply current of the knobs, VBK and top-ups (uA) | 15.8 | 14.6 | 17.0 | offset_dac |
 | Current of every knob branch with PD high (nA) | 0.25 | 0.18 | 0.84 | offset_dac |
 
-Every figure is from `signoff sim signoff/doubler.toml BENCH --corner C` on the schematic (the knobs, their ports and the bias are schematics). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is therefore at ff, 1.62 V and 85 C, where 15 steps give 3.76 mV, and the largest step at ss, 1.98 V and -20 C, 0.301 mV, with the port lines within 3.5 mV of their places without knobs (offset_dac bench, once each, with `--at`). At ss, 1.62 V and 85 C VB_UPPER sits at 1.455 V and the steps are 0.293 mV. The switches cascode the units there, so the lowest unit drain stays at 0.90 V.
+R_S comes from an operating point of the resistor alone on signoff's corner models. Every other figure is from `signoff sim signoff/doubler.toml BENCH --corner C` on the schematic (the knobs, their ports and the bias are schematics). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is therefore at ff, 1.62 V and 85 C, where 15 steps give 3.76 mV, and the largest step at ss, 1.98 V and -20 C, 0.301 mV, with the port lines within 3.5 mV of their places without knobs (offset_dac bench, once each, with `--at`). At ss, 1.62 V and 85 C VB_UPPER sits at 1.455 V and the steps are 0.293 mV. The switches cascode the units there, so the lowest unit drain stays at 0.90 V.
 
 Over 8 mismatch seeds at tt (`--samples 8`) every knob stays monotonic, but its steps spread from 0.15 to 0.43 mV, because the major carry sets 31 units of W 1 um and L 4 um in weak inversion against each other. Code 16 sits within 0.11 mV of zero, the reach at code 31 is at least 3.86 mV and the lines move by at most 2.5 mV.
 
