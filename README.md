@@ -11,9 +11,19 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
             | 3 stages  | V90 +----------------+ A90  +--------------+     | phase_shifter |
             |           |---->| adder_diag  45 | A45  +--------------+ MI  |               |
             +-----------+     | adder_diag 135 |----->| multiplier I |---->|               |---> IOUTP/N
-                              +----------------+ A135 | A45 x A135   |     +---------------+
-                                                      +--------------+             ^
- IREF ---> bias ---> VBN VBC VCM VB_LOWER VB_UPPER              CODE[4:0] ---> trim_dac
+                 ^ VCM        +----------------+ A135 | A45 x A135   |     +---------------+
+                 |                 ^ VBN, VCM         +--------------+        ^ VBM VBCM VBS  ^ TIP TIN TQP TQN
+                 |                 |                    ^ VBM    ^ 8 port returns              |
+ IREF -->+-------+-----------------+--------------------+        |                    +--------------+
+ PD ---->|  bias: VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBK VBS |                    |   trim_dac   |<--- CODE[4:0]
+         +--------------------------------------------------------+                    +--------------+
+                        | VB_LOWER, VB_UPPER, VBK         |                                 ^ VBN VBCN
+                  +-------------------------------------------+
+ ILO[4:0] ------->|  offset_dac x4: I lower, I upper,         |
+ IUP[4:0] ------->|  Q lower, Q upper (R_S to the port line,  |
+ QLO[4:0] ------->|  a signed current between the two returns)|
+ QUP[4:0] ------->|                                           |
+                  +-------------------------------------------+
 ```
 
 ## Results
