@@ -5,7 +5,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 
 .PHONY: sim test check signoff bench filter-error contributors clean trim-mismatch crossings layout layout-plot \
-	datasheet flow noise startup
+	datasheet flow noise startup headroom-crossings
 
 sim:
 	$(SIGNOFF) sim $(CONFIG) doubler --corner $(CORNER) --samples 0
@@ -60,6 +60,25 @@ crossings:
 	-$(SIGNOFF) sim $(CROSSINGS)/passives.toml doubler --corner ss_rc_low --at temp=-20,85 $(CROSSING_FLAGS) --out $(CROSSINGS)/ss_rc_low
 	-$(SIGNOFF) sim $(CROSSINGS)/passives.toml doubler --corner ff_rc_high --at vdd=1.62,1.98 $(CROSSING_FLAGS) --out $(CROSSINGS)/ff_rc_high
 	$(PYTHON) benches/crossings.py $(addprefix $(CROSSINGS)/,$(CROSSING_RUNS))
+
+# HEADROOM CROSSINGS
+# The phase shifter bench at the process and passives corners that the margin rows leave out, at
+# both supplies and three temperatures. Their corners are not in the specification, so they come
+# from a configuration in build/ as for the crossings, and the table fails on any run without figures.
+HEADROOM := build/headroom_crossings
+
+headroom-crossings:
+	rm -rf $(HEADROOM)
+	mkdir -p $(HEADROOM)
+	printf '%s\n' 'include = "$(CONFIG)"' \
+	  '[[corner]]' 'name = "sf"' 'process = "sf"' 'vdd = 1.8' 'temp = 27' \
+	  '[[corner]]' 'name = "fs"' 'process = "fs"' 'vdd = 1.8' 'temp = 27' \
+	  '[[corner]]' 'name = "ss_rc_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -20' 'res = "low"' 'cap = "low"' \
+	  '[[corner]]' 'name = "ff_rc_high"' 'process = "ff"' 'vdd = 1.98' 'temp = 85' 'res = "high"' 'cap = "high"' \
+	  > $(HEADROOM)/passives.toml
+	-$(SIGNOFF) sim $(HEADROOM)/passives.toml phase_shifter --corner sf,fs,ss_rc_low,ff_rc_high \
+	  --at vdd=1.62,1.98 --at temp=-20,27,85 -j 2 --out $(HEADROOM)/runs
+	$(PYTHON) benches/headroom_crossings.py $(HEADROOM)/runs
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

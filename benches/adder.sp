@@ -13,7 +13,7 @@
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbs vdd 0 bias
 * adder supply taken apart to read its current
 VDDA vdd vdda 0
 

@@ -32,7 +32,7 @@ CP p VSS 0.97p
 * both rise from zero in 100 ns
 VDD vdd 0 pwl(0 0 {ramp} {vdd})
 IREF vdd iref pwl(0 0 {ramp} 20u)
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbs vdd 0 bias
 
 * SIGNAL SIDES
 * The driven sides of the coupling capacitors are AC grounds here. They rise with the supply to
@@ -71,6 +71,20 @@ XP270 vcm filter 0 filter_output
 * make-up units 20 x 2.35 um2 a cell, 94 um2, with 227 fF of wire
 CVCM vcm 0 0.78p
 
+* VBS
+* phase shifter gates, each returned to the line and coupled to a multiplier output
+.subckt shifter_input LINE DRIVE VSS
+XRB g LINE VSS sky130_fd_pr__res_high_po w=0.35 l=31.6
+XCC g DRIVE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* main pair 7.2 um2 and a cross pair 5 um2 of lvt gate, with 20 fF of wire
+CG g VSS 0.1p
+.ends shifter_input
+XSIP vbs adder 0 shifter_input
+XSIN vbs adder 0 shifter_input
+XSQP vbs adder 0 shifter_input
+XSQN vbs adder 0 shifter_input
+CWVBS vbs 0 30f
+
 .tran 1n 6u 0 5n uic
 
 .control
@@ -78,6 +92,6 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(VDD)
-wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper idd
+wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbs idd
 .endc
 .end

@@ -7,7 +7,7 @@ sys.path.insert(0, os.getcwd())
 
 from measure.sinefit import MeasureError, read_wrdata
 
-NODES = ("vbn", "vbcn", "vbcm", "vbm", "vcm", "vb_lower", "vb_upper")
+NODES = ("vbn", "vbcn", "vbcm", "vbm", "vcm", "vb_lower", "vb_upper", "vbs")
 TOLERANCE_V = 0.002
 # The band is centred on the last sample, so a line that leaves it less than this before the end
 # of the record may still be moving.

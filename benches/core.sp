@@ -20,7 +20,7 @@
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbs vdd 0 bias
 
 * QUADRATURE PHASES
 * V0 = cos, V90 = -sin leads it by 90 deg; the amplitude is what the filter gives for ain_mvp at the pins
@@ -41,7 +41,7 @@ XCORE p0 p90 p180 p270 mip min mqp mqn vbn vbm vcm vb_lower vb_upper vdd 0 doubl
 * phase shifter and DAC at code 16
 VC4 code4 0 {vdd}
 XDAC 0 0 0 0 code4 tip tin tqp tqn vbn vbcn vdd 0 trim_dac
-XPS mip min mqp mqn ioutp ioutn qoutp qoutn vbn vbm vbcm tip tin tqp tqn vdd 0 phase_shifter
+XPS mip min mqp mqn ioutp ioutn qoutp qoutn vbn vbm vbcm vbs tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f

@@ -15,7 +15,7 @@
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
 IREF vdd iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbs vdd 0 bias
 
 * ADDER OUTPUTS
 * 2k R_L and 0.7 V drop as in the adders; the upper port leads by 90 deg
@@ -47,7 +47,7 @@ RQP qcm qinp 1.2k
 RQN qcm qinn 1.2k
 VC4 code4 0 {vdd}
 XDAC 0 0 0 0 code4 tip tin tqp tqn vbn vbcn vdd 0 trim_dac
-XPS mip min qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbcm tip tin tqp tqn vdd 0 phase_shifter
+XPS mip min qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbcm vbs tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f

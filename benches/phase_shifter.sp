@@ -12,7 +12,7 @@
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF vddb iref 20u
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vddb 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbs vddb 0 bias
 
 * TRIM CODE
 .param b0={floor(code/1)-2*floor(code/2)}
@@ -53,7 +53,7 @@ CIN iinn 0 80f
 CQP qinp 0 80f
 CQN qinn 0 80f
 
-XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbcm tip tin tqp tqn vdd 0 phase_shifter
+XPS iinp iinn qinp qinn ioutp ioutn qoutp qoutn vbn vbm vbcm vbs tip tin tqp tqn vdd 0 phase_shifter
 CLIP ioutp 0 100f
 CLIN ioutn 0 100f
 CLQP qoutp 0 100f

@@ -1,6 +1,6 @@
 * bias: cascoded NMOS reference, VCM and multiplier port bias generators
 
-.subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VDD VSS
+.subckt bias IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBS VDD VSS
 
 * REFERENCE
 * low-voltage cascode diode: 20 uA at 5 uA/um, cascode gate on its own line VBCR
@@ -44,7 +44,8 @@ XMRC gr gr yr VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.
 * 1.6 times XM0's width for its current
 XMRB yr VBN VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XMPRO VBCR nptp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRRO VBCR gr VSS sky130_fd_pr__res_high_po w=0.35 l=18.8
+* the drop runs about 10% short at low R, so XRRO is sized at ss with low R and C
+XRRO VBCR gr VSS sky130_fd_pr__res_high_po w=0.35 l=22
 XMRS gr nsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBCN
@@ -104,6 +105,19 @@ XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=2 m=2
 XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5 mult=2 m=2
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* VBS
+* Phase shifter input gates: a pair device at its density on a poly drop and a tail replica held in
+* triode, so the pairs' common source leaves the tail cascode its margin. The drop rises with T like
+* the tail's V_dsat. At 1.62 V and 85 C the PMOS feeding it runs out of room first, which only lowers the drop.
+* 36 uA, because the line recharges four 1.8 pF input couplings at wake-up
+XMPS VBS nptp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
+XMSD VBS VBS ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRSS ns xs VSS sky130_fd_pr__res_high_po w=1.41 l=47.6
+* 1.8 times the tail's width for the current
+XMSB xs VBM VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=1 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18
+XCBS VBS VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XSVBS VBS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * POWER-DOWN
 * PD high steers IREF to VSS, lifts both PMOS gate lines to VDD and pulls every line to VSS, so

@@ -2,10 +2,10 @@
 
 .subckt quad_doubler INP INN IOUTP IOUTN QOUTP QOUTN IREF CODE0 CODE1 CODE2 CODE3 CODE4 PD VDD VSS
 
-XBIAS IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VDD VSS bias
+XBIAS IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBS VDD VSS bias
 XFILTER INP INN P0 P90 P180 P270 VCM VSS polyphase
 XCORE P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM VB_LOWER VB_UPPER VDD VSS doubler_core
-XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBM VBCM TIP TIN TQP TQN VDD VSS phase_shifter
+XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBM VBCM VBS TIP TIN TQP TQN VDD VSS phase_shifter
 XDAC CODE0 CODE1 CODE2 CODE3 CODE4 TIP TIN TQP TQN VBN VBCN VDD VSS trim_dac
 
 * WIRE ESTIMATES
@@ -17,5 +17,6 @@ CWMQN MQN VSS 15f
 CWVBN VBN VSS 50f
 CWVBCN VBCN VSS 30f
 CWVBCM VBCM VSS 30f
+CWVBS VBS VSS 30f
 
 .ends quad_doubler

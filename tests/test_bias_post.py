@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import bias_post
 
 FINALS = {"vbn": 0.788, "vbcn": 1.114, "vbcm": 1.114, "vbm": 0.809, "vcm": 1.023, "vb_lower": 1.181,
-          "vb_upper": 1.567}
+          "vb_upper": 1.567, "vbs": 1.339}
 
 
 def write_record(folder, taus, stop=6e-6):
