@@ -42,6 +42,15 @@ Input capacitance of 93 fF
 DAC headroom of 61 mV at ss_cold
    The bit-4 switch of 1 um dropped 62 mV at 19 uA and squeezed that bit's cascode. The switches now scale with the bit weight, and the DAC cascodes run at a sixth of the unit's density.
 
+Tail stacks short of room at 1.62 V and 85 C
+   The main and cross pairs took their gates straight from the multiplier outputs, whose common mode falls with heat as the multiplier tails rise, and at ss, 1.62 V, 85 C the tail stack had only 123 mV over its two V_dsat. The pairs now take their input through 1.8 pF MIM couplings with the bottom plates on the multiplier side, and their gates return through 30 kOhm to a line of their own, VBS. VBS is an lvt diode at the main pair's density on a poly drop and a triode tail replica, fed from the T/R current, so the pairs' common source sits a set drop above what the tail needs. The couplings and the raised source cost about 1 dB of output at the hot low-supply crossings, most of it because the pairs then compress. A PMOS bleed from VBM now carries about 40 % of each output's current, so R_O went from 22.16 to 32 um with less drop across it. The higher gain turned each trim code about 7 % further, so the DAC units went from L 6 to 6.7 um. Attempts are listed at the end.
+
+Reference diode at 92 mV with low R and C
+   VBCR's poly drop comes from the T/R current, which runs about 10 % short of the reference diode's fixed current where R is low. XRRO went from 18.8 to 22 um.
+
+DAC units at 88 mV with low R and C, 1.62 V and -20 C
+   The DAC cascodes went from W 4 um to W 8 um at L 0.5 um, so they sit about 25 mV lower on VBCN than its replica's cascodes, and the units keep 110 mV there.
+
 Bias
 ----
 
