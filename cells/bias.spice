@@ -109,10 +109,12 @@ XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VBS
 * Phase shifter input gates: a pair device at its density on a poly drop and a tail replica held in
 * triode, so the pairs' common source leaves the tail cascode its margin. The drop rises with T like
-* the tail's V_dsat. At 1.62 V and 85 C the PMOS feeding it runs out of room first, which only lowers the drop.
+* the tail's V_dsat. At 1.62 V and 85 C the PMOS feeding it runs out of room first, which only
+* lowers the drop.
 * 36 uA, because the line recharges four 1.8 pF input couplings at wake-up
 XMPS VBS nptp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 XMSD VBS VBS ns VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.18 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* as wide as R_P, so the drop follows the T/R current over the resistor corners
 XRSS ns xs VSS sky130_fd_pr__res_high_po w=1.41 l=47.6
 * 1.8 times the tail's width for the current
 XMSB xs VBM VSS VSS sky130_fd_pr__nfet_01v8 w=10.8 l=1 nf=1 ad=3.132 as=3.132 pd=22.18 ps=22.18

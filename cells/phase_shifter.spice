@@ -16,7 +16,7 @@ XRQP gqp VBS VSS sky130_fd_pr__res_high_po w=0.35 l=31.6
 XRQN gqn VBS VSS sky130_fd_pr__res_high_po w=0.35 l=31.6
 
 * I MAIN PAIR
-* lvt, because the regular device leaves the source near 0.4 V at 1.32 V input common mode and starves the tail cascode
+* lvt, so VBS stays low enough for the pair to keep its room below R_O at 1.62 V
 * L=0.18 halves the output conductance of L=0.15 for 7% less gm
 XMI1 IOUTN gip si VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XMI2 IOUTP gin si VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.18 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
@@ -25,6 +25,7 @@ XCNI1 gip IOUTP sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 XCNI2 gin IOUTN sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 * tail 0.75 mA at tt from the VBM line, rising with T to hold the gain at 85 C
 * the cascode is short and wide, about 60 mV of V_dsat at ff_hot, to leave the tail its margin at 1.62 V
+* at 0.8 times the VBCM replica's density it sits about 10 mV lower, which the tail needs with low R and C
 XMIC si VBC ti VSS sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=25 ad=90.48 as=90.48 pd=631.54 ps=631.54 mult=2 m=2
 XMIT ti VBM VSS VSS sky130_fd_pr__nfet_01v8 w=118 l=1 nf=10 ad=17.11 as=20.532 pd=120.9 ps=145.08
 
@@ -57,7 +58,7 @@ XROQP VDD QOUTP VSS sky130_fd_pr__res_high_po w=5.73 l=32
 XROQN VDD QOUTN VSS sky130_fd_pr__res_high_po w=5.73 l=32
 
 * BLEED
-* PMOS sources carry about 40% of each output's current from VBM, so R_O is longer for the
+* PMOS sources carry about a third of each output's current from VBM, so R_O is longer for the
 * gain lost in the input coupling while its drop leaves the pairs the room the raised tail node took
 XMBN pb VBM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBR pb pb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38

@@ -43,7 +43,7 @@ DAC headroom of 61 mV at ss_cold
    The bit-4 switch of 1 um dropped 62 mV at 19 uA and squeezed that bit's cascode. The switches now scale with the bit weight, and the DAC cascodes run at a sixth of the unit's density.
 
 Tail stacks short of room at 1.62 V and 85 C
-   The main and cross pairs took their gates straight from the multiplier outputs, whose common mode falls with heat as the multiplier tails rise, and at ss, 1.62 V, 85 C the tail stack had only 123 mV over its two V_dsat. The pairs now take their input through 1.8 pF MIM couplings with the bottom plates on the multiplier side, and their gates return through 30 kOhm to a line of their own, VBS. VBS is an lvt diode at the main pair's density on a poly drop and a triode tail replica, fed from the T/R current, so the pairs' common source sits a set drop above what the tail needs. The couplings and the raised source cost about 1 dB of output at the hot low-supply crossings, most of it because the pairs then compress. A PMOS bleed from VBM now carries about 40 % of each output's current, so R_O went from 22.16 to 32 um with less drop across it. The higher gain turned each trim code about 7 % further, so the DAC units went from L 6 to 6.7 um. Attempts are listed at the end.
+   The main and cross pairs took their gates straight from the multiplier outputs, whose common mode falls with heat as the multiplier tails rise, and at ss, 1.62 V, 85 C the tail stack had only 123 mV over its two V_dsat. The pairs now take their input through 1.8 pF MIM couplings with the bottom plates on the multiplier side, and their gates return through 30 kOhm to a line of their own, VBS. VBS is an lvt diode at the main pair's density on a poly drop and a triode tail replica, fed from the T/R current, so the pairs' common source sits a set drop above what the tail needs. The couplings and the raised source cost about 1 dB of output at the hot low-supply crossings, most of it because the pairs then compress. A PMOS bleed from VBM now carries about a third of each output's current (130 uA at tt), so R_O went from 22.16 to 32 um with less drop across it. The higher gain turned each trim code about 7 % further, so the DAC units went from L 6 to 6.7 um. Attempts are listed at the end.
 
 Reference diode at 92 mV with low R and C
    VBCR's poly drop comes from the T/R current, which runs about 10 % short of the reference diode's fixed current where R is low. XRRO went from 18.8 to 22 um.
@@ -182,7 +182,22 @@ The cross-pair tails sit at 0.52 to 0.54 V at ss_cold (the multiplier's output c
 
 At the hot low-supply crossings the margins fall short again, because the multiplier's output common mode drops with its rising tail current (phase_shifter bench, once, outside CI). At ss, 1.62 V, 85 C the main tail stack has only 123 mV over its two V_dsat, so two margins of 100 mV cannot both hold, and the cascodes keep -4 mV (tail) and 10 mV (DAC), against -69 and -59 mV with the old VBC. At tt, 1.62 V, 85 C they keep 50 and 66 mV, at ff with high R and C, 1.62 V, 85 C 58 and 44 mV, and at ss with low R and C, 1.62 V, 85 C 48 and 93 mV. The trim stays monotonic at every one of them (smallest step 0.30 to 0.38 deg).
 
+The stacks were then given room by structure, with the pairs' input coupled and their gates on VBS (phase_shifter bench at 1.62 V, 85 C unless named):
+
+- VBS from an lvt diode at the main pair's density on 10.8 um of 0.35 um poly and a triode tail replica on VBM: tail cascode 113 to 159 mV, but the tail device kept 92 to 100 mV at ss with low R and C, where VBCM leaves it its smallest share.
+- the tail cascodes widened from 960 to 1,200 um, so they sit about 10 mV lower on VBCM: tail device 107 mV there.
+- VBS's drop taken above the VBCM replica's source, with its current sunk there: the PMOS feeding VBS leaves saturation at 1.62 V and 85 C, the sink took more than the line was fed, and VBCM fell, which left the tail device 84 mV at ss with low R and C.
+- the drop on poly as wide as the VBM cell's R_P (1.41 um), so it follows the T/R current over the resistor corners: the tail cascodes' spread over five hot low-supply corners fell from 46 to 26 mV for the same drop at ss with low R and C, and 47.6 um of it leaves every device at least 102 mV over the 24 runs of `make headroom-crossings` and 112 mV at tt, ss_cold and ff_hot at both supplies and both temperature ends. Met.
+
+Output with the coupled inputs, design target no crossing below its figure before the change (doubler bench at 201.75 MHz, extracted core, ss with high R and C, 1.62 V, 85 C, where the band edges gave 207 / 202 mVp before):
+
+- couplings and VBS alone: 175 mVp, and 140 mVp at ff, 1.62 V, 85 C against 157 / 153 mVp. Ideal couplings gave 188 mVp and a 20 % shorter VBS drop 182 mVp, so most of the loss is the pairs compressing in the room their sources gave up.
+- R_O 8 % longer and 7.5 % shorter: 176 and 170 mVp.
+- main pairs 60 um wide with the replica to match: 171 mVp, the added gate load costing more than the gain.
+- a PMOS bleed from VBM into each output (units of 3.4 um by 0.5 um mirroring an 11.5 uA reference at tt), with 8, 10 and 12 units and R_O at 27.5, 30 and 32 um: 197, 203 and 209 mVp, and 158, 165 and 170 mVp at ff, 1.62 V, 85 C. The last is kept. It turned each trim code about 7 % further (0.398 against 0.371 deg at tt, 1.62 V), and DAC units of L 6.7 um in place of 6 um bring the step back to 0.371 deg. At the band edges the output is then 214 / 208, 173 / 169 and 197 / 192 mVp at ss, high R and C, 1.62 V, 85 C, at ff, 1.62 V, 85 C and at tt, 1.62 V, 85 C. Met.
+
 Wake-up, design target 2 us at ss_cold (wake_up bench):
 
 - replica lines at their first currents (VCM 20 uA, port lines 24 uA): 2.23 us, the amplitude settling last with VCM and the port lines.
 - VCM at 60 uA and the port lines at 48 uA: 1.26 us at ss_cold, 0.87 us at tt, 0.97 us at ff_hot. Met.
+- with VBS (36 uA) recharging four 1.8 pF input couplings: 1.12 us at ss_cold. Met.

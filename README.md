@@ -47,9 +47,9 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Logic reset test, unknown outputs | 0 | | 0 | | logic |
 | Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.72, 0.208 | | flow |
 | Routed logic, detailed-routing violations | 0 | | 0 | | flow |
-| Phase shifter tail stack, smaller margin over V_dsat at 1.62 / 1.98 V (mV) | at least 100, our own | 121, 156 / 127, 157 / 107, 150 | | | phase_shifter |
-| Trim DAC stacks at codes 0, 16 and 31, smaller margin at 1.62 / 1.98 V (mV) | at least 100, our own | 125, 151 / 124, 151 / 122, 150 | | | phase_shifter |
-| Reference stack, smaller margin at 1.62 / 1.98 V (mV) | at least 100, our own | 114, 139 / 113, 138 / 116, 144 | | | phase_shifter |
+| Phase shifter tail stack, smaller margin over V_dsat, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 | | | phase_shifter |
+| Trim DAC stacks at codes 0, 16 and 31, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 134 / 121 / 131 | | | phase_shifter |
+| Reference stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 142 / 143 / 138 | | | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | | 0.076 / 0.072 / 0.40 | | power_down |
 | Wake-up from PD falling (us) | at most 2 at ss_cold, our own | | 0.87 / 1.26 / 0.97 | | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | | 14.9 / 14.9 / 14.9 | | code_step |
@@ -61,7 +61,7 @@ The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, an
 
 The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins. In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), and 800 s since the phase shifter's input couplings and bleed (one `signoff sim` under `/usr/bin/time`), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins, and to 17.3 s with the couplings and bleed (one run at tt, 1.62 V, -20 C). In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
 
 ### Model, logic and flow
 
@@ -73,21 +73,52 @@ trim_control (rtl/trim_control.sv) resets to code 16, loads a code and runs the 
 
 ### Power-down, wake-up and code settling
 
-PD (1.8 V CMOS, high for off) reaches the bias cell alone. With PD high the bias steers IREF to VSS through a switch, lifts the two PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current and the outputs sit at VDD through R_O. The trim code stays on its pins. Each cascode gate line is a stacked replica of the stack it biases (a diode at the real cascode's density on a bottom device held in triode, with a poly drop from a current that rises with T/R), so both devices of every cascoded stack keep at least 100 mV over V_dsat over the corners. VCM and the two port lines run at three and two times their first replica current, because they recharge about 20 pF and 10 pF of couplings at wake-up.
+PD (1.8 V CMOS, high for off) reaches the bias cell alone. With PD high the bias steers IREF to VSS through a switch, lifts the two PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current and the outputs sit at VDD through R_O. The trim code stays on its pins. Each cascode gate line is a stacked replica of the stack it biases (a diode at the real cascode's density on a bottom device held in triode, with a poly drop from a current that rises with T/R), so both devices of every cascoded stack keep at least 100 mV over V_dsat over the corners. VCM and the two port lines run at three and two times their first replica current, because they recharge about 20 pF and 10 pF of couplings at wake-up. The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings and sit on VBS, an lvt diode at the main pair's density on a poly drop and a triode tail replica (36 uA at tt), so the tail stacks no longer depend on the multiplier's output common mode. A PMOS bleed from VBM carries about a third of each phase shifter output's current (130 uA at tt), which buys back the gain the couplings and the raised pair sources cost.
 
 These are design targets of our own, in rows of `signoff/doubler.toml`. Every figure comes from `signoff sim signoff/doubler.toml BENCH --corner C` on this tree, with the core extracted where the bench holds it.
 
 | Figure | Target | tt | ss_cold | ff_hot | ff, 1.62 V, 85 C | Bench |
 |---|---|---|---|---|---|---|
-| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 121 / 131 | 127 / 137 | 150 / 372 | 107 / 111 | phase_shifter |
-| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 125 / 137 | 124 / 139 | 150 / 410 | 122 / 131 | phase_shifter |
-| Reference diode / its cascode (mV) | at least 100 | 114 / 312 | 113 / 393 | 144 / 192 | 116 / 221 | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1 | 0.076 | 0.072 | 0.40 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 0.87 | 1.26 | 0.97 | | wake_up |
+| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 123 | 112 / 130 | 167 / 142 | phase_shifter |
+| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 200 / 123 | phase_shifter |
+| Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 180 / 154 | phase_shifter |
+| Supply current with PD high, less IREF (uA) | at most 1 | 0.0064 | 0.0076 | 0.32 | | power_down |
+| Wake-up, PD falling (us) | at most 2 | 0.87 | 1.12 | 0.97 | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Bias lines settled to 2 mV after power-up (us) | | 1.71 | 1.70 | 1.64 | | bias |
+| Bias lines settled to 2 mV after power-up (us) | | 1.72 | 1.70 | 1.64 | | bias |
 
-The tt margins are at 1.62 V, where they are smallest. The phase shifter bench takes its input common mode from a DC copy of the multiplier's output branch, so the stacks see the real common mode at every corner (0.36 to 0.42 V below the supply). At the other hot low-supply crossings the multiplier's output common mode falls further and the cascodes lose their margin: -4 mV (tail cascode) and 10 mV (DAC cascode) at ss, 1.62 V, 85 C, where the stack has only 123 mV over its two V_dsat, 50 and 66 mV at tt, 1.62 V, 85 C, and 58 and 44 mV at ff with high R and C, 1.62 V, 85 C (phase_shifter bench, once, outside CI). The trim stays monotonic there, with steps of 0.30 to 0.38 deg. The old VBC left -69 and -59 mV at ss, 1.62 V, 85 C.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C). The ff, 1.62 V, 85 C column has high R and C and comes from `make headroom-crossings`. The wake-up at ss_cold, the power-down current and the bias settling were rerun on this circuit, while the tt and ff_hot wake-ups and the code settling are from the circuit before the input couplings.
+
+`make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on this tree (schematic, 24 runs, 5.4 minutes of CPU). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
+
+| Process | R, C | VDD (V) | Temp (C) | Tail / cascode (mV) | DAC unit / cascode (mV) | Reference / cascode (mV) | Largest step (deg) |
+|---|---|---|---|---|---|---|---|
+| ff | high, high | 1.62 | -20 | 147 / 159 | 170 / 127 | 163 / 311 | 0.468 |
+| ff | high, high | 1.62 | 27 | 155 / 154 | 182 / 128 | 170 / 240 | 0.441 |
+| ff | high, high | 1.62 | 85 | 167 / 142 | 200 / 123 | 180 / 154 | 0.409 |
+| ff | high, high | 1.98 | -20 | 165 / 184 | 196 / 150 | 191 / 283 | 0.456 |
+| ff | high, high | 1.98 | 27 | 174 / 182 | 208 / 157 | 199 / 210 | 0.432 |
+| ff | high, high | 1.98 | 85 | 188 / 182 | 226 / 168 | 214 / 119 | 0.405 |
+| fs | nom, nom | 1.62 | -20 | 122 / 150 | 141 / 144 | 148 / 372 | 0.378 |
+| fs | nom, nom | 1.62 | 27 | 128 / 140 | 152 / 137 | 151 / 303 | 0.358 |
+| fs | nom, nom | 1.62 | 85 | 135 / 117 | 167 / 119 | 156 / 222 | 0.336 |
+| fs | nom, nom | 1.98 | -20 | 138 / 176 | 164 / 178 | 174 / 344 | 0.367 |
+| fs | nom, nom | 1.98 | 27 | 144 / 175 | 175 / 184 | 180 / 274 | 0.349 |
+| fs | nom, nom | 1.98 | 85 | 154 / 176 | 192 / 194 | 192 / 186 | 0.329 |
+| sf | nom, nom | 1.62 | -20 | 127 / 146 | 141 / 132 | 135 / 326 | 0.410 |
+| sf | nom, nom | 1.62 | 27 | 134 / 142 | 152 / 136 | 140 / 256 | 0.386 |
+| sf | nom, nom | 1.62 | 85 | 143 / 134 | 168 / 137 | 149 / 171 | 0.359 |
+| sf | nom, nom | 1.98 | -20 | 144 / 168 | 168 / 151 | 163 / 296 | 0.396 |
+| sf | nom, nom | 1.98 | 27 | 150 / 166 | 178 / 159 | 169 / 225 | 0.375 |
+| sf | nom, nom | 1.98 | 85 | 160 / 167 | 194 / 172 | 181 / 137 | 0.352 |
+| ss | low, low | 1.62 | -20 | 102 / 134 | 113 / 153 | 119 / 386 | 0.330 |
+| ss | low, low | 1.62 | 27 | 104 / 128 | 123 / 151 | 121 / 319 | 0.313 |
+| ss | low, low | 1.62 | 85 | 106 / 111 | 136 / 141 | 126 / 239 | 0.294 |
+| ss | low, low | 1.98 | -20 | 117 / 157 | 136 / 179 | 146 / 359 | 0.318 |
+| ss | low, low | 1.98 | 27 | 119 / 156 | 146 / 186 | 150 / 290 | 0.302 |
+| ss | low, low | 1.98 | 85 | 123 / 158 | 160 / 198 | 158 / 205 | 0.286 |
+
+The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA. VBS and the bleed's reference draw about 49 uA there, and it is taken back by the longer DAC units and by VBN, which sits 0.8 mV lower with VBCR re-split (bias bench at tt), so most likely the VBN tails run slightly lower. The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 10.4 pF in about 0.45 us.
 
@@ -162,7 +193,7 @@ The whole circuit meets every row of the specification at every corner with its 
 - Bias settling after power-up: 1.64 to 1.71 us with the circuit's real load on the lines, against the 1 us the plan gave for unloaded lines. The wake-up target holds.
 - The filter, phase shifter, DACs and bias are schematics with estimated wires, and the macro is not assembled.
 
-Not targets, but recorded: the drawn core's own phase error of +0.36 to +0.48 deg, which the trim removes, and the cascode margins at the hot low-supply crossings other than ff, 1.62 V, 85 C (down to -4 mV at ss, 1.62 V, 85 C), above.
+Not targets, but recorded: the drawn core's own phase error of +0.36 to +0.48 deg, which the trim removes.
 
 ## Use
 
@@ -174,7 +205,7 @@ make layout  # the drawn core's GDS and its device-merged extraction in build/
 make check   # unit tests, the layout, then signoff run on both configurations
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make trim-mismatch`, `make contributors`, `make startup` and `make noise` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make headroom-crossings`, `make trim-mismatch`, `make contributors`, `make startup` and `make noise` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 | Folder | Contents |
 |---|---|

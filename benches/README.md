@@ -6,7 +6,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 |---|---|---|---|
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
-| bias | supply and IREF rising together over 100 ns | tail and cascode gates counted from the areas (10.4 pF on VBN, 2.7 pF on VBM, 1.68 pF on VBCN, 1.27 pF on VBCM), the eight multiplier port returns (45 kOhm and a 2 pF coupling each) on VB_LOWER and VB_UPPER, the filter's four output returns and the make-up gates on VCM | line voltages, settle_us (2 mV band, slowest line), current |
+| bias | supply and IREF rising together over 100 ns | tail and cascode gates counted from the areas (10.4 pF on VBN, 2.7 pF on VBM, 1.68 pF on VBCN, 1.27 pF on VBCM), the eight multiplier port returns (45 kOhm and a 2 pF coupling each) on VB_LOWER and VB_UPPER, the filter's four output returns and the make-up gates on VCM, the phase shifter's four input returns (30 kOhm and a 1.8 pF coupling each) on VBS | line voltages, settle_us (2 mV band, slowest line), current |
 | filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
@@ -20,6 +20,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | trim_mismatch | the trim search at tt on mismatch seeds 101 to 108 | as doubler | each seed's untrimmed error, code, trimmed error, rejection and imbalance |
 | contributors.py | the doubler deck with one matched device stepped by its one-sigma mismatch at a time | as doubler | imbalance and phase shift per device and per block |
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
+| headroom_crossings.py | collects the phase shifter runs of `make headroom-crossings` | | one table of both margins of every cascoded stack and the largest step, misses starred |
 | power_down | whole circuit running, PD rising with a 100 ps edge behind 1 kOhm, input held at its common mode | as doubler | pd_current_ua (supply current 1.5 to 2 us after the edge, less IREF), output common mode |
 | wake_up | whole circuit off at its operating point, then PD falling (start=0), IREF arriving 1 us after VDD (start=1) or VDD ramped over 10 us (start=2), 200 mVp input | as doubler | wake_us from sliding 8-cycle fits (measure/settle.py), settled phase and amplitudes |
 | code_step | code pins stepped 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm, one transient | as doubler | settle_ns, the worst of the three steps from sliding 2-cycle fits, and each step's figure |
