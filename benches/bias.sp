@@ -41,15 +41,15 @@ VADDER adder 0 pwl(0 0 {ramp} {vdd-0.3})
 VFILTER filter 0 pwl(0 0 {ramp} 0.9)
 
 * TAIL AND CASCODE LINES
-* VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6 um2, 1,715 um2, with 425 fF of wire
-CVBN vbn 0 10.4p
+* VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6.7 um2, 1,850 um2, with 425 fF of wire
+CVBN vbn 0 11.2p
 * VBM: multiplier tails 2 x 50 um2 a cell, phase shifter tails 2 x 118 um2, 436 um2, with 132 fF of wire
 CVBM vbm 0 2.7p
-* VBCN: DAC cascodes 192 x 2 um2 at 8.6 fF each (ngspice cgg, W 4 L 0.5), with 30 fF of wire
-CVBCN vbcn 0 1.68p
-* VBCM: phase shifter main tail cascodes 2 x 144 um2 at 0.62 pF each (ngspice cgg, W 960 L 0.15),
-* with 30 fF of wire
-CVBCM vbcm 0 1.27p
+* VBCN: DAC cascodes 192 x 4 um2 at 17.2 fF each (twice the ngspice cgg of W 4 L 0.5), with 30 fF of wire
+CVBCN vbcn 0 3.33p
+* VBCM: phase shifter main tail cascodes 2 x 180 um2 at 0.78 pF each (1.25 times the ngspice cgg of
+* W 960 L 0.15), with 30 fF of wire
+CVBCM vbcm 0 1.59p
 
 * VB_LOWER
 * lower pair gate 25 um2 with 120 fF of wire

@@ -79,15 +79,15 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 
 | Figure | Target | tt | ss_cold | ff_hot | ff, 1.62 V, 85 C | Bench |
 |---|---|---|---|---|---|---|
-| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 123 | 112 / 130 | 167 / 142 | phase_shifter |
-| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 200 / 123 | phase_shifter |
-| Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 180 / 154 | phase_shifter |
+| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 123 | 112 / 130 | 121 / 130 | phase_shifter |
+| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
+| Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.0064 | 0.0076 | 0.32 | | power_down |
 | Wake-up, PD falling (us) | at most 2 | 0.87 | 1.12 | 0.97 | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Bias lines settled to 2 mV after power-up (us) | | 1.72 | 1.70 | 1.64 | | bias |
 
-Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C). The ff, 1.62 V, 85 C column has high R and C and comes from `make headroom-crossings`. The wake-up at ss_cold, the power-down current and the bias settling were rerun on this circuit, while the tt and ff_hot wake-ups and the code settling are from the circuit before the input couplings.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V. The wake-up at ss_cold, the power-down current, the bias settling and the code settling at ss_cold were rerun on this circuit, while the tt and ff_hot wake-ups and code settling are from the circuit before the input couplings.
 
 `make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on this tree (schematic, 24 runs, 5.4 minutes of CPU). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
 
@@ -120,7 +120,7 @@ Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 8
 
 The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA. VBS and the bleed's reference draw about 49 uA there, and it is taken back by the longer DAC units and by VBN, which sits 0.8 mV lower with VBCR re-split (bias bench at tt), so most likely the VBN tails run slightly lower. The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
 
-The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 10.4 pF in about 0.45 us.
+The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
 `make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands on this tree, two runs side by side.
 
