@@ -36,7 +36,7 @@ CP p VSS 0.97p
 * both rise from zero in 100 ns, and the DC values serve the operating points at the end
 VDD vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 IREF vdd iref dc 20u pwl(0 0 {ramp} 20u)
-XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vdd 0 bias
+XB iref 0 vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vbs vdd 0 bias
 
 * KNOB CODE
 * one code for the four knobs, pins rising with the supply behind 1k
@@ -58,15 +58,15 @@ VADDER adder 0 dc {vdd-0.3} pwl(0 0 {ramp} {vdd-0.3})
 VFILTER filter 0 dc 0.9 pwl(0 0 {ramp} 0.9)
 
 * TAIL AND CASCODE LINES
-* VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6 um2, 1,715 um2, with 425 fF of wire
-CVBN vbn 0 10.4p
+* VBN: adder tails 68 x 2.07 um2 a cell, DAC units 192 x 6.7 um2, 1,850 um2, with 425 fF of wire
+CVBN vbn 0 11.2p
 * VBM: multiplier tails 2 x 50 um2 a cell, phase shifter tails 2 x 118 um2, 436 um2, with 132 fF of wire
 CVBM vbm 0 2.7p
-* VBCN: DAC cascodes 192 x 2 um2 at 8.6 fF each (ngspice cgg, W 4 L 0.5), with 30 fF of wire
-CVBCN vbcn 0 1.68p
-* VBCM: phase shifter main tail cascodes 2 x 144 um2 at 0.62 pF each (ngspice cgg, W 960 L 0.15),
-* with 30 fF of wire
-CVBCM vbcm 0 1.27p
+* VBCN: DAC cascodes 192 x 4 um2 at 17.2 fF each (twice the ngspice cgg of W 4 L 0.5), with 30 fF of wire
+CVBCN vbcn 0 3.33p
+* VBCM: phase shifter main tail cascodes 2 x 180 um2 at 0.78 pF each (1.25 times the ngspice cgg of
+* W 960 L 0.15), with 30 fF of wire
+CVBCM vbcm 0 1.59p
 
 * VB_LOWER
 * lower pair gate 25 um2 with 120 fF of wire
@@ -88,6 +88,20 @@ XP270 vcm filter 0 filter_output
 * make-up units 20 x 2.35 um2 a cell, 94 um2, with 227 fF of wire
 CVCM vcm 0 0.78p
 
+* VBS
+* phase shifter gates, each returned to the line and coupled to a multiplier output
+.subckt shifter_input LINE DRIVE VSS
+XRB g LINE VSS sky130_fd_pr__res_high_po w=0.35 l=31.6
+XCC g DRIVE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* main pair 7.2 um2 and a cross pair 5 um2 of lvt gate, with 20 fF of wire
+CG g VSS 0.1p
+.ends shifter_input
+XSIP vbs adder 0 shifter_input
+XSIN vbs adder 0 shifter_input
+XSQP vbs adder 0 shifter_input
+XSQN vbs adder 0 shifter_input
+CWVBS vbs 0 30f
+
 * VBK
 * four knobs of 33 units at 4 um2, with 40 fF of wire
 CVBK vbk 0 0.55p
@@ -105,7 +119,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let idd = -i(VDD)
-wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbk idd
+wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbk vbs idd
 
 * LINE MOVEMENT
 * port lines at codes 0, 16 and 31 against the same lines with the knobs off

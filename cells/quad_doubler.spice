@@ -4,10 +4,10 @@
 + ILO0 ILO1 ILO2 ILO3 ILO4 IUP0 IUP1 IUP2 IUP3 IUP4 QLO0 QLO1 QLO2 QLO3 QLO4 QUP0 QUP1 QUP2 QUP3 QUP4
 + VDD VSS
 
-XBIAS IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBK VDD VSS bias
+XBIAS IREF PD VBN VBCN VBM VBCM VCM VB_LOWER VB_UPPER VBK VBS VDD VSS bias
 XFILTER INP INN P0 P90 P180 P270 VCM VSS polyphase
 XCORE P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM RILP RILN RIUP RIUN RQLP RQLN RQUP RQUN VDD VSS doubler_core
-XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBM VBCM TIP TIN TQP TQN VDD VSS phase_shifter
+XSHIFT MIP MIN MQP MQN IOUTP IOUTN QOUTP QOUTN VBN VBM VBCM VBS TIP TIN TQP TQN VDD VSS phase_shifter
 XDAC CODE0 CODE1 CODE2 CODE3 CODE4 TIP TIN TQP TQN VBN VBCN VDD VSS trim_dac
 
 * FEEDTHROUGH KNOBS
@@ -26,6 +26,7 @@ CWMQN MQN VSS 15f
 CWVBN VBN VSS 50f
 CWVBCN VBCN VSS 30f
 CWVBCM VBCM VSS 30f
+CWVBS VBS VSS 30f
 * the port lines now end at the knobs beside the core, the knob line runs past all four
 CWVBL VB_LOWER VSS 80f
 CWVBU VB_UPPER VSS 60f
