@@ -200,4 +200,5 @@ Wake-up, design target 2 us at ss_cold (wake_up bench):
 
 - replica lines at their first currents (VCM 20 uA, port lines 24 uA): 2.23 us, the amplitude settling last with VCM and the port lines.
 - VCM at 60 uA and the port lines at 48 uA: 1.26 us at ss_cold, 0.87 us at tt, 0.97 us at ff_hot. Met.
-- with VBS (36 uA) recharging four 1.8 pF input couplings: 1.12 us at ss_cold. Met.
+- with VBS (36 uA) recharging four 1.8 pF input couplings: 1.12 us at ss_cold, but 1.05 us at tt and 1.00 us at ff_hot against 0.87 and 0.97 us before, with the amplitude settling last. Met against 2 us, missed against the rule that no wake-up figure gets worse.
+- the phase shifter's gate returns at 15 kOhm in place of 30 kOhm: 0.99 us at tt and 1.00 us at ff_hot, with 0.2 dB less output at tt. Not kept.

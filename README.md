@@ -50,8 +50,8 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Phase shifter tail stack, smaller margin over V_dsat, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 | | | phase_shifter |
 | Trim DAC stacks at codes 0, 16 and 31, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 134 / 121 / 131 | | | phase_shifter |
 | Reference stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 142 / 143 / 138 | | | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1, our own | | 0.076 / 0.072 / 0.40 | | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | | 0.87 / 1.26 / 0.97 | | wake_up (tt and ff_hot from `make startup`) |
+| Supply current with PD high, less IREF (uA) | at most 1, our own | | 0.0064 / 0.0076 / 0.32 | | power_down |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | | 1.05* / 1.12 / 1.00* | | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | | 14.9 / 14.9 / 14.9 | | code_step |
 | Additive noise floor near 2f, an estimate (dBc/Hz) | | | -125.1 / -126.3 / -123.3 | | noise (`make noise`) |
 
@@ -83,11 +83,11 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.0064 | 0.0076 | 0.32 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 0.87 | 1.12 | 0.97 | | wake_up |
+| Wake-up, PD falling (us) | at most 2 | 1.05* | 1.12 | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Bias lines settled to 2 mV after power-up (us) | | 1.72 | 1.70 | 1.64 | | bias |
 
-Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V. The wake-up at ss_cold, the power-down current, the bias settling and the code settling at ss_cold were rerun on this circuit, while the tt and ff_hot wake-ups and code settling are from the circuit before the input couplings.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V. The wake-ups, the power-down current, the bias settling and the code settling at ss_cold were rerun on this circuit, while the code settling at tt and ff_hot is from the circuit before the input couplings. The wake-up at tt and ff_hot is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
 
 `make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on this tree (schematic, 24 runs, 5.4 minutes of CPU). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
 
@@ -122,11 +122,11 @@ The couplings and the bleed were checked on the whole circuit with the core extr
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands on this tree, two runs side by side.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was rerun after the phase shifter's inputs were coupled, and the other two cases are from the circuit before.
 
 | Case | tt (us) | ff_hot (us) | CPU a run (s) |
 |---|---|---|---|
-| PD falling | 0.87 | 0.97 | about 360 |
+| PD falling | 1.05 | 1.00 | about 800 |
 | IREF arriving 1 us after VDD | 0.71 | 0.86 | about 485 |
 | VDD and IREF ramped over 10 us, input starting 50 ns before the end | 0.015 | 0.020 | about 1,200 |
 
