@@ -85,7 +85,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.0064 | 0.0076 | 0.32 | | power_down |
 | Wake-up, PD falling (us) | at most 2 | 1.05* | 1.12 | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Bias lines settled to 2 mV after power-up (us) | | 1.72 | 1.70 | 1.64 | | bias |
+| Bias lines settled to 2 mV after power-up (us) | | 1.75 | 1.74 | 1.68 | | bias |
 
 Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V. The wake-ups, the power-down current, the bias settling and the code settling at ss_cold were rerun on this circuit, while the code settling at tt and ff_hot is from the circuit before the input couplings. The wake-up at tt and ff_hot is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
 
