@@ -49,7 +49,7 @@ XRRO VBCR gr VSS sky130_fd_pr__res_high_po w=0.35 l=22
 XMRS gr nsk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VBCN
-* DAC cascodes, replica built from the DAC's own devices
+* DAC cascodes, replica at half the DAC cascode's width, which leaves the units about 25 mV more room
 XMPNF gn npd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * eleven cascodes at the unit current
 XMNC gn gn yn VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=11 m=11

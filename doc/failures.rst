@@ -84,6 +84,9 @@ Reach of 3.63 mV at ff, 1.62 V and 85 C
 Knob bench at 35 s a run
    The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.
 
+Supply current of 1.40 uA with PD high at ff_hot
+   With the knobs wired into quad_doubler, the power_down bench read 1.40 uA at ff_hot against 0.36 uA before, although every knob branch carries under 1 nA with PD high. The four knobs' forty bit drivers were inverters of minimum length, as the trim DAC's are, and at ff and 85 C their off devices leak about 26 nA each. The code pins are static, so the drivers now have L 0.5 um, and the bench reads 0.356 uA at ff_hot.
+
 Benches
 -------
 
