@@ -35,9 +35,13 @@ contributors:
 clean:
 	rm -rf build spec .pytest_cache
 
+# VIEW=--schematic runs a recorded target on the core's schematic, into a folder of its own
+VIEW ?=
+VIEW_SUFFIX := $(if $(VIEW),_schematic,)
+
 trim-mismatch: $(EXTRACTION)
-	$(SIGNOFF) sim $(CONFIG) trim_mismatch --corner tt --out build/trim_mismatch
-	cat build/trim_mismatch/spec/trim_mismatch/tt/trim_mismatch.md
+	$(SIGNOFF) sim $(CONFIG) trim_mismatch --corner tt $(VIEW) --out build/trim_mismatch$(VIEW_SUFFIX)
+	cat build/trim_mismatch$(VIEW_SUFFIX)/spec/trim_mismatch/tt/trim_mismatch.md
 
 # KNOB TRIM ON MISMATCH SEEDS
 # eight fixed seeds at each corner, two corners at a time with four ngspice runs each
@@ -49,8 +53,8 @@ feedthrough-mismatch: $(EXTRACTION)
 # signoff exits 1 when a crossing misses a row, so those exits are ignored and crossings.py
 # fails instead on any run that left no figures. The passives-against-devices corners are not
 # in the specification, so they come from a configuration in build/ that CI never reads.
-CROSSINGS := build/crossings
-CROSSING_FLAGS = --at fin_mhz=200.5,203.0 --samples 0 -j 3
+CROSSINGS := build/crossings$(VIEW_SUFFIX)
+CROSSING_FLAGS = --at fin_mhz=200.5,203.0 --samples 0 -j 3 $(VIEW)
 CROSSING_RUNS := ss_cold_85c ff_hot_1v62 ff_hot_cold ss_cold_1v98 tt_1v62 ss_rc_low ff_rc_high
 
 crossings:

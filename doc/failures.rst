@@ -84,8 +84,11 @@ Reach of 3.63 mV at ff, 1.62 V and 85 C
 Knob bench at 35 s a run
    The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.
 
+Whole-circuit transient at 101 s of CPU
+   With the first knobs in quad_doubler one doubler transient took 101 s of CPU at tt, against 33 s for the landed circuit on the same machine. Each knob held 32 unit devices and a buffer and an inverter for every bit, about 120 devices a knob, and the iteration count did not change, so the cost was the devices themselves. A bit's units always switch together, so each bit is now one device of its unit count (the kit scales its mismatch by the square root of the count), and each pin drives its RN switches directly with one inverter for the RP switches. The transient now takes 65 s, of which about 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs.
+
 Supply current of 1.40 uA with PD high at ff_hot
-   With the knobs wired into quad_doubler, the power_down bench read 1.40 uA at ff_hot against 0.36 uA before, although every knob branch carries under 1 nA with PD high. The four knobs' forty bit drivers were inverters of minimum length, as the trim DAC's are, and at ff and 85 C their off devices leak about 26 nA each. The code pins are static, so the drivers now have L 0.5 um, and the bench reads 0.356 uA at ff_hot.
+   With the knobs wired into quad_doubler, the power_down bench read 1.40 uA at ff_hot against 0.36 uA before, although every knob branch carries under 1 nA with PD high. The four knobs' forty bit drivers were inverters of minimum length, as the trim DAC's are, and at ff and 85 C their off devices leak about 26 nA each. The code pins are static, so the drivers now have L 0.5 um (and are twenty inverters since the transient above), and the bench reads 0.356 uA at ff_hot.
 
 Benches
 -------
