@@ -40,7 +40,7 @@ RO3 o3s ofs3 1k
 RO4 o4s ofs4 1k
 
 * BIAS WITH KNOBS
-XB iref pd vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vdd 0 bias
+XB iref pd vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vbs vdd 0 bias
 XKIL ofs0 ofs1 ofs2 ofs3 ofs4 ilp iln vb_lower vbk vdd 0 offset_dac
 XKQL ofs0 ofs1 ofs2 ofs3 ofs4 qlp qln vb_lower vbk vdd 0 offset_dac
 XKIU ofs0 ofs1 ofs2 ofs3 ofs4 iup iun vb_upper vbk vdd 0 offset_dac
@@ -136,7 +136,7 @@ foreach dev xmkd xmktl xmktu
   let leak = leak + abs(@m.xb.{$dev}.msky130_fd_pr__nfet_01v8[id])
 end
 foreach k $knobs
-  foreach dev xux xu0_0 xu1_0 xu1_1 xu2_0 xu2_1 xu2_2 xu2_3 xu3_0 xu3_1 xu3_2 xu3_3 xu3_4 xu3_5 xu3_6 xu3_7 xu4_0 xu4_1 xu4_2 xu4_3 xu4_4 xu4_5 xu4_6 xu4_7 xu4_8 xu4_9 xu4_10 xu4_11 xu4_12 xu4_13 xu4_14 xu4_15
+  foreach dev xux xu0 xu1 xu2 xu3 xu4
     let leak = leak + abs(@m.xk{$k}.{$dev}.msky130_fd_pr__nfet_01v8[id])
   end
 end

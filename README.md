@@ -220,6 +220,7 @@ On the schematic five of the eight seeds keep code 16 and the search corrects on
 | IREF | input | 20 uA reference current into the pin |
 | CODE0 to CODE4 | input | static 1.8 V CMOS trim code, 16 is zero offset, the phase error rises with the code |
 | PD | input | 1.8 V CMOS, high turns every block off; low in every bench except power_down and wake_up |
+| ILO0 to ILO4, IUP0 to IUP4, QLO0 to QLO4, QUP0 to QUP4 | input | static 1.8 V CMOS offset knob codes of the I and Q multipliers' lower and upper ports, 16 is zero offset, the offset between the port's P and N gates rises with the code |
 
 ## Status
 

@@ -15,8 +15,9 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 | IREF | input | 20 uA reference current into the pin |
 | CODE0 to CODE4 | input | static 1.8 V CMOS trim code from trim_control, 16 is zero offset, the phase error rises with the code |
 | PD | input | 1.8 V CMOS, high turns every block off; the outputs then sit at VDD |
+| ILO0 to ILO4, IUP0 to IUP4, QLO0 to QLO4, QUP0 to QUP4 | input | static 1.8 V CMOS offset knob codes of the I and Q multipliers' lower and upper ports, 16 is zero offset, the offset between the port's P and N gates rises with the code |
 
-trim_control is a separate synthesised block on the same supply. Its inputs are synchronous to its clock, which the tester supplies. Besides the phase code it holds four offset knob codes, one for each multiplier port (ILO and IUP on the I multiplier's lower and upper port, QLO and QUP on the Q multiplier's). The offset DACs that these codes will drive are not built yet, so the macro has no knob pins.
+trim_control is a separate synthesised block on the same supply. Its inputs are synchronous to its clock, which the tester supplies. Besides the phase code it holds the four offset knob codes that drive ILO, IUP, QLO and QUP, one for each multiplier port (ILO and IUP on the I multiplier's lower and upper port, QLO and QUP on the Q multiplier's).
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
