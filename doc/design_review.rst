@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. Cases 23 to 32 come from a review of the drawn core with the model and logic, and from a review of the plan for the finished macro. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. Cases 23 to 32 come from a review of the drawn core with the model and logic, and from a review of the plan for the finished macro. Cases 33 and 34 come from a review of the replica bias and power-down, and cases 35 to 39 from a review of the plan for the stacks' room and the feedthrough knobs. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 23
      - Under mismatch the input feedthrough reaches -26.5 dBc on average and -20.1 dBc at worst over 50 seeds on the extracted core, a Rayleigh spread that leaves about 1 % of parts under the function's 20 dB of 2f purity.
      - function yield and the stretch row in silicon
-     - Offset knobs at the four multiplier ports, trimmed in production. Not built yet. Our own 30 seeds at tt now give -26.7 dBc mean and -21.2 dBc worst on the extracted core.
-     - Not built yet. Listed in signoff/pending (feedthrough_mismatch).
+     - An offset knob on each of the four multiplier ports (offset_dac), trimmed in production before the phase. The multiplier's gate returns end on pins of the core, and each knob puts a signed current through two R_S of 2.15 kOhm to the port's line.
+     - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, FT_CI); ``make feedthrough-mismatch`` (eight seeds at three corners, FT_REC).
    * - 24
      - The cascode line VBC was a diode plus 20 uA across poly and moved against the bottom devices' V_dsat, so the DAC cascodes kept 61 mV and the phase shifter tails 54 to 63 mV over V_dsat.
      - tail currents that move with supply and common mode
@@ -155,13 +155,13 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 29
      - The two knob axes of each multiplier can be 5 to 10 deg from orthogonal, so one pass of two sweeps leaves up to -35 dBc on the worst parts.
      - feedthrough after trim misses -40 dBc
-     - trim_control sweeps each multiplier's lower and then upper knob twice, I before Q, ahead of the phase sweep. The knob DACs are not built yet, so the trim has run only on the model with parameter files of our own.
-     - logic bench (row logic_bench): the model as plant with axes 80 and 100 deg apart and noisy readings, three files of untrimmed f terms from -50.5 to -20.1 dBc, every kept code leaving at most -40 dBc (-43.2 dBc at worst). With exact readings the worst file's I output keeps -34.4 dBc after one pass and -48.4 dBc after two in a Python copy of the sweep, and trim_control on the model gives the same -48.4 dBc (tests/test_model.py). Row knob_trimmed of the model bench waits for the offset bench.
+     - trim_control sweeps each multiplier's lower and then upper knob twice, I before Q, ahead of the phase sweep. The transistors put the axes 86.6 to 88.6 deg apart at the three corners (offset bench).
+     - logic bench (row logic_bench): the model as plant with axes 80 and 100 deg apart and noisy readings, every kept code leaving at most -40 dBc (-43.2 dBc at worst over 174 sweeps); model row knob_trimmed; the offset bench's axis angles.
    * - 30
      - With code 16 at zero a 5-bit knob of fixed step cannot hold both its reach at ff_hot and its step at ss_cold.
      - the knob trim misses at one end of the corners
-     - Reach sized at the corner with the smallest step, step judged by its half-step residual at the largest, 6 bits if needed. Not built yet.
-     - Not built yet.
+     - Units from IREF, so the step moves only with R_S and the unit's mirror ratio (0.260 to 0.279 mV over the three corners). Five bits reach 3.90 mV at ff_hot, and half the largest step leaves at most -46.5 dBc.
+     - rows knob_reach, knob_dc_monotonic and knob_zero (knob_dc bench) and knob_halfstep (offset bench) at every corner; model row knob_monotonic.
    * - 31
      - The new benches would take CI to 35 to 55 minutes if every case ran there.
      - CI over its time limit
@@ -170,5 +170,40 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 32
      - The bias bench put no load on VB_LOWER, VB_UPPER or VCM, so a knob DAC's current through its return resistors could move a line unseen.
      - multiplier headroom lost at ss_cold
-     - The bias bench carries the port networks (45 kOhm and 2 pF on each of the eight port returns) and the filter's four output returns on VCM as a subcircuit that the knob DACs can join. With the load the lines settled too slowly, so VCM and the port lines run at three and two times their first current. The knob DACs are not built yet.
-     - bias bench line voltages and settle_us (1.64 to 1.71 us).
+     - The bias bench carries the port networks with their knob DACs and the filter's four output returns on VCM. Each line's knob total is given back by a PMOS top-up mirrored from 32 units on VBK, so the lines move by at most 1.86 mV over codes 0 to 31 against the knobs off.
+     - bias bench line_move_mv and settle_us at three corners; offset_dac bench.
+   * - 33
+     - The stack margins held only at the corners where the replica lines were tuned. At 1.62 V and 85 C the tail stack kept 18.8 to 58 mV and the DAC stack 44 to 66 mV, because the stacks' room was the multiplier's output common mode less the pairs' V_GS, which falls with heat.
+     - tail and DAC currents that follow the supply and common mode
+     - The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings and sit on a line of their own, VBS (an lvt diode at the pair's density on a poly drop and a triode tail replica, 36 uA, pulled down with PD). The tail cascodes are 1,200 um wide and the DAC cascodes 8 um.
+     - rows shifter_tail_headroom, dac_headroom and reference_headroom at 1.62 and 1.98 V and at -20 and 85 C at every corner; ``make headroom-crossings`` (24 runs, HR_MIN).
+   * - 34
+     - The README's diagram lacked every new line and pin, and several tables came from the circuit before the bias revision.
+     - records that a reader cannot trust
+     - The diagram shows every bias line, PD and the knob pins. Tables rerun on this circuit or their stale columns dropped, each with its run.
+     - README and datasheet.
+   * - 35
+     - A nominal supply cap of 6.2 mA would leave the 3-sigma end of the 30 seeds over the specification's 6.5 mA.
+     - about 0.7 % of parts over 6.5 mA
+     - The 30 seeds' 3-sigma upper end is held to 6.5 mA. With the knobs, VBS and the bleed the nominal current at tt is 6.08 mA, against 6.06 mA before.
+     - row supply_current_3sigma (doubler bench, 30 seeds at tt, IDD3S).
+   * - 36
+     - Coupling the phase shifter's inputs loses output at ff, 1.62 V and 85 C, the weakest crossing.
+     - a crossing output worse than before
+     - A PMOS bleed from VBM carries about a third of each output's current, so R_O is 44 % longer and the gain comes back.
+     - ``make crossings`` (CROSS_HOT at ff, 1.62 V, 85 C against 157 and 153 mVp before).
+   * - 37
+     - Knob units of 10 nA on VBN would add about 25 pF to VBN and slow the wake-up, and their total would move the port lines.
+     - wake-up and multiplier headroom
+     - Units of about 62 nA on VBK, a line of their own fed about 4 uA from IREF and pulled to VSS with PD. R_S is 2.15 kOhm, and each line's knob total is given back by a matched top-up.
+     - rows wake_up (WAKE_SS at ss_cold) and pd_current; bias bench line_move_mv.
+   * - 38
+     - A one-device phase shifter tail held to 1 % would need L of 4 to 5 um and 20 to 30 pF on VBM.
+     - wake-up near 2 us
+     - Both tail devices kept, the room taken from the input through the couplings.
+     - rows shifter_tail_headroom and wake_up.
+   * - 39
+     - A recorded run at 85 C alone would miss fs at 27 C and the slow-PMOS cold cases, and the reference stack's miss came from how VBCR splits the room.
+     - a repair that cannot be seen to hold
+     - ``make headroom-crossings`` runs sf, fs and both opposite-passive corners at both supplies and at -20, 27 and 85 C. XRRO is 22 um (was 18.8), sized at ss with low R and C.
+     - ``make headroom-crossings`` table in the README; row reference_headroom.
