@@ -93,6 +93,9 @@ Supply current of 1.40 uA with PD high at ff_hot
 Benches
 -------
 
+Knob pin drivers dropped from the command benches' decks
+   The doubler bench drives the twenty knob pins from a small subcircuit of its own. benches/decks.py dropped every line starting with .end when it rebuilt a deck for the trim and knob benches, so the subcircuit lost its .ends and ngspice refused the deck, and it also refused the subcircuit as a cell missing from signoff's netlist. It now drops only the deck's own .end line and passes over subcircuits that the deck defines itself.
+
 Feedthrough of -38 dBc on a nominal circuit
    The doubler bench started its sine at full amplitude. Each AC coupling then carried a decaying offset through the fit window, and the multipliers mixed it with the upper-port signal into an input-frequency term. The bench now raises the amplitude over five input cycles, and the nominal feedthrough reads -74 dBc.
 

@@ -81,7 +81,7 @@ The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scale
 
 model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 16) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet` before the bias revision). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16, 6.52 against 6.32 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
-The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. These knob parameters come from a second file (+knob_parameters), which the offset bench will write at each corner. That bench is not built, so the model bench prints no knob figures yet and rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) stand in signoff/pending. The knob figures were checked against parameter files of our own in tests/test_model.py, where a bit 3 of half its units takes the smallest step to -0.75 mV.
+The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight) turns the 7 to 8 step negative, and knob_monotonic fails. With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
 
 trim_control (rtl/trim_control.sv) holds the phase code and four offset knob codes (ILO, IUP, QLO, QUP), resets them all to 16 and loads them together. Its sweep makes two passes over each multiplier's pair of knobs, lower and then upper, I before Q, and then sweeps the phase, 32 codes a register with one tester reading per request. A measure output tells the tester whether it wants the sideband rejection or the I or Q output's rejection of f against 2f. The logic bench (verif/) runs it against the model with seven untrimmed phase offsets from -3 to +3 deg, two phase parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly), three knob files (tests/cases/knob_*.txt, untrimmed f terms from -50.5 to -20.1 dBc, knob axes 80 and 100 deg apart) and four tester behaviours. It checks every reading's codes and measure select, every kept code against the readings it served, the phase code against the best code it computes itself, and that the kept knobs leave at most -40 dBc on each output of the model. The f readings carry noise from fixed seeds. Over 174 sweeps the worst f term left was -43.2 dBc. The planted reset-to-15 fault gives 100,260 failures. The logic bench takes 25 s of CPU on one thread (`signoff sim signoff/doubler.toml logic`). The flow bench takes trim_control, now 52 flip-flops, through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 5 minutes of wall time (385 s of CPU on two threads), and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
@@ -150,65 +150,59 @@ The additive noise floor is an estimate, because ngspice has no periodic noise a
 
 ### Feedthrough knobs
 
-Each multiplier port gets a knob (cells/offset_dac.spice) that puts a DC offset between its P and N gates. The port's two 45 kOhm returns end on RP and RN, and two resistors R_S of 2.15 kOhm join them to the port's line. A signed 5-bit NMOS current DAC on its own line, VBK, sinks each bit's units from RN when the bit is high and from RP when it is low, and one extra unit always sinks from RP. V(RP) - V(RN) is then (2 code - 32) u R_S, zero at code 16, and the knob draws 32 units at every code. The bias makes VBK with a diode of 64 units fed about 4 uA from its PMOS distribution, so u follows IREF. Each port line feeds two knobs, 64 units, and the bias gives them back through a reference of 32 units on VBK and a PMOS mirror of twice its current, so the lines stay where they sit with the knobs off. PD pulls VBK to VSS and stops its feed, which stops the units and both top-ups.
+Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset between its P and N gates. The multiplier's 45 kOhm gate returns end on pins of the core (RILP to RQUN), and in each knob two resistors R_S of 2.15 kOhm join them to the port's line. A signed 5-bit NMOS current DAC on its own line, VBK, sinks each bit's units from RN when the bit is high and from RP when it is low, and one extra unit always sinks from RP. V(RP) - V(RN) is then (2 code - 32) u R_S, zero at code 16, and the knob draws 32 units at every code. The bias makes VBK with a diode of 64 units fed about 4 uA from its PMOS distribution, so u follows IREF. Each port line feeds two knobs, and the bias gives the 64 units back through a reference of 32 units on VBK and a PMOS mirror of twice its current, so the lines stay where they sit with the knobs off. PD pulls VBK to VSS and stops its feed, which stops the units and both top-ups.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| R_S (kOhm), from the kit's model | 2.15 | 2.36 | 1.92 | |
-| Unit u (nA), step / 2 R_S | 64.2 | 59.4 | 68.3 | offset_dac |
-| Step (mV), smallest to largest of the 31 | 0.2761 to 0.2762 | 0.2811 to 0.2812 | 0.2617 to 0.2633 | offset_dac |
-| Offset at code 0 / 31 (mV) | -4.42 / +4.14 | -4.50 / +4.22 | -4.19 / +3.93 | offset_dac |
-| Offset at code 16 (mV) | below 0.001 | below 0.001 | below 0.001 | offset_dac |
-| Bit weights 0 to 4 (mV) | 0.276, 0.552, 1.105, 2.209, 4.418 | 0.281, 0.562, 1.125, 2.249, 4.498 | 0.263, 0.525, 1.050, 2.100, 4.200 | offset_dac |
-| Largest port-line movement over codes 0 to 31, against the knobs off (mV) | 1.78 | 1.87 | 1.59 | offset_dac, bias |
-| VB_LOWER / VB_UPPER with the knobs (V) | 1.178 / 1.564 | 1.157 / 1.452 | 1.205 / 1.663 | offset_dac |
+| Unit u (nA), step / 2 R_S | 64 | 59 | 68 | offset_dac |
+| Step (mV), smallest to largest of the 31 | 0.274 to 0.275 | 0.279 to 0.279 | 0.260 to 0.262 | offset_dac |
+| Offset at code 0 / 31 (mV) | -4.39 / +4.12 | -4.47 / +4.19 | -4.16 / +3.90 | offset_dac |
+| Largest port-line movement over codes 0 to 31, against the knobs off (mV) | 1.78 | 1.86 | 1.60 | offset_dac, bias |
 | Lowest unit drain (V) | 1.05 | 0.83 | 1.19 | offset_dac |
-| Supply current of the knobs, VBK and top-ups (uA) | 15.8 | 14.6 | 17.0 | offset_dac |
+| Supply current of the knobs, VBK and top-ups (uA) | 15.7 | 14.5 | 16.9 | offset_dac |
 | Current of every knob branch with PD high (nA) | 0.25 | 0.18 | 0.84 | offset_dac |
 
-R_S comes from an operating point of the resistor alone on signoff's corner models. Every other figure is from `signoff sim signoff/doubler.toml BENCH --corner C` on the schematic (the knobs, their ports and the bias are schematics). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is therefore at ff, 1.62 V and 85 C, where 15 steps give 3.76 mV, and the largest step at ss, 1.98 V and -20 C, 0.301 mV, with the port lines within 3.5 mV of their places without knobs (offset_dac bench, once each, with `--at`). At ss, 1.62 V and 85 C VB_UPPER sits at 1.455 V and the steps are 0.293 mV. The switches cascode the units there, so the lowest unit drain stays at 0.90 V.
+These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics, 13.5 s of CPU a corner). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is at ff, 1.62 V and 85 C, 3.76 mV over 15 steps, and the largest step at ss, 1.98 V and -20 C, 0.301 mV (offset_dac bench with `--at`, on the cell before its units were merged into one device a bit, which leaves the nominal figures unchanged). On the whole circuit the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, 2.8 to 2.9 % of the 2f term per mV for a lower port and 3.4 to 3.5 % for an upper port, and the two axes of a multiplier lie 86.6 to 88.6 deg apart over the three corners.
 
-Over 8 mismatch seeds at tt (`--samples 8`) every knob stays monotonic, but its steps spread from 0.15 to 0.43 mV, because the major carry sets 31 units of W 1 um and L 4 um in weak inversion against each other. Code 16 sits within 0.11 mV of zero, the reach at code 31 is at least 3.86 mV and the lines move by at most 2.5 mV.
+The knob_trim bench trims the four knobs on the whole circuit with the core extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot:
 
-With the 9.0 mV of f term per mV of offset measured at an upper port of the worst seed at tt, half of the nominal ss_cold step leaves about 1.3 mV of f term, -46 dBc against 268 mVp of 2f, and half of the largest step over the 8 seeds about 1.9 mV, -43 dBc. These are estimates from the tt sensitivity, not runs. The knobs are not yet wired into quad_doubler, so no whole-circuit figure includes them. The offset_dac bench takes 13.5 s of CPU at tt, most of it gmin stepping at every point of the code sweep, and the bias bench, now with the four knobs as load, 7.3 s (one thread, `/usr/bin/time` on ngspice in signoff's run folder, on a loaded machine).
+| Seed | Untrimmed I / Q (dBc) | Moves solved at tt, ILO, IUP, QLO, QUP (codes) | Codes at tt | Trimmed at tt, I / Q (dBc) | Codes at ss_cold | Trimmed at ss_cold, I / Q (dBc) |
+|---|---|---|---|---|---|---|
+| 301 | -23.8 / -27.7 | +1.2, +5.9, +4.2, +1.9 | 17, 22, 20, 18 | -55.0 / -52.6 | 17, 22, 20, 18 | -51.3 / -52.1 |
+| 302 | -25.7 / -30.8 | +4.8, +3.0, -3.3, +0.9 | 21, 19, 13, 17 | -58.0 / -55.8 | 21, 19, 13, 17 | -54.0 / -57.0 |
+| 303 | -26.4 / -26.4 | -5.5, -1.2, -5.3, -1.6 | 11, 15, 11, 14 | -53.8 / -49.9 | 11, 15, 11, 14 | -57.5 / -50.9 |
+| 304 | -28.8 / -39.4 | +4.6, -0.2, +1.3, +0.3 | 21, 16, 17, 16 | -47.9 / -48.3 | 20, 16, 17, 16 | -47.2 / -48.6 |
+| 305 | -34.7 / -32.5 | +0.1, +1.9, +2.1, +1.7 | 16, 18, 18, 18 | -62.2 / -50.0 | 16, 18, 18, 18 | -61.3 / -49.1 |
+| 306 | -46.3 / -28.1 | +0.1, +0.5, +3.8, -2.6 | 16, 16, 20, 13 | -46.3 / -45.8 | 16, 16, 20, 13 | -47.2 / -44.8 |
+| 307 | -39.0 / -28.5 | +1.0, +0.6, -1.3, -3.2 | 17, 17, 15, 13 | -47.5 / -49.2 | 17, 17, 15, 13 | -47.4 / -48.5 |
+| 308 | -29.5 / -33.3 | -3.7, -0.9, +1.9, -1.4 | 13, 15, 18, 15 | -47.2 / -45.0 | 13, 15, 18, 15 | -48.1 / -44.5 |
+
+Every seed at tt and ss_cold is trimmed below -40 dBc, the worst to -44.5 dBc. The untrimmed feedthrough reaches -23.8 dBc. The ff_hot corner of the same target was stopped after 4 of its 72 runs to free the machine for CI and has no result (listed in the status below). Over the eight seeds at tt the solved moves have a sigma of 3.6, 2.4, 3.4 and 2.0 codes (ILO, IUP, QLO, QUP), so the widest axis needs about 1 mV a sigma and 3.9 mV for 4 sigma, against 3.90 mV of reach at ff_hot. No seed needed a code at either end. One knob trim is 9 transients of about 65 s of CPU each (one thread at tt).
 
 ### Corners, crossings and mismatch
 
 Output over temperature follows from the multiplier without degeneration, whose gain follows its tail current, and from the tails of the multipliers and of the phase shifter on VBM, a current that rises about as T/R. `make crossings` runs the doubler bench at both band edges at the crossings below. An asterisk marks an output under our 200 mVp target.
 
-| Crossing | Process, R and C | VDD (V) | Temp (C) | Schematic output at 200.5 / 203 MHz (mVp) | Extracted output (mVp) | Extracted phase error at code 16 (deg) | Extracted current (mA) |
-|---|---|---|---|---|---|---|---|
-| slow, hot | ss, high | 1.62 | 85 | 354 / 348 | 207 / 202 | +0.49 / +0.49 | 5.95 |
-| fast, hot, low supply | ff, low | 1.62 | 85 | 243 / 239 | 157* / 153* | +0.34 / +0.35 | 6.48 |
-| fast, cold | ff, low | 1.62 | -20 | 408 / 402 | 276 / 270 | +0.35 / +0.35 | 6.02 |
-| fast, cold | ff, low | 1.98 | -20 | 438 / 431 | 296 / 290 | +0.35 / +0.35 | 6.26 |
-| slow, cold, high supply | ss, high | 1.98 | -20 | 638 / 630 | 411 / 403 | +0.47 / +0.48 | 5.69 |
-| slow, hot, high supply | ss, high | 1.98 | 85 | 410 / 403 | 240 / 234 | +0.49 / +0.50 | 6.14 |
-| typical, low supply | tt, nominal | 1.62 | 27 | 395 / 389 | 249 / 243 | +0.43 / +0.43 | 5.95 |
-| typical, hot, low supply | tt, nominal | 1.62 | 85 | 299 / 293 | 183* / 179* | +0.43 / +0.43 | 6.19 |
-| slow devices, low R and C | ss, low | 1.62 | -20 | 429 / 422 | 288 / 282 | +0.31 / +0.32 | 5.93 |
-| slow devices, low R and C, hot | ss, low | 1.62 | 85 | 250 / 246 | 161* / 157* | +0.30 / +0.30 | 6.41 |
-| fast devices, high R and C | ff, high | 1.62 | 85 | 332 / 326 | 196* / 191* | +0.50 / +0.51 | 6.01 |
-| fast devices, high R and C | ff, high | 1.98 | 85 | 374 / 380 | 225 / 220 | +0.50 / +0.50 | 6.20 |
+| Crossing | Process, R and C | VDD (V) | Temp (C) | Output at 200.5 / 203 MHz (mVp) | Phase error at code 16 (deg) | Current (mA) |
+|---|---|---|---|---|---|---|
+| slow, hot | ss, high | 1.62 | 85 | 214 / 208 | +0.497 / +0.502 | 5.97 |
+| fast, hot, low supply | ff, low | 1.62 | 85 | 173* / 169* | +0.349 / +0.353 | 6.51 |
+| fast, cold | ff, low | 1.62 | -20 | 309 / 302 | +0.355 / +0.360 | 6.03 |
+| fast, cold | ff, low | 1.98 | -20 | 335 / 328 | +0.361 / +0.367 | 6.27 |
+| slow, high supply | ss, high | 1.98 | -20 | 469 / 458 | +0.495 / +0.499 | 5.71 |
+| slow, high supply | ss, high | 1.98 | 85 | 267 / 259 | +0.502 / +0.507 | 6.16 |
+| typical, low supply | tt, nom | 1.62 | 27 | 275 / 268 | +0.442 / +0.446 | 5.96 |
+| typical, low supply | tt, nom | 1.62 | 85 | 198* / 192* | +0.441 / +0.444 | 6.21 |
+| slow devices, low R and C | ss, low | 1.62 | -20 | 325 / 318 | +0.315 / +0.320 | 5.95 |
+| slow devices, low R and C | ss, low | 1.62 | 85 | 177* / 172* | +0.298 / +0.302 | 6.44 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 208 / 202 | +0.513 / +0.517 | 6.03 |
+| fast devices, high R and C | ff, high | 1.98 | 85 | 252 / 245 | +0.515 / +0.519 | 6.22 |
 
-Every crossing keeps the function on both views, with the imbalance between -0.010 and +0.004 dB on the extracted core. The extracted columns were rerun after the bias revision, which moved the outputs by at most 3 mVp and raised the current by about 0.1 mA. The schematic column is from the run before it. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on this circuit, with the core extracted (24 runs). Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
-`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection on both views.
+`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Its run on this circuit stopped at the bench's 60-minute time-out on a machine shared with the other recorded runs, after 68 of about 90 transients, so it has no table here. The table of the circuit before the bias revision and the knobs is left out, since it no longer describes this circuit. The trim rows' own search at tt, ss_cold and ff_hot runs in CI.
 
-| Seed | Schematic: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted: untrimmed (deg), code, trimmed (deg), rejection (dB) | Extracted imbalance, 100 to 400 mVp (dB) |
-|---|---|---|---|
-| 101 | +0.185, 16, +0.185, 47.2 | -0.138, 16, -0.138, 54.2 | 0.050 |
-| 102 | -0.032, 16, -0.032, 50.4 | +0.461, 15, +0.142, 55.9 | 0.023 |
-| 103 | +0.179, 16, +0.179, 47.1 | +0.516, 14, -0.189, 50.8 | 0.049 |
-| 104 | +0.254, 15, -0.089, 45.4 | +0.759, 14, +0.036, 69.7 | 0.028 |
-| 105 | +0.179, 16, +0.179, 49.8 | +0.829, 14, +0.098, 51.8 | 0.042 |
-| 106 | +0.027, 16, +0.027, 50.4 | -0.072, 16, -0.072, 53.2 | 0.047 |
-| 107 | -0.427, 17, -0.054, 56.7 | +0.539, 14, -0.134, 58.5 | 0.008 |
-| 108 | -0.326, 17, +0.029, 57.8 | +0.556, 14, -0.132, 57.5 | 0.019 |
-
-On the schematic five of the eight seeds keep code 16 and the search corrects only three. The schematic column is from the run before the bias revision. The extracted columns were rerun after it (6.9 minutes on 4 cores). The seeds now draw differently, and the layout's +0.43 deg moves six seeds to codes 14 and 15. The worst trimmed error is 0.189 deg with at least 50.8 dB of rejection.
-
-`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. It was run before the bias revision and not again. The revision changed the phase shifter's tail cascodes and the DAC cascodes, whose mismatch reaches the outputs only through their small effect on the tail currents. The largest contributors to the I/Q imbalance sigma are the phase shifter (0.026 dB, its tails, main pairs and R_O), each multiplier (0.021 to 0.023 dB, its quads and R_M) and each adder (0.011 to 0.013 dB, R_L, R_E and tails). Their root sum is 0.047 dB against 0.045 dB from the 30 seeds. The quads lead the phase sigma at about 0.24 deg per multiplier. Larger quads made the imbalance worse (0.078 dB), and R_M and R_O as two parallel strips with the adder R_E at 0.69 um took it from 0.045 to 0.041 dB for 2 % of output, which we did not take.
+`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. It was not rerun after the phase shifter's couplings and the knobs, and its earlier figures, from before the bias revision, are left out. The 30-seed run of the rows gives the imbalance and phase sigma of this circuit.
 
 ## Ports
 
