@@ -28,52 +28,60 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 
 ## Results
 
-Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubler_core.toml` on this tree. The extracted view is the drawn core (four adders and two multipliers) from our own flat Magic extraction with parallel fingers merged, which signoff checks against the schematic. The filter, phase shifter, DAC and bias stay schematics with junction areas and estimated wire loads in both views, and the schematic view runs the core's schematic (`--schematic`), which carries no wire estimates since the drawn cells lost them to LVS. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C with high R and C, ff_hot 1.98 V and 85 C with low R and C. The doubler figures are at 201.75 MHz unless a band edge is named. Every binding row is met, and misses of our own design targets are marked with an asterisk.
+Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubler_core.toml` in the clean-clone CI run of this tree. The core (four adders and two multipliers) is drawn and runs as our own flat Magic extraction with parallel fingers merged, which signoff checks against the schematic. The filter, phase shifter, DACs, knobs and bias are schematics with junction areas and estimated wire loads. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C with high R and C, ff_hot 1.98 V and 85 C with low R and C. The doubler figures are at 201.75 MHz unless a band edge is named. Every binding row is met, and misses of our own design targets are marked with an asterisk. The schematic column of earlier tables was not rerun on this circuit and is left out.
 
-| Figure | Limit | Schematic tt / ss_cold / ff_hot | Extracted tt / ss_cold / ff_hot | Extracted, 30 seeds at tt | Run |
-|---|---|---|---|---|---|
-| Function at 200.5 and 203 MHz | pass | pass / pass / pass | pass / pass / pass | | doubler |
-| Supply current (mA) | at most 6.5 at tt | 6.06 / 5.51 / 6.72 | 6.06 / 5.51 / 6.73 | 6.03, 3-sigma 5.66 to 6.39 | doubler |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 413 / 575 / 265 | 260 / 367 / 171* | 259, 3-sigma 246 to 272 | doubler |
-| Untrimmed phase error at code 16 (deg) | | -0.05 / -0.05 / -0.07 | +0.43 / +0.48 / +0.36 | mean +0.42, sigma 0.33 | doubler, samples |
-| Untrimmed I/Q imbalance at 200 mVp (dB) | | +0.027 / +0.018 / +0.029 | -0.002 / -0.003 / -0.001 | sigma 0.031 | doubler, samples |
-| Input feedthrough (dBc) | stretch below -35 | -74.7 / -73.2 / -78.4 | -67.3 / -66.0 / -69.6 | mean -26.7, worst -21.2* | doubler, samples |
-| Trim reach below code 16 (deg) | at least 4 | 5.70 / 6.91 / 4.87 | 5.76 / 6.96 / 4.92 | | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.34 / 6.48 / 4.57 | 5.39 / 6.52 / 4.60 | | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.355 / 0.434 / 0.304 | 0.359 / 0.436 / 0.310 | | trim |
-| Smallest step (deg) | at least 0 | 0.355 / 0.431 / 0.303 | 0.359 / 0.435 / 0.307 | | trim |
-| Chosen code | | 16 / 16 / 16 | 15 / 15 / 15 | | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.047 / 0.046 / 0.070 | 0.070 / 0.046 / 0.049 | | trim |
-| Sideband rejection after trim (dB) | at least 38 | 55.9 / 59.0 / 55.1 | 63.8 / 65.9 / 67.0 | | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.030 / 0.030 / 0.030 | 0.005 / 0.005 / 0.005 | | trim |
-| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.031 / - / - | 0.005 / 0.005 / 0.005 | | core |
-| Model: trim reach below code 16, 32 codes (deg) | at least 4 | | 5.76 / 6.73 / 4.99 | | model |
-| Model: trim reach above code 16, 32 codes (deg) | at least 4 | | 5.41 / 6.32 / 4.69 | | model |
-| Model: largest step over 32 codes (deg) | at most 0.5 | | 0.362 / 0.422 / 0.313 | | model |
-| Model: smallest step over 32 codes (deg) | at least 0 | | 0.342 / 0.402 / 0.299 | | model |
-| Model: smallest offset knob step along its own axis, worst knob (mV) | at least 0, our own | | no figure, offset bench not built* | | model |
-| Model: f term left by the knob sweep, worse output (dBc) | at most -40, our own | | no figure, offset bench not built* | | model |
-| Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | | 0.012 / - / - | | model_match |
-| Model against transistors, largest amplitude difference (dB) | | | 0.15 / - / - | | model_match |
-| Logic bench, failed checks | 0 | | 0 | | logic |
-| Logic reset test, unknown outputs | 0 | | 0 | | logic |
-| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | | 8.22, 0.281 | | flow |
-| Routed logic, detailed-routing violations | 0 | | 0 | | flow |
-| Phase shifter tail stack, smaller margin over V_dsat, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 | | | phase_shifter |
-| Trim DAC stacks at codes 0, 16 and 31, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 134 / 121 / 131 | | | phase_shifter |
-| Reference stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 142 / 143 / 138 | | | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1, our own | | 0.0064 / 0.0076 / 0.32 | | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | | 1.05* / 1.12 / 1.00* | | wake_up (tt and ff_hot from `make startup`) |
-| Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | | 14.9 / 14.9 / 14.9 | | code_step |
-| Additive noise floor near 2f, an estimate (dBc/Hz) | | | -125.1 / -126.3 / -123.3 | | noise (`make noise`) |
+| Figure | Limit | tt / ss_cold / ff_hot | 30 seeds at tt (3 for the knob trim) | Run |
+|---|---|---|---|---|
+| Function at 200.5 and 203 MHz | pass | pass / pass / pass |  | doubler |
+| Supply current (mA) | at most 6.5 at tt | 6.08 / 5.52 / 6.75 | 6.04, 3-sigma 5.67 to 6.41 | doubler, samples (supply_current, supply_current_3sigma) |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 292 / 404 / 193* | 291, 3-sigma 276 to 305 | doubler |
+| Untrimmed phase error at code 16 (deg) |  | +0.45 / +0.50 / +0.37 | mean +0.42, sigma 0.38 | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) |  | -0.001 / -0.003 / +0.002 | sigma 0.041 | doubler, samples |
+| Input feedthrough, untrimmed (dBc) | stretch below -35 | -68.4 / -65.0 / -71.8 | mean -26.7, worst -20.4* | doubler, samples |
+| Trim reach below code 16 (deg) | at least 4 | 5.76 / 7.03 / 4.83 |  | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.40 / 6.58 / 4.52 |  | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.360 / 0.444 / 0.303 |  | trim |
+| Smallest step (deg) | at least 0 | 0.359 / 0.438 / 0.299 |  | trim |
+| Chosen code |  | 15 / 15 / 15 |  | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.087 / 0.055 / 0.066 |  | trim |
+| Sideband rejection after trim (dB) | at least 38 | 62.3 / 66.2 / 64.2 |  | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 / 0.003 / 0.006 |  | trim |
+| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.005 / 0.005 / 0.005 |  | core (doubler_core.toml) |
+| Model: trim reach below code 16, 32 codes (deg) | at least 4 | 5.82 / 7.00 / 4.93 |  | model |
+| Model: trim reach above code 16, 32 codes (deg) | at least 4 | 5.47 / 6.57 / 4.63 |  | model |
+| Model: largest step over 32 codes (deg) | at most 0.5 | 0.366 / 0.439 / 0.309 |  | model |
+| Model: smallest step over 32 codes (deg) | at least 0 | 0.351 / 0.424 / 0.299 |  | model |
+| Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.274 / 0.279 / 0.260 |  | model (knob_monotonic) |
+| Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -68.4 / -65.0 / -71.8 |  | model (knob_trimmed) |
+| Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | 0.092 / - / - |  | model_match |
+| Model against transistors, largest amplitude difference (dB) |  | 0.12 / - / - |  | model_match |
+| Logic bench, failed checks | 0 | 0 |  | logic |
+| Logic reset test, unknown outputs | 0 | 0 |  | logic |
+| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | 8.22, 0.281 |  | flow |
+| Routed logic, detailed-routing violations | 0 | 0 |  | flow |
+| Knob reach, shorter side of the worst knob (mV) | at least 3.7, our own | 4.12 / 4.19 / 3.90 |  | knob_dc |
+| Knob steps, smallest to largest over 32 codes and four knobs (mV) | at least 0, our own | 0.274 to 0.275 / 0.279 to 0.279 / 0.260 to 0.262 |  | knob_dc (knob_dc_monotonic) |
+| Knob offset at code 16 (mV) | at most 0.1, our own | below 0.00001 at every corner |  | knob_dc (knob_zero) |
+| f term left by half the largest knob step (dBc) | at most -45, our own | -45.9 / -45.7 / -46.4 |  | offset (knob_halfstep) |
+| Angle between each multiplier's knob axes, I / Q (deg) |  | 86.9, 87.1 / 87.8, 88.0 / 86.5, 86.5 |  | offset |
+| Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0004 / 0.0013 / 0.0003 |  | offset |
+| Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0049 / 0.0101 / 0.0030 |  | offset |
+| Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.056 / 0.182 / 0.017 |  | offset |
+| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -44.5, -47.8, -47.4 (untrimmed -26.6, -26.4, -28.5) | knob_trim (feedthrough_trimmed) |
+| Phase shifter tail stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 |  | phase_shifter |
+| Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 131 |  | phase_shifter |
+| Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | phase_shifter |
+| Supply current with PD high, less IREF (uA) | at most 1, our own | 0.041 / 0.045 / 0.356 |  | power_down |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.05* / WAKE_SS / 1.00* |  | wake_up (tt and ff_hot before the knobs) |
+| Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | code_step |
 
-The model rows sit in the extracted column because the model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own, and were rerun with `signoff sim` after the knob registers went into trim_control. The trim rows were rerun for this table on both views after the command benches took signoff's ngspice settings (doc/failures.rst), which moved the reach by up to 0.07 deg.
+The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
-The phase-sigma rows hold the schematic to 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.33 deg. The same seeds gave 0.42 deg before the bias revision. The bias now holds more devices, so each seed's draws most likely fall differently on the core, and the 50 and 300 fresh seeds of the design review (0.35 and 0.37 deg) sit between the two. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um.
+The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg (0.33 deg before the phase shifter's couplings and the knobs, whose devices change each seed's draws). The imbalance sigma is 0.041 dB. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
 
-The layout costs about 4 dB of output against the schematic, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds +0.36 to +0.48 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -67 dBc is spread by the 30 seeds to -21.2 dBc at worst, which leaves 21.2 dB of 2f purity against the function's 20 dB.
+The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 17.6 s of CPU on one thread at tt with the extracted core and 17.2 s on the schematic, measured with `time ngspice -b` on the doubler bench's deck. The finger-by-finger extraction took about 6 minutes a transient, so we merge parallel fingers (doc/failures.rst). The new benches take, for one run on one thread with `/usr/bin/time` on ngspice in signoff's run folder, measured while the bias was still being revised: power_down 3 to 5 s, code_step 70 to 75 s (one transient with all three steps), wake_up at ss_cold about 345 s (about 20 standard runs), and 800 s since the phase shifter's input couplings and bleed (one `signoff sim` under `/usr/bin/time`), noise 17 s and the bias bench 0.4 s. The phase shifter bench went from 8.4 to 10.8 s at tt with its margins, and to 17.3 s with the couplings and bleed (one run at tt, 1.62 V, -20 C). In `signoff run signoff/doubler.toml` on 8 cores the 28 rows took 766 s, among them the 32-code model_match, the OpenROAD flow and the wake-up at ss_cold, and the four planted faults 44 s. `signoff run signoff/doubler_core.toml` took under 2 minutes. `.ci/run` on a clean clone with an empty HOME took 875 s of wall time on 8 cores (976 s on an earlier run of the same circuit).
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up WAKE_CPU. `signoff run signoff/doubler_core.toml` takes under 2 minutes. CI_WALL
 
 ### Model, logic and flow
 
@@ -96,12 +104,12 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 123 | 112 / 130 | 121 / 130 | phase_shifter |
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1 | 0.0064 | 0.0076 | 0.32 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 1.05* | 1.12 | 1.00* | | wake_up |
+| Supply current with PD high, less IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | | power_down |
+| Wake-up, PD falling (us) | at most 2 | 1.05* | WAKE_SS | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Bias lines settled to 2 mV after power-up, with the knobs (us) | | 1.78 | 1.77 | 1.69 | | bias |
+| Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.82 | 1.81 | 1.73 | | bias |
 
-Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V. The wake-ups, the power-down current, the bias settling and the code settling at ss_cold were rerun on this circuit, while the code settling at tt and ff_hot is from the circuit before the input couplings. The wake-up at tt and ff_hot is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code settling and the wake-up at ss_cold come from the CI run of this tree, and the bias settling from `signoff sim` of the bias bench on it. The wake-up at tt and ff_hot comes from `make startup`'s PD case on the circuit with the couplings but before the knobs, because its rerun with the knobs was stopped to leave the machine to CI. It is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
 
 `make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on this tree (schematic, 24 runs, 5.4 minutes of CPU). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
 
@@ -132,15 +140,15 @@ Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 8
 | ss | low, low | 1.98 | 27 | 119 / 156 | 146 / 186 | 150 / 290 | 0.302 |
 | ss | low, low | 1.98 | 85 | 123 / 158 | 160 / 198 | 158 / 205 | 0.286 |
 
-The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA. VBS and the bleed's reference draw about 49 uA there, and it is taken back by the longer DAC units and by VBN, which sits 0.8 mV lower with VBCR re-split (bias bench at tt), so most likely the VBN tails run slightly lower. The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
+The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA with the couplings, VBS and the bleed, and to 6.077 mA with the knobs (doubler bench). The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was rerun after the phase shifter's inputs were coupled, and the other two cases are from the circuit before.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was run after the phase shifter's inputs were coupled but before the knobs went in, and the other two cases are from the circuit before the couplings. None was rerun with the knobs, whose line and top-ups join the lines that wake up: one wake-up transient now takes about 27 minutes of CPU (WAKE_CPU at ss_cold in CI), so the six cases were left for a later run.
 
 | Case | tt (us) | ff_hot (us) | CPU a run (s) |
 |---|---|---|---|
-| PD falling | 1.05 | 1.00 | about 800 |
+| PD falling | 1.05 | 1.00 | about 800, before the knobs |
 | IREF arriving 1 us after VDD | 0.71 | 0.86 | about 485 |
 | VDD and IREF ramped over 10 us, input starting 50 ns before the end | 0.015 | 0.020 | about 1,200 |
 
@@ -218,15 +226,18 @@ Every crossing keeps the function, with the imbalance between -0.011 and +0.006 
 
 ## Status
 
-The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. The macro now has a power-down mode (0.07 to 0.40 uA, awake again within 1.26 us), every cascoded stack keeps 100 mV over V_dsat on both devices at the three corners and at ff, 1.62 V, 85 C, and a code change settles inside the first two-cycle fit window. These design targets are missed or not built, and stand in signoff/pending:
+The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. Each multiplier port now has an offset knob, and the knob trim takes the input feedthrough below -40 dBc on every recorded mismatch seed (three in CI at tt, eight at tt and at ss_cold). Every cascoded stack keeps 100 mV over V_dsat on both devices at both supplies and both temperature ends at the three corners, and in the 24 recorded crossings. The power-down mode draws 0.04 to 0.36 uA. These design targets are missed or not built, and stand in signoff/pending:
 
-- Output at every corner and crossing, 200 mVp: the schematic reaches 265 mVp at ff_hot, the extracted core 171 mVp, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 367 mVp.
-- Input feedthrough under mismatch: -26.7 dBc on average and -21.2 dBc at worst over the 30 seeds on the extracted core, so the -35 dBc stretch is met only at the nominal point. trim_control sweeps the offset knobs that trim it and the model carries their f terms, but the offset DACs and their offset bench are not built yet, so the model's knob rows have no figures.
-- Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.03 dB.
-- Bias settling after power-up: 1.69 to 1.78 us with the circuit's real load and the knobs on the lines (VB_UPPER last), against the 1 us the plan gave for unloaded lines. The wake-up target holds without the knobs and has not been run with them.
-- The filter, phase shifter, DACs and bias are schematics with estimated wires, and the macro is not assembled.
+- Output at every corner and crossing, 200 mVp: the extracted core gives 193 mVp at ff_hot and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
+- Input feedthrough under mismatch without trim: -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds, so the -35 dBc stretch row, which judges the untrimmed circuit, is met only at the nominal point.
+- Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.006 dB.
+- Bias settling after power-up: 1.73 to 1.82 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
+- What the stacks' room cost: the wake-up at tt and ff_hot is 1.05 and 1.00 us against 0.87 and 0.97 us before, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection).
+- The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
 
-Not targets, but recorded: the drawn core's own phase error of +0.36 to +0.48 deg, which the trim removes.
+Not run on this circuit, and listed in the sections above: the ff_hot corner of `make feedthrough-mismatch`, `make trim-mismatch`, `make startup`, `make contributors` and `make datasheet` (the datasheet's curves). The knobs' code settling is not simulated.
+
+Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, which the trim removes.
 
 ## Use
 

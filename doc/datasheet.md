@@ -155,7 +155,7 @@ One sweep trims the input feedthrough first and the phase last. Each knob moves 
 
 1. Power the part, apply 20 uA to IREF and drive INP and INN with 200 mVp at the channel's VCO frequency. Release rst_n on a clock edge, which leaves the phase code and the knobs at 16.
 2. Raise sweep for one clock. trim_control sets every knob to 16 and the phase code to 16, puts code 0 on ILO and raises request with measure at 1.
-3. At each request, wait 200 ns from the code change for the outputs to settle, then fit the I and Q outputs over whole input cycles with terms at f and 2f. Put the figure that measure selects on `reading` in 1/256 dB, all ones for 256 dB and above, and raise valid.
+3. At each request, wait from the code change for the outputs to settle, 500 ns in the knob stages and 200 ns in the phase stage, then fit the I and Q outputs over whole input cycles with terms at f and 2f. Put the figure that measure selects on `reading` in 1/256 dB, all ones for 256 dB and above, and raise valid.
    - measure 1 or 2: the rejection of f against 2f on the I or Q output, 20 log10(A_2f / A_f).
    - measure 0: take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. The sideband rejection is 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)).
 4. Hold valid until request falls, then drop it. trim_control takes one reading per request. It raises request for the next code only once valid is low, so a reading held for several clocks is never counted twice. measure and every code stay fixed from request rising until valid falls.
@@ -170,12 +170,14 @@ Handshake timing, in 20 ns clocks:
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. No settling of the knob codes has been simulated, since the offset DACs are not built.
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. A knob code reaches the port's gates through the 45 kOhm return and its 2 pF coupling, a time constant of about 90 ns, so the knob stages wait 500 ns, which leaves under 1 % of the step. That figure is an estimate from the network, and no knob code step has been simulated.
 
 ## Not done
 
 - The filter, phase shifter, DACs and bias are schematics, and only the core is drawn.
-- The output reaches our own 200 mVp target at every corner and crossing on the schematic but not with the core extracted (153 mVp at ff, 1.62 V, 85 C).
-- Under mismatch the input feedthrough misses the -35 dBc stretch (-21.2 dBc at worst over 30 seeds). trim_control sweeps the offset knobs that trim it, and the model carries their f terms, but the offset DACs and the offset bench that gives the model its knob parameters are not built yet, so the knob trim has run only against parameter files of our own.
+- The output misses our own 200 mVp target at three crossings with the core extracted, the lowest 169 mVp at ff, 1.62 V, 85 C (203 MHz).
+- The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed at tt and ss_cold below -40 dBc, and the ff_hot corner of that run was not completed.
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
-- The bias lines settle in 1.64 to 1.71 us after power-up with their real load, against 1 us in the plan.
+- The bias lines settle in 1.73 to 1.82 us after power-up with their real load, against 1 us in the plan.
+- The wake-up at tt and ff_hot (1.05 and 1.00 us, before the knobs went in) is slower than before the phase shifter's couplings, though inside 2 us.
+- The curves above come from `make datasheet` on the circuit before the phase shifter's couplings and the knobs, and the model's agreement with the trim search at 100 and 400 mVp from before the bias revision. Neither was redone on this circuit.
