@@ -126,7 +126,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Under mismatch the input feedthrough reaches -26.5 dBc on average and -20.1 dBc at worst over 50 seeds on the extracted core, a Rayleigh spread that leaves about 1 % of parts under the function's 20 dB of 2f purity.
      - function yield and the stretch row in silicon
      - An offset knob on each of the four multiplier ports (offset_dac), trimmed in production before the phase. The multiplier's gate returns end on pins of the core, and each knob puts a signed current through two R_S of 2.15 kOhm to the port's line.
-     - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, FT_CI); ``make feedthrough-mismatch`` (eight seeds at three corners, FT_REC).
+     - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, -44.5 to -47.8 dBc from -26.4 to -28.5 dBc); ``make feedthrough-mismatch`` (eight seeds at three corners, every seed below -40 dBc at tt and ss_cold, the worst -44.5 dBc, the ff_hot corner not completed).
    * - 24
      - The cascode line VBC was a diode plus 20 uA across poly and moved against the bottom devices' V_dsat, so the DAC cascodes kept 61 mV and the phase shifter tails 54 to 63 mV over V_dsat.
      - tail currents that move with supply and common mode
@@ -155,12 +155,12 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 29
      - The two knob axes of each multiplier can be 5 to 10 deg from orthogonal, so one pass of two sweeps leaves up to -35 dBc on the worst parts.
      - feedthrough after trim misses -40 dBc
-     - trim_control sweeps each multiplier's lower and then upper knob twice, I before Q, ahead of the phase sweep. The transistors put the axes 86.6 to 88.6 deg apart at the three corners (offset bench).
+     - trim_control sweeps each multiplier's lower and then upper knob twice, I before Q, ahead of the phase sweep. The transistors put the axes 86.5 to 88.0 deg apart at the three corners (offset bench).
      - logic bench (row logic_bench): the model as plant with axes 80 and 100 deg apart and noisy readings, every kept code leaving at most -40 dBc (-43.2 dBc at worst over 174 sweeps); model row knob_trimmed; the offset bench's axis angles.
    * - 30
      - With code 16 at zero a 5-bit knob of fixed step cannot hold both its reach at ff_hot and its step at ss_cold.
      - the knob trim misses at one end of the corners
-     - Units from IREF, so the step moves only with R_S and the unit's mirror ratio (0.260 to 0.279 mV over the three corners). Five bits reach 3.90 mV at ff_hot, and half the largest step leaves at most -46.5 dBc.
+     - Units from IREF, so the step moves only with R_S and the unit's mirror ratio (0.260 to 0.279 mV over the three corners). Five bits reach 3.90 mV at ff_hot, and half the largest step leaves -45.7 to -46.4 dBc.
      - rows knob_reach, knob_dc_monotonic and knob_zero (knob_dc bench) and knob_halfstep (offset bench) at every corner; model row knob_monotonic.
    * - 31
      - The new benches would take CI to 35 to 55 minutes if every case ran there.
@@ -176,7 +176,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - The stack margins held only at the corners where the replica lines were tuned. At 1.62 V and 85 C the tail stack kept 18.8 to 58 mV and the DAC stack 44 to 66 mV, because the stacks' room was the multiplier's output common mode less the pairs' V_GS, which falls with heat.
      - tail and DAC currents that follow the supply and common mode
      - The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings and sit on a line of their own, VBS (an lvt diode at the pair's density on a poly drop and a triode tail replica, 36 uA, pulled down with PD). The tail cascodes are 1,200 um wide and the DAC cascodes 8 um.
-     - rows shifter_tail_headroom, dac_headroom and reference_headroom at 1.62 and 1.98 V and at -20 and 85 C at every corner; ``make headroom-crossings`` (24 runs, HR_MIN).
+     - rows shifter_tail_headroom, dac_headroom and reference_headroom at 1.62 and 1.98 V and at -20 and 85 C at every corner; ``make headroom-crossings`` (24 runs, every device at least 102 mV).
    * - 34
      - The README's diagram lacked every new line and pin, and several tables came from the circuit before the bias revision.
      - records that a reader cannot trust
@@ -186,12 +186,12 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - A nominal supply cap of 6.2 mA would leave the 3-sigma end of the 30 seeds over the specification's 6.5 mA.
      - about 0.7 % of parts over 6.5 mA
      - The 30 seeds' 3-sigma upper end is held to 6.5 mA. With the knobs, VBS and the bleed the nominal current at tt is 6.08 mA, against 6.06 mA before.
-     - row supply_current_3sigma (doubler bench, 30 seeds at tt, IDD3S).
+     - row supply_current_3sigma (doubler bench, 30 seeds at tt, 6.04 mA mean, 3-sigma upper end 6.41 mA).
    * - 36
      - Coupling the phase shifter's inputs loses output at ff, 1.62 V and 85 C, the weakest crossing.
      - a crossing output worse than before
      - A PMOS bleed from VBM carries about a third of each output's current, so R_O is 44 % longer and the gain comes back.
-     - ``make crossings`` (CROSS_HOT at ff, 1.62 V, 85 C against 157 and 153 mVp before).
+     - ``make crossings`` (173 and 169 mVp at ff, 1.62 V, 85 C against 157 and 153 mVp before).
    * - 37
      - Knob units of 10 nA on VBN would add about 25 pF to VBN and slow the wake-up, and their total would move the port lines.
      - wake-up and multiplier headroom

@@ -170,7 +170,7 @@ Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset b
 | Supply current of the knobs, VBK and top-ups (uA) | 15.7 | 14.5 | 16.9 | offset_dac |
 | Current of every knob branch with PD high (nA) | 0.25 | 0.18 | 0.84 | offset_dac |
 
-These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics, 13.5 s of CPU a corner). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is at ff, 1.62 V and 85 C, 3.76 mV over 15 steps, and the largest step at ss, 1.98 V and -20 C, 0.301 mV (offset_dac bench with `--at`, on the cell before its units were merged into one device a bit, which leaves the nominal figures unchanged). On the whole circuit the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, 2.8 to 2.9 % of the 2f term per mV for a lower port and 3.4 to 3.5 % for an upper port, and the two axes of a multiplier lie 86.6 to 88.6 deg apart over the three corners.
+These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics, 13.5 s of CPU a corner). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is at ff, 1.62 V and 85 C, 3.76 mV over 15 steps, and the largest step at ss, 1.98 V and -20 C, 0.301 mV (offset_dac bench with `--at`, on the cell before its units were merged into one device a bit, which leaves the nominal figures unchanged). On the whole circuit the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, 3.05 to 3.07 % of the 2f term per mV for a lower port and 3.64 to 3.72 % for an upper port, and the two axes of a multiplier lie 86.5 to 88.0 deg apart over the three corners (offset bench in CI).
 
 The knob_trim bench trims the four knobs on the whole circuit with the core extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot:
 

@@ -49,46 +49,46 @@ trim_control is a separate synthesised block on the same supply. Its inputs are 
 
 ## Performance
 
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from `signoff run signoff/doubler.toml` unless another run is named. The extracted view is the drawn core (four adders and two multipliers) from our own Magic extraction with the filter, phase shifter, DAC and bias as schematics with junction areas and estimated wire loads. The model view is model/quad_doubler.sv with its parameters from the block benches at the same corner. Inputs are 200 mVp at 201.75 MHz unless noted.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from `signoff run signoff/doubler.toml` in the clean-clone CI run of this tree unless another run is named. The extracted view is the drawn core (four adders and two multipliers) from our own Magic extraction with the filter, phase shifter, DACs, knobs and bias as schematics with junction areas and estimated wire loads. The model view is model/quad_doubler.sv with its parameters from the block benches at the same corner. Inputs are 200 mVp at 201.75 MHz unless noted.
 
 | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass | pass | pass | extracted |
-| Supply current (mA) | at most 6.5 at tt | 6.06 | 5.51 | 6.73 | extracted |
-| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 260 | 367 | 171 | extracted |
-| Untrimmed phase error at code 16 (deg) | | +0.43 | +0.48 | +0.36 | extracted |
-| Input feedthrough (dBc) | stretch below -35 | -67.3 | -66.0 | -69.6 | extracted |
-| Trim reach below code 16 (deg) | at least 4 | 5.76 | 6.96 | 4.92 | extracted |
-| Trim reach above code 16 (deg) | at least 4 | 5.39 | 6.52 | 4.60 | extracted |
-| Largest step at the major carries (deg) | at most 0.5 | 0.359 | 0.436 | 0.310 | extracted |
-| Smallest step (deg) | at least 0 | 0.359 | 0.435 | 0.307 | extracted |
-| Chosen code | | 15 | 15 | 15 | extracted |
-| Phase error after trim (deg) | at most 0.5 | 0.070 | 0.046 | 0.049 | extracted |
-| Sideband rejection after trim (dB) | at least 38 | 63.8 | 65.9 | 67.0 | extracted |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted |
+| Supply current (mA) | at most 6.5 at tt | 6.08 | 5.52 | 6.75 | extracted |
+| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 292 | 404 | 193 | extracted |
+| Untrimmed phase error at code 16 (deg) |  | +0.45 | +0.50 | +0.37 | extracted |
+| Input feedthrough, knobs at 16 (dBc) | stretch below -35 | -68.4 | -65.0 | -71.8 | extracted |
+| Trim reach below code 16 (deg) | at least 4 | 5.76 | 7.03 | 4.83 | extracted |
+| Trim reach above code 16 (deg) | at least 4 | 5.40 | 6.58 | 4.52 | extracted |
+| Largest step at the major carries (deg) | at most 0.5 | 0.360 | 0.444 | 0.303 | extracted |
+| Smallest step (deg) | at least 0 | 0.359 | 0.438 | 0.299 | extracted |
+| Chosen code |  | 15 | 15 | 15 | extracted |
+| Phase error after trim (deg) | at most 0.5 | 0.087 | 0.055 | 0.066 | extracted |
+| Sideband rejection after trim (dB) | at least 38 | 62.3 | 66.2 | 64.2 | extracted |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 | 0.003 | 0.006 | extracted |
 | Core alone, I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted (core bench) |
-| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.76 | 6.73 | 4.99 | model |
-| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.41 | 6.32 | 4.69 | model |
-| Largest step, all 32 codes (deg) | at most 0.5 | 0.362 | 0.422 | 0.313 | model |
-| Smallest step, all 32 codes (deg) | at least 0 | 0.342 | 0.402 | 0.299 | model |
-| Largest phase difference, model against transistors, 32 codes (deg) | at most 0.3 at tt | 0.012 | | | model and extracted |
-| Largest amplitude difference, model against transistors, 32 codes (dB) | | 0.15 | | | model and extracted |
+| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.82 | 7.00 | 4.93 | model |
+| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.47 | 6.57 | 4.63 | model |
+| Largest step, all 32 codes (deg) | at most 0.5 | 0.366 | 0.439 | 0.309 | model |
+| Smallest step, all 32 codes (deg) | at least 0 | 0.351 | 0.424 | 0.299 | model |
+| Largest phase difference, model against transistors, 32 codes (deg) | at most 0.3 at tt | 0.092 | | | model and extracted |
+| Largest amplitude difference, model against transistors, 32 codes (dB) | | 0.12 | | | model and extracted |
 
-At ss_cold the transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16). The model's smallest step sits at the 15 to 16 carry. There the five bit weights, each measured alone, add to 0.017 deg less than the phase shifter bench measures when all five bits switch, so the bits do not add exactly and the model shows it.
+At ss_cold the transistors turn slightly further than the model (7.03 against 7.00 deg below code 16). The model's smallest step sits at the 15 to 16 carry, where the five bit weights, each measured alone, add to a little less than the phase shifter bench measures when all five bits switch.
 
 Mismatch, from the rows' 30-seed run at tt on the extracted core:
 
 | Figure | Mean | Sigma | Worst | Limit |
 |---|---|---|---|---|
-| Untrimmed phase error at code 16 (deg) | +0.42 | 0.33 | | sigma at most 1.2, stretch 0.6 |
-| I/Q imbalance at 200 mVp (dB) | | 0.031 | | |
-| Input feedthrough (dBc) | -26.7 | | -21.2 | stretch below -35 (missed under mismatch) |
-| Supply current (mA) | 6.03 | 3-sigma 5.66 to 6.39 | | |
-| Output (mVp) | 259 | 3-sigma 246 to 272 | | |
+| Untrimmed phase error at code 16 (deg) | +0.42 | 0.38 | | sigma at most 1.2, stretch 0.6 |
+| I/Q imbalance at 200 mVp (dB) | | 0.041 | | |
+| Input feedthrough, knobs at 16 (dBc) | -26.7 | | -20.4 | stretch below -35 (missed under mismatch without trim) |
+| Supply current (mA) | 6.04 | 3-sigma 5.67 to 6.41 | | 3-sigma upper end at most 6.5, our own |
+| Output (mVp) | 291 | 3-sigma 276 to 305 | | |
 
-`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.189 deg with at least 50.8 dB of sideband rejection.
+`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. It was not completed on this circuit (README).
 
-`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 153 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 367 mVp.
+`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 169 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 404 mVp.
 
 ## Power-down, wake-up and noise
 
@@ -96,18 +96,33 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.076 | 0.072 | 0.40 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 0.87 | 1.26 | 0.97 | wake_up |
+| Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | power_down |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.05 | WAKE_SS | 1.00 | wake_up |
 | Wake-up with IREF arriving 1 us after VDD (us) | | 0.71 | | 0.86 | wake_up (`make startup`) |
 | Wake-up after a 10 us supply ramp (us) | | 0.015 | | 0.020 | wake_up (`make startup`) |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
-| Additive noise floor near 2f, an estimate (dBc/Hz) | | -125.1 | -126.3 | -123.3 | noise |
+| Additive noise floor near 2f, an estimate (dBc/Hz) | | NOISE_TT | NOISE_SS | NOISE_FF | noise (`make noise`) |
 
-CI runs the wake-up at ss_cold alone, and the tt and ff_hot figures come from `make startup`. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
+CI runs the wake-up at ss_cold alone. The tt and ff_hot figures come from `make startup` on the circuit before the knobs, and the late-IREF and ramp cases from the circuit before the phase shifter's couplings. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
 
-Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 107 mV over V_dsat at tt, ss_cold, ff_hot and ff at 1.62 V and 85 C (phase_shifter bench, schematic). At the other hot low-supply crossings the cascodes keep less, down to -4 mV at ss, 1.62 V, 85 C, while the trim stays monotonic.
+Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 112 mV over V_dsat at tt, ss_cold and ff_hot, each at 1.62 and 1.98 V and at -20 and 85 C (phase_shifter bench, schematic, in CI), and at least 102 mV at sf, fs, ss with low R and C and ff with high R and C at both supplies and at -20, 27 and 85 C (`make headroom-crossings`, 24 runs, least at ss with low R and C, 1.62 V, -20 C). The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings onto a gate line of their own, VBS, so the stacks' room no longer follows the multiplier's output common mode.
+
+## Feedthrough knobs
+
+Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) that puts a DC offset between the port's P and N gates, code 16 for zero, rising with the code. The knobs trim the input feedthrough that the lower pairs' and quads' offsets leave at the outputs. Figures are from the CI run of this tree on the whole circuit with the core extracted.
+
+| Figure | Target, our own | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Offset step (mV) | at least 0 | 0.274 to 0.275 | 0.279 to 0.279 | 0.260 to 0.262 | knob_dc |
+| Reach from code 16, shorter side of the worst knob (mV) | at least 3.7 | 4.12 | 4.19 | 3.90 | knob_dc |
+| f term per mV of offset, lower / upper port (% of 2f) | | 3.07 / 3.70 | 3.05 / 3.72 | 3.07 / 3.64 | offset |
+| Angle between a multiplier's two knob axes, I / Q (deg) | | 86.9 / 87.1 | 87.8 / 88.0 | 86.5 / 86.5 | offset |
+| f term left by half the largest step (dBc) | at most -45 | -45.9 | -45.7 | -46.4 | offset |
+| Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0004 / 0.005 / 0.06 | 0.0013 / 0.010 / 0.18 | 0.0003 / 0.003 / 0.02 | offset |
+
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt and at ss_cold, the worst to -44.5 dBc from untrimmed figures down to -23.8 dBc (`make feedthrough-mismatch`, README). The ff_hot corner of that run was not completed. In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
