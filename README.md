@@ -154,7 +154,7 @@ The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running c
 
 In the ramp case the bias settles during the ramp, so the figure is only the input's own five-cycle start. CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner.
 
-The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.3 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise`, 17 s of CPU a corner). A one-off breakdown by device at tt put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
+The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.2 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise` on this circuit). A one-off breakdown by device at tt put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
 
 ### Feedthrough knobs
 

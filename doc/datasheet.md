@@ -101,7 +101,7 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Wake-up with IREF arriving 1 us after VDD (us) | | 0.71 | | 0.86 | wake_up (`make startup`) |
 | Wake-up after a 10 us supply ramp (us) | | 0.015 | | 0.020 | wake_up (`make startup`) |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
-| Additive noise floor near 2f, an estimate (dBc/Hz) | | NOISE_TT | NOISE_SS | NOISE_FF | noise (`make noise`) |
+| Additive noise floor near 2f, an estimate (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`) |
 
 CI runs the wake-up at ss_cold alone. The tt and ff_hot figures come from `make startup` on the circuit before the knobs, and the late-IREF and ramp cases from the circuit before the phase shifter's couplings. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
