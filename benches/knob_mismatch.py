@@ -1,4 +1,3 @@
-import concurrent.futures
 import os
 import statistics
 import sys
@@ -6,11 +5,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import SimulationError, freeze
+from decks import freeze
 from knob_trim import KNOBS, SIDES, TEMPLATE, knob_trim
-from trim_mismatch import mismatch_header
+from trim_mismatch import mismatch_header, run_seeds
 from measure.knobsolve import dbc, f_vector, solve
-from measure.sinefit import MeasureError
 
 # Seeds 301 to 308 were fixed before any of them was simulated. A seed is not replaced
 # once its result has been seen.
@@ -56,15 +54,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     source = freeze(folder, [TEMPLATE])
 
-    outcomes = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=len(SEEDS)) as searches:
-        jobs = {seed: searches.submit(run_seed, seed, header_text, netlist, folder, pool, source) for seed in SEEDS}
-        for seed, job in jobs.items():
-            try:
-                outcomes[seed] = job.result()
-            except (SimulationError, MeasureError) as error:
-                outcomes[seed] = error
+    outcomes = run_seeds(SEEDS, run_seed, header_text, netlist, folder, source, PROCESSES)
 
     # TABLE
     lines = table_lines(outcomes)

@@ -38,6 +38,21 @@ def run_seed(seed, header_text, netlist, folder, pool, source):
     return trim
 
 
+def run_seeds(seeds, runner, header_text, netlist, folder, source, processes):
+    # Every seed's search shares one pool of ngspice runs. A seed that fails keeps its error in
+    # place of a result, so the table still lists it.
+    outcomes = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool, \
+            concurrent.futures.ThreadPoolExecutor(max_workers=len(seeds)) as searches:
+        jobs = {seed: searches.submit(runner, seed, header_text, netlist, folder, pool, source) for seed in seeds}
+        for seed, job in jobs.items():
+            try:
+                outcomes[seed] = job.result()
+            except (SimulationError, MeasureError) as error:
+                outcomes[seed] = error
+    return outcomes
+
+
 def table_lines(outcomes):
     lines = ["| Seed | Untrimmed at code 16 (deg) | Code | Trimmed (deg) | Sideband rejection (dB) "
              "| Imbalance, 100 to 400 mVp (dB) | Result |",
@@ -60,15 +75,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     source = freeze(folder, [TEMPLATE])
 
-    outcomes = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool, \
-            concurrent.futures.ThreadPoolExecutor(max_workers=len(SEEDS)) as searches:
-        jobs = {seed: searches.submit(run_seed, seed, header_text, netlist, folder, pool, source) for seed in SEEDS}
-        for seed, job in jobs.items():
-            try:
-                outcomes[seed] = job.result()
-            except (SimulationError, MeasureError) as error:
-                outcomes[seed] = error
+    outcomes = run_seeds(SEEDS, run_seed, header_text, netlist, folder, source, PROCESSES)
 
     # TABLE
     lines = table_lines(outcomes)
