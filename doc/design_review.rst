@@ -196,7 +196,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Knob units of 10 nA on VBN would add about 25 pF to VBN and slow the wake-up, and their total would move the port lines.
      - wake-up and multiplier headroom
      - Units of about 62 nA on VBK, a line of their own fed about 4 uA from IREF and pulled to VSS with PD. R_S is 2.15 kOhm, and each line's knob total is given back by a matched top-up.
-     - rows wake_up (WAKE_SS at ss_cold) and pd_current; bias bench line_move_mv.
+     - rows wake_up (1.16 at ss_cold) and pd_current; bias bench line_move_mv.
    * - 38
      - A one-device phase shifter tail held to 1 % would need L of 4 to 5 um and 20 to 30 pF on VBM.
      - wake-up near 2 us

@@ -223,3 +223,4 @@ Wake-up, design target 2 us at ss_cold (wake_up bench):
 - VCM at 60 uA and the port lines at 48 uA: 1.26 us at ss_cold, 0.87 us at tt, 0.97 us at ff_hot. Met.
 - with VBS (36 uA) recharging four 1.8 pF input couplings: 1.12 us at ss_cold, but 1.05 us at tt and 1.00 us at ff_hot against 0.87 and 0.97 us before, with the amplitude settling last. Met against 2 us, missed against the rule that no wake-up figure gets worse.
 - the phase shifter's gate returns at 15 kOhm in place of 30 kOhm: 0.99 us at tt and 1.00 us at ff_hot, with 0.2 dB less output at tt. Not kept.
+- with the knobs, VBK and the top-ups on the lines as well: 1.16 us at ss_cold (wake_up row in CI). The tt and ff_hot cases were not rerun with the knobs.

@@ -72,7 +72,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 131 |  | phase_shifter |
 | Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.041 / 0.045 / 0.356 |  | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.05* / WAKE_SS / 1.00* |  | wake_up (tt and ff_hot before the knobs) |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.05* / 1.16 / 1.00* |  | wake_up (tt and ff_hot before the knobs) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | code_step |
 
 The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
@@ -81,7 +81,7 @@ The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch,
 
 The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up WAKE_CPU. `signoff run signoff/doubler_core.toml` takes under 2 minutes. CI_WALL
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 2 minutes. CI_WALL
 
 ### Model, logic and flow
 
@@ -105,7 +105,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 1.05* | WAKE_SS | 1.00* | | wake_up |
+| Wake-up, PD falling (us) | at most 2 | 1.05* | 1.16 | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.82 | 1.81 | 1.73 | | bias |
 
@@ -144,7 +144,7 @@ The couplings and the bleed were checked on the whole circuit with the core extr
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was run after the phase shifter's inputs were coupled but before the knobs went in, and the other two cases are from the circuit before the couplings. None was rerun with the knobs, whose line and top-ups join the lines that wake up: one wake-up transient now takes about 27 minutes of CPU (WAKE_CPU at ss_cold in CI), so the six cases were left for a later run.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was run after the phase shifter's inputs were coupled but before the knobs went in, and the other two cases are from the circuit before the couplings. None was rerun with the knobs, whose line and top-ups join the lines that wake up: one wake-up transient now takes about 27 minutes of CPU (at ss_cold in CI), so the six cases were left for a later run.
 
 | Case | tt (us) | ff_hot (us) | CPU a run (s) |
 |---|---|---|---|

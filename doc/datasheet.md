@@ -97,7 +97,7 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.05 | WAKE_SS | 1.00 | wake_up |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.05 | 1.16 | 1.00 | wake_up |
 | Wake-up with IREF arriving 1 us after VDD (us) | | 0.71 | | 0.86 | wake_up (`make startup`) |
 | Wake-up after a 10 us supply ramp (us) | | 0.015 | | 0.020 | wake_up (`make startup`) |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
