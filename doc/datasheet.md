@@ -122,7 +122,7 @@ Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) th
 | f term left by half the largest step (dBc) | at most -45 | -45.9 | -45.7 | -46.4 | offset |
 | Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0004 / 0.005 / 0.06 | 0.0013 / 0.010 / 0.18 | 0.0003 / 0.003 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt and at ss_cold, the worst to -44.5 dBc from untrimmed figures down to -23.8 dBc (`make feedthrough-mismatch`, README). The ff_hot corner of that run was not completed. In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.5 dBc from untrimmed figures down to -23.8 dBc (`make feedthrough-mismatch`, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
@@ -191,7 +191,8 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 
 - The filter, phase shifter, DACs and bias are schematics, and only the core is drawn.
 - The output misses our own 200 mVp target at three crossings with the core extracted, the lowest 169 mVp at ff, 1.62 V, 85 C (203 MHz).
-- The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed at tt and ss_cold below -40 dBc, and the ff_hot corner of that run was not completed.
+- The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed below -40 dBc at the three corners.
+- The knob's reach at ff_hot is 1 % short of 4 sigma of the widest axis's spread measured over eight seeds.
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.73 to 1.82 us after power-up with their real load, against 1 us in the plan.
 - The wake-up at tt and ff_hot (1.05 and 1.00 us, before the knobs went in) is slower than before the phase shifter's couplings, though inside 2 us.
