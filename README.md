@@ -81,7 +81,7 @@ The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch,
 
 The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 2 minutes. CI_WALL
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 5,569 s of wall time on 8 cores, on a machine that was running the recorded make targets at the same time: 4,194 s for the 39 rows of `signoff run signoff/doubler.toml` and 1,019 s for its five planted faults, of which the two model faults rerun the model and its knob measurement at every corner. That is three times the 30-minute aim (signoff/pending), mostly from the doubled transient and the 26-minute wake-up.
 
 ### Model, logic and flow
 
@@ -228,12 +228,13 @@ Every crossing keeps the function, with the imbalance between -0.011 and +0.006 
 
 The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. Each multiplier port now has an offset knob, and the knob trim takes the input feedthrough below -40 dBc on every recorded mismatch seed (three in CI at tt, eight at each of the three corners). Every cascoded stack keeps 100 mV over V_dsat on both devices at both supplies and both temperature ends at the three corners, and in the 24 recorded crossings. The power-down mode draws 0.04 to 0.36 uA. These design targets are missed or not built, and stand in signoff/pending:
 
-- Output at every corner and crossing, 200 mVp: the extracted core gives 193 mVp at ff_hot and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
+- Output at every corner and crossing, 200 mVp: the extracted core gives 191 mVp at ff_hot (203 MHz) and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
 - The knob's reach at ff_hot is 1 % short of 4 sigma of the widest axis's spread over eight seeds (3.90 against 3.93 mV).
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.006 dB.
 - Bias settling after power-up: 1.73 to 1.82 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
 - What the stacks' room cost: the wake-up at tt and ff_hot is 1.05 and 1.00 us against 0.87 and 0.97 us before, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection).
 - The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
+- CI time: 93 minutes for the clean-clone run of this tree on a shared machine, against the 30-minute aim.
 
 The input feedthrough without trim is -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
