@@ -85,11 +85,11 @@ One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CP
 
 ### Model, logic and flow
 
-The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -1.10 deg at tt, and model_monotonic fails.
+The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -0.94 to -1.33 deg over the three corners, and model_monotonic fails (CI).
 
 model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 16) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet` before the bias revision). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16, 6.52 against 6.32 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
-The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight) turns the 7 to 8 step negative, and knob_monotonic fails. With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
+The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight) turns the 7 to 8 step to -0.78 to -0.84 mV over the three corners, and knob_monotonic fails (CI). With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
 
 trim_control (rtl/trim_control.sv) holds the phase code and four offset knob codes (ILO, IUP, QLO, QUP), resets them all to 16 and loads them together. Its sweep makes two passes over each multiplier's pair of knobs, lower and then upper, I before Q, and then sweeps the phase, 32 codes a register with one tester reading per request. A measure output tells the tester whether it wants the sideband rejection or the I or Q output's rejection of f against 2f. The logic bench (verif/) runs it against the model with seven untrimmed phase offsets from -3 to +3 deg, two phase parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly), three knob files (tests/cases/knob_*.txt, untrimmed f terms from -50.5 to -20.1 dBc, knob axes 80 and 100 deg apart) and four tester behaviours. It checks every reading's codes and measure select, every kept code against the readings it served, the phase code against the best code it computes itself, and that the kept knobs leave at most -40 dBc on each output of the model. The f readings carry noise from fixed seeds. Over 174 sweeps the worst f term left was -43.2 dBc. The planted reset-to-15 fault gives 100,260 failures. The logic bench takes 25 s of CPU on one thread (`signoff sim signoff/doubler.toml logic`). The flow bench takes trim_control, now 52 flip-flops, through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 5 minutes of wall time (385 s of CPU on two threads), and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
