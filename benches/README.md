@@ -21,6 +21,11 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | contributors.py | the doubler deck with one matched device stepped by its one-sigma mismatch at a time | as doubler | imbalance and phase shift per device and per block |
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
 | headroom_crossings.py | collects the phase shifter runs of `make headroom-crossings` | | one table of both margins of every cascoded stack and the largest step, misses starred |
+| knob_dc | whole circuit at rest, input at its common mode, all four knobs swept over 32 codes, one operating point each | as doubler | each knob's offset at codes 0, 16 and 31, its bit weights, the smallest and largest step, the reach and the zero error |
+| offset_dac | bias, four knobs and the port networks alone, one code on all four, operating points | port networks (45 kOhm and 2 pF on each return) | offsets, steps, bit weights, line movement against the knobs off, unit drains, knob current, currents with PD high |
+| offset | command: knob_dc, then the doubler deck with every knob at 16 and with the lower-port and upper-port knobs at 0 and at 31, three runs side by side | as doubler | axis of each knob (f term per mV), angle between each multiplier's axes, half-step residual, imbalance, phase and output moved by the knobs |
+| knob_trim | command: the doubler deck at knob codes 16, lower knobs at 24, upper knobs at 24, then the solved codes and their neighbours and the kept codes, three runs side by side | as doubler | feedthrough before and after trim, the worse of I and Q, kept codes, axis angles |
+| knob_mismatch | knob_trim on mismatch seeds 301 to 308 at the corner, four runs side by side | as doubler | a table of each seed's untrimmed and trimmed feedthrough, solved moves and codes, and the spread of the moves |
 | power_down | whole circuit running, PD rising with a 100 ps edge behind 1 kOhm, input held at its common mode | as doubler | pd_current_ua (supply current 1.5 to 2 us after the edge, less IREF), output common mode |
 | wake_up | whole circuit off at its operating point, then PD falling (start=0), IREF arriving 1 us after VDD (start=1) or VDD ramped over 10 us (start=2), 200 mVp input | as doubler | wake_us from sliding 8-cycle fits (measure/settle.py), settled phase and amplitudes |
 | code_step | code pins stepped 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm, one transient | as doubler | settle_ns, the worst of the three steps from sliding 2-cycle fits, and each step's figure |
@@ -30,7 +35,7 @@ The post scripts (`*_post.py`) read the waveform each deck writes and fit it wit
 
 ## Model parameters
 
-The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet`, with the core extracted.
+The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet`, with the core extracted, on the circuit before the phase shifter's couplings and the knobs (not rerun; the phase shifter's gain rose by about 1.1 dB since).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -42,7 +47,7 @@ The model bench fits the core's gain and compression against the amplitude at th
 
 ## Block results
 
-Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line. The filter now has the drawn core as its load, so its schematic rows come with `--schematic` and carry no wire estimates, and the rows marked core extracted come without it.
+Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit before the phase shifter's couplings and the knobs (not rerun, except where the README gives newer figures), with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line. The filter now has the drawn core as its load, so its schematic rows come with `--schematic` and carry no wire estimates, and the rows marked core extracted come without it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
