@@ -208,7 +208,20 @@ Output over temperature follows from the multiplier without degeneration, whose 
 
 Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on this circuit, with the core extracted (24 runs). Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
-`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated). Its run on this circuit stopped at the bench's 60-minute time-out on a machine shared with the other recorded runs, after 68 of about 90 transients, so it has no table here. The table of the circuit before the bias revision and the knobs is left out, since it no longer describes this circuit. The trim rows' own search at tt, ss_cold and ff_hot runs in CI.
+`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with the core extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on this circuit, run alone after CI (its first run on this circuit stopped at the bench's 60-minute time-out on a shared machine). The schematic column of earlier tables was not rerun and is left out.
+
+| Seed | Untrimmed at code 16 (deg) | Code | Trimmed (deg) | Sideband rejection (dB) | Imbalance, 100 to 400 mVp (dB) | Result |
+|---|---|---|---|---|---|---|
+| 101 | +0.906 | 14 | +0.183 | 49.7 | 0.056 | met |
+| 102 | +0.827 | 14 | +0.091 | 53.2 | 0.048 | met |
+| 103 | +0.895 | 14 | +0.152 | 51.8 | 0.046 | met |
+| 104 | +0.778 | 14 | +0.069 | 59.2 | 0.016 | met |
+| 105 | +0.053 | 16 | +0.053 | 56.4 | 0.049 | met |
+| 106 | +0.739 | 14 | +0.030 | 52.8 | 0.043 | met |
+| 107 | +0.438 | 15 | +0.071 | 64.2 | 0.012 | met |
+| 108 | -0.060 | 16 | -0.060 | 59.3 | 0.018 | met |
+
+The layout's +0.4 deg moves six seeds to codes 14 and 15. The worst trimmed error is 0.183 deg with at least 49.7 dB of rejection, against 0.189 deg and 50.8 dB before the phase shifter's couplings and the knobs, whose devices change each seed's draws.
 
 `make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. It was not rerun after the phase shifter's couplings and the knobs, and its earlier figures, from before the bias revision, are left out. The 30-seed run of the rows gives the imbalance and phase sigma of this circuit.
 
@@ -238,7 +251,7 @@ The whole circuit meets every row of the specification at every corner with its 
 
 The input feedthrough without trim is -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
-Not run on this circuit, and listed in the sections above: `make trim-mismatch`, `make startup`, `make contributors` and `make datasheet` (the datasheet's curves). The knobs' code settling is not simulated.
+Not run on this circuit, and listed in the sections above: `make startup`, `make contributors` and `make datasheet` (the datasheet's curves). The knobs' code settling is not simulated.
 
 Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, which the trim removes.
 
