@@ -16,18 +16,20 @@ def last_value(pattern, text, what, run):
     return found[-1]
 
 
-def conditions(run):
+def conditions(run, input_frequency=True):
     # Read the conditions from the deck that ran, not from the folder name, so that an
     # override the deck did not take shows up in the table.
     text = (run / "run.sp").read_text()
-    return {
+    found = {
         "process": last_value(r"parameters_fet_(\w+)\.spice", text, "process", run),
         "res": last_value(r"parameters_res_(\w+)\.spice", text, "resistor corner", run),
         "cap": last_value(r"parameters_cap_(\w+)\.spice", text, "capacitor corner", run),
         "vdd": float(last_value(r"^\.param\s+vdd\s*=\s*(\S+)", text, "vdd", run)),
         "temp": float(last_value(r"^\.temp\s+(\S+)", text, "temperature", run)),
-        "fin_mhz": float(last_value(r"^\.param\s+fin_mhz\s*=\s*(\S+)", text, "fin_mhz", run)),
     }
+    if input_frequency:
+        found["fin_mhz"] = float(last_value(r"^\.param\s+fin_mhz\s*=\s*(\S+)", text, "fin_mhz", run))
+    return found
 
 
 def figures(run):

@@ -2,23 +2,11 @@ import re
 import sys
 from pathlib import Path
 
-from crossings import CrossingError, last_value
+from crossings import CrossingError, conditions
 
 FIGURES = ("margin_tail_mv", "margin_tail_cascode_mv", "margin_dac_mv", "margin_dac_cascode_mv",
            "margin_reference_mv", "margin_reference_cascode_mv", "step_max_deg")
 TARGET_MV = 100
-
-
-def conditions(run):
-    # from the deck that ran, as the doubler crossings table does
-    text = (run / "run.sp").read_text()
-    return {
-        "process": last_value(r"parameters_fet_(\w+)\.spice", text, "process", run),
-        "res": last_value(r"parameters_res_(\w+)\.spice", text, "resistor corner", run),
-        "cap": last_value(r"parameters_cap_(\w+)\.spice", text, "capacitor corner", run),
-        "vdd": float(last_value(r"^\.param\s+vdd\s*=\s*(\S+)", text, "vdd", run)),
-        "temp": float(last_value(r"^\.temp\s+(\S+)", text, "temperature", run)),
-    }
 
 
 def figures(run):
@@ -48,7 +36,7 @@ def main(folders):
             errors.append(f"{folder}: no phase_shifter runs")
         for run in runs:
             try:
-                rows.append((conditions(run), figures(run)))
+                rows.append((conditions(run, input_frequency=False), figures(run)))
             except (CrossingError, OSError, ValueError) as error:
                 errors.append(str(error))
 

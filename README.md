@@ -77,11 +77,11 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 
 The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
-The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg (0.33 deg before the phase shifter's couplings and the knobs, whose devices change each seed's draws). The imbalance sigma is 0.041 dB. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
+The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg, against 0.33 deg before the phase shifter's couplings and bleed and the knobs. The imbalance sigma rose from 0.031 to 0.041 dB over the same change. Which devices moved them was not traced. The bleed's PMOS sources, which carry a third of each output's current from twelve units of 1.7 um2, are the first suspect, and the added devices also change each seed's draws elsewhere. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
 
 The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset five transients and the DC sweep, knob_trim nine transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 5,569 s of wall time on 8 cores, on a machine that was running the recorded make targets at the same time: 4,194 s for the 39 rows of `signoff run signoff/doubler.toml` and 1,019 s for its five planted faults, of which the two model faults rerun the model and its knob measurement at every corner. That is three times the 30-minute aim (signoff/pending), mostly from the doubled transient and the 26-minute wake-up.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset about 460 s (five transients and the DC sweep, counted from the figures before it, not timed as a whole), knob_trim about 590 s a seed and knob_mismatch about 78 minutes a corner (9 and 72 transients, counted the same way), `make headroom-crossings` 5.4 minutes, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 5,569 s of wall time on 8 cores, on a machine that was running the recorded make targets at the same time: 4,194 s for the 39 rows of `signoff run signoff/doubler.toml` and 1,019 s for its five planted faults, of which the two model faults rerun the model and its knob measurement at every corner. That is three times the 30-minute aim (signoff/pending), mostly from the doubled transient and the 26-minute wake-up.
 
 ### Model, logic and flow
 
