@@ -13,10 +13,10 @@
 * MULTIPLIER PORT
 * P and N gates returned through 45k to RP and RN, which a knob joins to the port's bias line,
 * coupled to the adder output that drives them
-.subckt port LINE DRIVE OFS0 OFS1 OFS2 OFS3 OFS4 VBK VDD VSS gate=0.27p
+.subckt port LINE DRIVE OFS0 OFS1 OFS2 OFS3 OFS4 VBK VSW VSS gate=0.27p
 XRP gp rp VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
 XRN gn rn VSS sky130_fd_pr__res_high_po w=0.35 l=47.5
-XK OFS0 OFS1 OFS2 OFS3 OFS4 rp rn LINE VBK VDD VSS offset_dac
+XK OFS0 OFS1 OFS2 OFS3 OFS4 rp rn LINE VBK VSW VSS offset_dac
 XCP gp DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCN gn DRIVE sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 CGP gp VSS {gate}
@@ -70,14 +70,14 @@ CVBCM vbcm 0 1.59p
 
 * VB_LOWER
 * lower pair gate 25 um2 with 120 fF of wire
-XLOWI vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.27p
-XLOWQ vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.27p
+XLOWI vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vb_lower 0 port gate=0.27p
+XLOWQ vb_lower adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vb_lower 0 port gate=0.27p
 CWLOW vb_lower 0 81f
 
 * VB_UPPER
 * two quad gates 50 um2 with 130 fF of wire
-XUPI vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.42p
-XUPQ vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vdd 0 port gate=0.42p
+XUPI vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vb_lower 0 port gate=0.42p
+XUPQ vb_upper adder ofs0 ofs1 ofs2 ofs3 ofs4 vbk vb_lower 0 port gate=0.42p
 CWUP vb_upper 0 60f
 
 * VCM
@@ -123,11 +123,16 @@ wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbk vbs idd
 
 * LINE MOVEMENT
 * port lines at codes 0, 16 and 31 against the same lines with the knobs off
+* The knob feed resistor from VB_LOWER is part of the knob line, so it is opened as well.
+let feed_r = @r.xb.xrkf.rbody[resistance]
+set feed_r = $&feed_r
 alter rkoff = 1
+alter @r.xb.xrkf.rbody[resistance] = 1e15
 op
 let lower_off = v(vb_lower)
 let upper_off = v(vb_upper)
 alter rkoff = 1e12
+alter @r.xb.xrkf.rbody[resistance] = $feed_r
 set keep = $curplot
 let move = 0
 foreach c 0 16 31

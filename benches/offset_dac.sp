@@ -41,10 +41,10 @@ RO4 o4s ofs4 1k
 
 * BIAS WITH KNOBS
 XB iref pd vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vbs vdd 0 bias
-XKIL ofs0 ofs1 ofs2 ofs3 ofs4 ilp iln vb_lower vbk vdd 0 offset_dac
-XKQL ofs0 ofs1 ofs2 ofs3 ofs4 qlp qln vb_lower vbk vdd 0 offset_dac
-XKIU ofs0 ofs1 ofs2 ofs3 ofs4 iup iun vb_upper vbk vdd 0 offset_dac
-XKQU ofs0 ofs1 ofs2 ofs3 ofs4 qup qun vb_upper vbk vdd 0 offset_dac
+XKIL ofs0 ofs1 ofs2 ofs3 ofs4 ilp iln vb_lower vbk vb_lower 0 offset_dac
+XKQL ofs0 ofs1 ofs2 ofs3 ofs4 qlp qln vb_lower vbk vb_lower 0 offset_dac
+XKIU ofs0 ofs1 ofs2 ofs3 ofs4 iup iun vb_upper vbk vb_lower 0 offset_dac
+XKQU ofs0 ofs1 ofs2 ofs3 ofs4 qup qun vb_upper vbk vb_lower 0 offset_dac
 XPIL ilp iln adder 0 port gate=0.27p
 XPQL qlp qln adder 0 port gate=0.27p
 XPIU iup iun adder 0 port gate=0.42p
@@ -92,10 +92,15 @@ end
 * PORT LINES
 * movement over every code against the same lines with the knobs off
 set sweep = $curplot
+* The knob feed resistor from VB_LOWER is part of the knob line, so it is opened as well.
+let feed_r = @r.xb.xrkf.rbody[resistance]
+set feed_r = $&feed_r
 alter rkoff = 1
+alter @r.xb.xrkf.rbody[resistance] = 1e15
 op
 set off = $curplot
 alter rkoff = 1e12
+alter @r.xb.xrkf.rbody[resistance] = $feed_r
 setplot $sweep
 let move = max(abs(v(vb_lower) - {$off}.v(vb_lower)), abs(v(vb_upper) - {$off}.v(vb_upper)))
 let line_move_mv = vecmax(move)*1e3

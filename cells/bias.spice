@@ -107,12 +107,17 @@ XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5 mult=2 m=2
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * VBK
-* knob unit line, a diode at the offset_dac unit's density fed from the PMOS distribution
+* knob unit line, a diode at the offset_dac unit's density fed from the PMOS distribution and from
+* VB_LOWER through poly. The poly share falls as R_S rises and the PMOS share rises with the devices,
+* so the knob step u R_S holds within 3 % over the corners, where R_S alone moves 20 %.
 XMPKF VBK npd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 394k, about 27 % of the feed at tt
+XRKF VB_LOWER VBK VSS sky130_fd_pr__res_high_po w=0.35 l=395
 XMKD VBK VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64
-* Each port line feeds two knobs of 32 units through R_S. A reference of 32 units on VBK gives the
-* line twice its current back through a PMOS mirror, so the line sits where it sits with the knobs off.
-XMKTL ktl VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+* Each port line feeds two knobs of 32 units through R_S. A reference on VBK gives the line twice
+* its current back through a PMOS mirror, so the line sits where it sits with the knobs off. The
+* VB_LOWER reference has 40 units, because that line also feeds XRKF.
+XMKTL ktl VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
 XMPTLD ktl ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPTL VB_LOWER ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 XMKTU ktu VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32

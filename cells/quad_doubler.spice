@@ -12,10 +12,10 @@ XDAC CODE0 CODE1 CODE2 CODE3 CODE4 TIP TIN TQP TQN VBN VBCN VDD VSS trim_dac
 
 * FEEDTHROUGH KNOBS
 * one on each multiplier port, between its two gate returns and the port's line
-XKIL ILO0 ILO1 ILO2 ILO3 ILO4 RILP RILN VB_LOWER VBK VDD VSS offset_dac
-XKIU IUP0 IUP1 IUP2 IUP3 IUP4 RIUP RIUN VB_UPPER VBK VDD VSS offset_dac
-XKQL QLO0 QLO1 QLO2 QLO3 QLO4 RQLP RQLN VB_LOWER VBK VDD VSS offset_dac
-XKQU QUP0 QUP1 QUP2 QUP3 QUP4 RQUP RQUN VB_UPPER VBK VDD VSS offset_dac
+XKIL ILO0 ILO1 ILO2 ILO3 ILO4 RILP RILN VB_LOWER VBK VB_LOWER VSS offset_dac
+XKIU IUP0 IUP1 IUP2 IUP3 IUP4 RIUP RIUN VB_UPPER VBK VB_LOWER VSS offset_dac
+XKQL QLO0 QLO1 QLO2 QLO3 QLO4 RQLP RQLN VB_LOWER VBK VB_LOWER VSS offset_dac
+XKQU QUP0 QUP1 QUP2 QUP3 QUP4 RQUP RQUN VB_UPPER VBK VB_LOWER VSS offset_dac
 
 * WIRE ESTIMATES
 * multiplier outputs cross to the phase shifter, bias lines span the macro

@@ -81,6 +81,13 @@ Knob steps 9 % apart at ss_cold
 Reach of 3.63 mV at ff, 1.62 V and 85 C
    With R_S at 2.08 kOhm the knob reached 3.80 mV over 15 steps at ff_hot, but the unit current falls with the supply, and at ff, 1.62 V and 85 C the reach was 3.63 mV against the 3.7 mV the plan asks at the corner with the smallest step. R_S is now 2.15 kOhm (W 0.69 um, L 3.45 um). The reach is 3.76 mV there and 3.93 mV at ff_hot, and the largest step is 0.281 mV at ss_cold and 0.301 mV at ss, 1.98 V, -20 C.
 
+Knob reach short of 4 sigma over supply and corners
+   The knob step is u R_S, with u a fixed share of IREF. R_S follows the poly over the corners, 20 % from ss_cold to ff_hot, and u followed the supply, by 3.4 % through the feed's L 1 mirror and by 2.4 % more through the unit drains, which hung below switch gates at VDD. The steps ran from 0.249 mV at ff, 1.62 V, 85 C to 0.299 mV at ss, 1.98 V, -20 C, 1.20 times apart (offset_dac bench). Fifteen steps must cover 4 sigma of the widest axis's offset spread (3.93 mV from eight seeds at ff_hot), and half the largest step must leave the f term under -45 dBc, which leaves room for about 1.11, so no R_S meets both. The whole-circuit reach at ff_hot was 3.90 mV. Attempts:
+
+   - The feed as a copy of the reference stack on VBCR at a fifth of its width, turned round through L 4 PMOS. The feed then no longer moved with the corners, so the step took R_S's whole 20 %. At W 0.8 um the copy's narrow-width shift happened to reverse it (0.216 mV at ss_cold, 0.248 mV at ff_hot, at 1.62 V) with 2.7 % still from the supply, and at W 4 um, L 5 um it gave 5.7 uA in place of 4 uA and 5.6 % from the supply at ss. Not kept.
+   - The bit drivers on VB_LOWER in place of VDD. The switch gates then sit at a fixed level, the unit drains stay at 0.43 to 0.61 V whatever the supply, and the supply's share of the step fell from 5.9 to 3.7 % at tt. Kept.
+   - A share of the feed through 394 kOhm of the same poly from VB_LOWER. That share falls at high R as R_S rises, while the PMOS share rises slightly at ss, so the step moves under 3 % over the three corners at one supply. The VB_LOWER top-up reference went from 32 to 40 units to give that current back, and the lines move at most 1.9 mV (bias bench). With R_S at 1.64 kOhm (W 0.69 um, L 2.36 um) the steps lie between 0.266 and 0.286 mV at both supplies and the three corners (offset_dac bench). On the whole circuit the reach is 3.98 mV at ff, 1.62 V, 85 C (knob_dc) and the half-step residual -45.7 dBc at ss, 1.98 V, -20 C, the largest step (offset bench). Kept.
+
 Knob bench at 35 s a run
    The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.
 
