@@ -158,19 +158,18 @@ The additive noise floor is an estimate, because ngspice has no periodic noise a
 
 ### Feedthrough knobs
 
-Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset between its P and N gates. The multiplier's 45 kOhm gate returns end on pins of the core (RILP to RQUN), and in each knob two resistors R_S of 2.15 kOhm join them to the port's line. A signed 5-bit NMOS current DAC on its own line, VBK, sinks each bit's units from RN when the bit is high and from RP when it is low, and one extra unit always sinks from RP. V(RP) - V(RN) is then (2 code - 32) u R_S, zero at code 16, and the knob draws 32 units at every code. The bias makes VBK with a diode of 64 units fed about 4 uA from its PMOS distribution, so u follows IREF. Each port line feeds two knobs, and the bias gives the 64 units back through a reference of 32 units on VBK and a PMOS mirror of twice its current, so the lines stay where they sit with the knobs off. PD pulls VBK to VSS and stops its feed, which stops the units and both top-ups.
+Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset between its P and N gates. The multiplier's 45 kOhm gate returns end on pins of the core (RILP to RQUN), and in each knob two resistors R_S of 1.64 kOhm join them to the port's line. A signed 5-bit NMOS current DAC on its own line, VBK, sinks each bit's units from RN when the bit is high and from RP when it is low, and one extra unit always sinks from RP. V(RP) - V(RN) is then (2 code - 32) u R_S, zero at code 16, and the knob draws 32 units at every code. The bit drivers run from VB_LOWER rather than VDD, so the switch gates, and with them the unit drains, sit at a level that does not follow the supply. The bias makes VBK with a diode of 64 units fed about 3.9 uA from its PMOS distribution and about 1.5 uA through 394 kOhm of poly from VB_LOWER. The PMOS share follows IREF and the devices, and the poly share falls as R_S rises, so the step u R_S holds within 3 % over the corners, where R_S alone moves 20 %. Each port line feeds two knobs, and the bias gives their units back through references on VBK and PMOS mirrors of twice their current (40 units for VB_LOWER, which also feeds the poly, and 32 for VB_UPPER), so the lines stay where they sit with the knobs off. PD pulls VBK and both port lines to VSS and stops the PMOS feed, which stops the units, the poly share and both top-ups.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Unit u (nA), step / 2 R_S | 64 | 59 | 68 | offset_dac |
-| Step (mV), smallest to largest of the 31 | 0.274 to 0.275 | 0.279 to 0.279 | 0.260 to 0.262 | offset_dac |
-| Offset at code 0 / 31 (mV) | -4.39 / +4.12 | -4.47 / +4.19 | -4.16 / +3.90 | offset_dac |
-| Largest port-line movement over codes 0 to 31, against the knobs off (mV) | 1.78 | 1.86 | 1.60 | offset_dac, bias |
-| Lowest unit drain (V) | 1.05 | 0.83 | 1.19 | offset_dac |
-| Supply current of the knobs, VBK and top-ups (uA) | 15.7 | 14.5 | 16.9 | offset_dac |
-| Current of every knob branch with PD high (nA) | 0.25 | 0.18 | 0.84 | offset_dac |
+| Step (mV), smallest to largest of the 31 | 0.2765 to 0.2765 | 0.2732 to 0.2733 | 0.2758 to 0.2759 | offset_dac |
+| Offset at code 0 / 31 (mV) | -4.42 / +4.15 | -4.37 / +4.10 | -4.41 / +4.14 | offset_dac |
+| Largest port-line movement over codes 0 to 31, against the knobs off (mV) | 1.15 | 1.11 | 1.92 | offset_dac, bias |
+| Lowest unit drain (V) | 0.50 | 0.43 | 0.59 | offset_dac |
+| Supply current of the PMOS feed and top-ups (uA) | 22.3 | 19.9 | 24.9 | offset_dac |
+| Current of every knob branch with PD high (nA) | 0.28 | 0.20 | 0.94 | offset_dac |
 
-These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics, 13.5 s of CPU a corner). The step moves with R_S, 1.23 times from ss_cold to ff_hot, but u rises by 15 % over the same span because the 1 um VBK feed mirrors the distribution's 8 um diode at a ratio that follows the process and the supply. The smallest reach is at ff, 1.62 V and 85 C, 3.76 mV over 15 steps, and the largest step at ss, 1.98 V and -20 C, 0.301 mV (offset_dac bench with `--at`, on the cell before its units were merged into one device a bit, which leaves the nominal figures unchanged). On the whole circuit the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, 3.05 to 3.07 % of the 2f term per mV for a lower port and 3.64 to 3.72 % for an upper port, and the two axes of a multiplier lie 86.5 to 88.0 deg apart over the three corners (offset bench in CI).
+These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics). With `--at vdd=1.62,1.98` the same bench gives steps from 0.266 mV at ff, 1.62 V, 85 C to 0.286 mV at ss, 1.98 V, -20 C, 1.08 times apart, against 1.20 times with the drivers on VDD and the feed from the PMOS alone (doc/failures.rst). Fifteen steps then reach 3.98 mV on the whole circuit at ff, 1.62 V, 85 C (`signoff sim signoff/doubler.toml knob_dc --corner ff_hot --at vdd=1.62`), and half the largest step leaves -45.7 dBc at ss, 1.98 V, -20 C (`signoff sim signoff/doubler.toml offset --corner ss_cold --at vdd=1.98`). On the whole circuit at the three corners the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, and the two axes of a multiplier lie 87.3 to 87.5 deg apart at ss, 1.98 V, -20 C.
 
 The knob_trim bench trims the four knobs on the whole circuit with the core extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot:
 
