@@ -286,3 +286,40 @@ def step_settling(t, vi, vq, f0, events, cycles, phase_band_deg, amplitude_band_
             raise MeasureError(f"event {k + 1} at {float(event):.6g} s: {error}") from None
     worst = max(range(len(results)), key=lambda k: results[k]["settle_s"])
     return results, worst
+
+
+# DC LEVEL STEPS
+
+
+def level_settling(t, v, edges, stops, band, tail):
+    """Settling of a DC level after each of a series of steps.
+
+    t, v: the record. edges: time of each step. stops: the end of each step's
+    interval. band: the allowed distance from the settled value. tail: the
+    span before each stop whose mean gives the settled value, which must itself
+    lie within a tenth of the band of every sample in it.
+
+    Returns a list of (settled value, time from the edge to the last sample
+    outside the band) for each step.
+    """
+    t = _vector(t, "time")
+    v = _vector(v, "value")
+    if t.size != v.size or not np.all(np.isfinite(v)):
+        raise MeasureError("time and value must be finite and of one length")
+    if not band > 0.0 or not tail > 0.0:
+        raise MeasureError("band and tail must be positive")
+    results = []
+    for edge, stop in zip(edges, stops):
+        if not t[0] <= edge < stop - tail or stop > t[-1] * (1 + 1e-9):
+            raise MeasureError(f"step at {edge:g} s to {stop:g} s does not fit the record")
+        quiet = (t >= stop - tail) & (t <= stop)
+        if np.count_nonzero(quiet) < 2:
+            raise MeasureError(f"too few samples to settle the step at {edge:g} s")
+        settled = float(np.mean(v[quiet]))
+        if np.max(np.abs(v[quiet] - settled)) > 0.1 * band:
+            raise MeasureError(f"the level after the step at {edge:g} s is still moving at {stop:g} s")
+        inside = (t > edge) & (t <= stop)
+        outside = np.nonzero(inside & (np.abs(v - settled) > band))[0]
+        settle = (t[outside[-1]] - edge) if outside.size else 0.0
+        results.append((settled, float(settle)))
+    return results

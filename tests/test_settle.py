@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.settle import remaining_drift, settling, step_settling
+from measure.settle import level_settling, remaining_drift, settling, step_settling
 from measure.sinefit import MeasureError, read_wrdata
 
 FIN = 201.75e6          # input frequency, Hz
@@ -274,3 +274,41 @@ def test_step_settling_judges_each_step_before_the_next():
         step_settling(t, vi, vq, FIN, events[::-1], CYCLES, 0.05)
     with pytest.raises(MeasureError, match="outside the record"):
         step_settling(t, vi, vq, FIN, [EVENT, t[-1] + PERIOD], CYCLES, 0.05)
+
+
+# DC LEVEL STEPS
+
+
+def _exponential_steps():
+    t = np.linspace(0.0, 3e-6, 30001)
+    tau = 100e-9
+    v = np.zeros_like(t)
+    v = np.where(t > 1e-6, 8.0 * (1.0 - np.exp(-(t - 1e-6) / tau)), v)
+    v = np.where(t > 2e-6, 8.0 - 4.0 * (1.0 - np.exp(-(t - 2e-6) / tau)), v)
+    return t, v, tau
+
+
+def test_level_settling_known_exponentials():
+    t, v, tau = _exponential_steps()
+    results = level_settling(t, v, [1e-6, 2e-6], [2e-6, 3e-6], 0.03, 100e-9)
+    (first_level, first_settle), (second_level, second_settle) = results
+    assert first_level == pytest.approx(8.0, abs=1e-3)
+    assert second_level == pytest.approx(4.0, abs=1e-3)
+    assert first_settle == pytest.approx(tau * math.log(8.0 / 0.03), rel=0.01)
+    assert second_settle == pytest.approx(tau * math.log(4.0 / 0.03), rel=0.01)
+
+
+def test_level_settling_refuses_a_moving_level():
+    t, v, tau = _exponential_steps()
+    with pytest.raises(MeasureError):
+        level_settling(t, v, [1e-6], [1.2e-6], 0.03, 100e-9)
+
+
+def test_level_settling_refuses_bad_input():
+    t, v, _ = _exponential_steps()
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        level_settling(t, v, [1e-6], [2e-6], 0.03, 100e-9)
+    with pytest.raises(MeasureError):
+        level_settling(t[:-1], v[1:] * 0, [4e-6], [5e-6], 0.03, 100e-9)

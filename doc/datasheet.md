@@ -170,7 +170,7 @@ One sweep trims the input feedthrough first and the phase last. Each knob moves 
 
 1. Power the part, apply 20 uA to IREF and drive INP and INN with 200 mVp at the channel's VCO frequency. Release rst_n on a clock edge, which leaves the phase code and the knobs at 16.
 2. Raise sweep for one clock. trim_control sets every knob to 16 and the phase code to 16, puts code 0 on ILO and raises request with measure at 1.
-3. At each request, wait from the code change for the outputs to settle, 500 ns in the knob stages and 200 ns in the phase stage, then fit the I and Q outputs over whole input cycles with terms at f and 2f. Put the figure that measure selects on `reading` in 1/256 dB, all ones for 256 dB and above, and raise valid.
+3. At each request, wait from the code change for the outputs to settle, 1 us in the knob stages and 200 ns in the phase stage, then fit the I and Q outputs over whole input cycles with terms at f and 2f. Put the figure that measure selects on `reading` in 1/256 dB, all ones for 256 dB and above, and raise valid.
    - measure 1 or 2: the rejection of f against 2f on the I or Q output, 20 log10(A_2f / A_f).
    - measure 0: take g as A_I/A_Q and the phase error t as phi_I - phi_Q - 90 deg, wrapped into (-180, 180]. The sideband rejection is 10 log10((1 + 2g cos t + g^2) / (1 - 2g cos t + g^2)).
 4. Hold valid until request falls, then drop it. trim_control takes one reading per request. It raises request for the next code only once valid is low, so a reading held for several clocks is never counted twice. measure and every code stay fixed from request rising until valid falls.
@@ -185,7 +185,7 @@ Handshake timing, in 20 ns clocks:
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. A knob code reaches the port's gates through the 45 kOhm return and its 2 pF coupling, a time constant of about 90 ns, so the knob stages wait 500 ns, which leaves under 1 % of the step. That figure is an estimate from the network, and no knob code step has been simulated.
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. A knob code reaches the port's gates through the 45 kOhm return and its 2 pF coupling. The knob_step bench (bias, knobs and port networks) puts the offset within a tenth of a step of its final value 796 ns after the full-scale step at ss_cold and 700 ns at tt, so the knob stages wait 1 us (row knob_settle).
 
 ## Not done
 
