@@ -125,7 +125,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 23
      - Under mismatch the input feedthrough reaches -26.5 dBc on average and -20.1 dBc at worst over 50 seeds on the extracted core, a Rayleigh spread that leaves about 1 % of parts under the function's 20 dB of 2f purity.
      - function yield and the stretch row in silicon
-     - An offset knob on each of the four multiplier ports (offset_dac), trimmed in production before the phase. The multiplier's gate returns end on pins of the core, and each knob puts a signed current through two R_S of 2.15 kOhm to the port's line.
+     - An offset knob on each of the four multiplier ports (offset_dac), trimmed in production before the phase. The multiplier's gate returns end on pins of the core, and each knob puts a signed current through two R_S of 1.64 kOhm to the port's line.
      - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, -44.5 to -47.8 dBc from -26.4 to -28.5 dBc); ``make feedthrough-mismatch`` (eight seeds at three corners, every seed below -40 dBc at tt, ss_cold and ff_hot, the worst -44.5 dBc).
    * - 24
      - The cascode line VBC was a diode plus 20 uA across poly and moved against the bottom devices' V_dsat, so the DAC cascodes kept 61 mV and the phase shifter tails 54 to 63 mV over V_dsat.
@@ -160,8 +160,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 30
      - With code 16 at zero a 5-bit knob of fixed step cannot hold both its reach at ff_hot and its step at ss_cold.
      - the knob trim misses at one end of the corners
-     - Units from IREF, so the step moves only with R_S and the unit's mirror ratio (0.260 to 0.279 mV over the three corners). Five bits reach 3.90 mV at ff_hot, and half the largest step leaves -45.7 to -46.4 dBc.
-     - rows knob_reach, knob_dc_monotonic and knob_zero (knob_dc bench) and knob_halfstep (offset bench) at every corner; model row knob_monotonic.
+     - Units on VBK, fed partly from IREF through the PMOS distribution and partly through poly from VB_LOWER, so the step u R_S holds within 3 % over the corners and, with the bit drivers on VB_LOWER, within 8 % over both supplies too (0.266 to 0.286 mV, offset_dac bench). Five bits reach 3.98 mV at ff, 1.62 V, 85 C, and half the largest step leaves -45.7 dBc at ss, 1.98 V, -20 C.
+     - rows knob_reach, knob_dc_monotonic and knob_zero (knob_dc bench) and knob_halfstep (offset bench) at every corner; the same benches with ``--at vdd=1.62`` at ff_hot and ``--at vdd=1.98`` at ss_cold; model row knob_monotonic.
    * - 31
      - The new benches would take CI to 35 to 55 minutes if every case ran there.
      - CI over its time limit
@@ -170,7 +170,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 32
      - The bias bench put no load on VB_LOWER, VB_UPPER or VCM, so a knob DAC's current through its return resistors could move a line unseen.
      - multiplier headroom lost at ss_cold
-     - The bias bench carries the port networks with their knob DACs and the filter's four output returns on VCM. Each line's knob total is given back by a PMOS top-up mirrored from 32 units on VBK, so the lines move by at most 1.86 mV over codes 0 to 31 against the knobs off.
+     - The bias bench carries the port networks with their knob DACs and the filter's four output returns on VCM. Each line's knob total is given back by a PMOS top-up mirrored from units on VBK (40 for VB_LOWER, which also feeds VBK through poly, and 32 for VB_UPPER), so the lines move by at most 1.92 mV over codes 0 to 31 against the knobs off.
      - bias bench line_move_mv and settle_us at three corners; offset_dac bench.
    * - 33
      - The stack margins held only at the corners where the replica lines were tuned. At 1.62 V and 85 C the tail stack kept 18.8 to 58 mV and the DAC stack 44 to 66 mV, because the stacks' room was the multiplier's output common mode less the pairs' V_GS, which falls with heat.
@@ -195,7 +195,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 37
      - Knob units of 10 nA on VBN would add about 25 pF to VBN and slow the wake-up, and their total would move the port lines.
      - wake-up and multiplier headroom
-     - Units of about 62 nA on VBK, a line of their own fed about 4 uA from IREF and pulled to VSS with PD. R_S is 2.15 kOhm, and each line's knob total is given back by a matched top-up.
+     - Units of about 84 nA on VBK, a line of their own fed about 3.9 uA from IREF and about 1.5 uA through poly from VB_LOWER, pulled to VSS with PD. R_S is 1.64 kOhm, and each line's knob total is given back by a matched top-up.
      - rows wake_up (1.16 at ss_cold) and pd_current; bias bench line_move_mv.
    * - 38
      - A one-device phase shifter tail held to 1 % would need L of 4 to 5 um and 20 to 30 pF on VBM.
