@@ -12,7 +12,6 @@
 .include cells/quad_doubler.spice
 
 .param vdd=1.8
-.param code=16
 
 * SUPPLY, REFERENCE AND INPUT AT REST
 VDD vdd 0 {vdd}
@@ -35,23 +34,24 @@ RC3 c3s code3 1k
 RC4 c4s code4 1k
 
 * KNOB CODES
-* all four knobs take the same code
-.subckt knob_pins B0 B1 B2 B3 B4 code=16 supply=1.8
-V0 s0 0 {supply*(floor(code/1)-2*floor(code/2))}
-V1 s1 0 {supply*(floor(code/2)-2*floor(code/4))}
-V2 s2 0 {supply*(floor(code/4)-2*floor(code/8))}
-V3 s3 0 {supply*(floor(code/8)-2*floor(code/16))}
-V4 s4 0 {supply*(floor(code/16)-2*floor(code/32))}
+* all four knobs take the code set by the level of VKNOB, each pin behind 1k
+VKNOB knob 0 16
+.subckt knob_pins KNOB B0 B1 B2 B3 B4 supply=1.8
+B0 s0 0 V = {supply}*(floor((v(knob)+0.5)/1) - 2*floor((v(knob)+0.5)/2))
+B1 s1 0 V = {supply}*(floor((v(knob)+0.5)/2) - 2*floor((v(knob)+0.5)/4))
+B2 s2 0 V = {supply}*(floor((v(knob)+0.5)/4) - 2*floor((v(knob)+0.5)/8))
+B3 s3 0 V = {supply}*(floor((v(knob)+0.5)/8) - 2*floor((v(knob)+0.5)/16))
+B4 s4 0 V = {supply}*(floor((v(knob)+0.5)/16) - 2*floor((v(knob)+0.5)/32))
 R0 s0 B0 1k
 R1 s1 B1 1k
 R2 s2 B2 1k
 R3 s3 B3 1k
 R4 s4 B4 1k
 .ends knob_pins
-XKIL ilo0 ilo1 ilo2 ilo3 ilo4 knob_pins code={code} supply={vdd}
-XKIU iup0 iup1 iup2 iup3 iup4 knob_pins code={code} supply={vdd}
-XKQL qlo0 qlo1 qlo2 qlo3 qlo4 knob_pins code={code} supply={vdd}
-XKQU qup0 qup1 qup2 qup3 qup4 knob_pins code={code} supply={vdd}
+XKIL knob ilo0 ilo1 ilo2 ilo3 ilo4 knob_pins supply={vdd}
+XKIU knob iup0 iup1 iup2 iup3 iup4 knob_pins supply={vdd}
+XKQL knob qlo0 qlo1 qlo2 qlo3 qlo4 knob_pins supply={vdd}
+XKQU knob qup0 qup1 qup2 qup3 qup4 knob_pins supply={vdd}
 
 XDUT inp inn ioutp ioutn qoutp qoutn iref code0 code1 code2 code3 code4 0
 + ilo0 ilo1 ilo2 ilo3 ilo4 iup0 iup1 iup2 iup3 iup4 qlo0 qlo1 qlo2 qlo3 qlo4 qup0 qup1 qup2 qup3 qup4
@@ -66,30 +66,19 @@ CLQN qoutn 0 100f
 set num_threads=1
 
 * CODE SWEEP
-* each knob's offset between its P and N gate returns, kept in a plot of its own
-setplot new
-set store = $curplot
-let ilo = vector(32)
-let iup = vector(32)
-let qlo = vector(32)
-let qup = vector(32)
-let line_lower = vector(32)
-let line_upper = vector(32)
-let code = 0
-while code < 32
-  alterparam code = $&code
-  reset
-  op
-  set run = $curplot
-  setplot $store
-  let ilo[code] = 1e3*({$run}.v(xdut.rilp) - {$run}.v(xdut.riln))
-  let iup[code] = 1e3*({$run}.v(xdut.riup) - {$run}.v(xdut.riun))
-  let qlo[code] = 1e3*({$run}.v(xdut.rqlp) - {$run}.v(xdut.rqln))
-  let qup[code] = 1e3*({$run}.v(xdut.rqup) - {$run}.v(xdut.rqun))
-  let line_lower[code] = {$run}.v(xdut.vb_lower)
-  let line_upper[code] = {$run}.v(xdut.vb_upper)
-  let code = code + 1
-end
+* Under ngbehavior=hsa, as signoff runs its decks, every sweep point is solved from scratch, and
+* the direct attempt never converges on this circuit, so the sweep goes straight to gmin stepping.
+* With gentler gmin steps as well a point takes about 120 iterations instead of 340.
+option noopiter gminfactor=2
+dc vknob 0 31 1
+
+* each knob's offset between its P and N gate returns
+let ilo = 1e3*(v(xdut.rilp) - v(xdut.riln))
+let iup = 1e3*(v(xdut.riup) - v(xdut.riun))
+let qlo = 1e3*(v(xdut.rqlp) - v(xdut.rqln))
+let qup = 1e3*(v(xdut.rqup) - v(xdut.rqun))
+let line_lower = v(xdut.vb_lower)
+let line_upper = v(xdut.vb_upper)
 
 * FIGURES
 * reach is the shorter side of the worst knob, steps are over all four knobs

@@ -21,7 +21,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | contributors.py | the doubler deck with one matched device stepped by its one-sigma mismatch at a time | as doubler | imbalance and phase shift per device and per block |
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
 | headroom_crossings.py | collects the phase shifter runs of `make headroom-crossings` | | one table of both margins of every cascoded stack and the largest step, misses starred |
-| knob_dc | whole circuit at rest, input at its common mode, all four knobs swept over 32 codes, one operating point each | as doubler | each knob's offset at codes 0, 16 and 31, its bit weights, the smallest and largest step, the reach and the zero error |
+| knob_dc | whole circuit at rest, input at its common mode, all four knobs on one code, a `.dc` sweep over 32 codes through behavioural bit drivers behind 1 kOhm | as doubler | each knob's offset at codes 0, 16 and 31, its bit weights, the smallest and largest step, the reach and the zero error |
 | offset_dac | bias, four knobs and the port networks alone, one code on all four, operating points | port networks (45 kOhm and 2 pF on each return) | offsets, steps, bit weights, line movement against the knobs off, unit drains, knob current, currents with PD high |
 | offset | command: knob_dc, then the doubler deck with every knob at 16 and with the lower-port and upper-port knobs at 0 and at 31, three runs side by side | as doubler | axis of each knob (f term per mV), angle between each multiplier's axes, half-step residual, imbalance, phase and output moved by the knobs |
 | knob_trim | command: the doubler deck at knob codes 16, lower knobs at 24, upper knobs at 24, then the solved codes and their neighbours and the kept codes, three runs side by side | as doubler | feedthrough before and after trim, the worse of I and Q, kept codes, axis angles |
