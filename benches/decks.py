@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -7,6 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 UPPER_LEVELS = ("doubler_core", "quad_doubler")
 KIT_PREFIX = "sky130_fd_pr__"
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(Exception):
@@ -143,3 +145,22 @@ def run_deck(text, run, what):
     if done.returncode != 0 or re.search(r"(?im)^error", done.stdout + done.stderr):
         raise SimulationError(f"ngspice failed for {what}, see {run}/run.log")
     return done.stdout
+
+
+# PRINTED FIGURES
+
+def printed_figures(text, names, what):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"{what} printed {match.group(1)} as {match.group(2)!r}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"{what} printed no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SimulationError(f"{what} printed a value that is not finite: {found}")
+    return found

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import ROOT, SimulationError, deck_text, freeze, run_deck
+from decks import ROOT, SimulationError, deck_text, freeze, printed_figures, run_deck
 import offset
 
 sys.path.insert(0, str(ROOT))
@@ -30,7 +30,6 @@ WORKERS = 4
 # The core bench's 1 kOhm sources lose about a fifth to the extracted core's input capacitance,
 # so they are raised to carry the core's pins over the levels that 100 to 400 mVp give.
 CORE_SOURCE_GAIN = 1.3
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 # knob of each multiplier port, and the output whose f term it moves
 KNOBS = {"ilo": "i", "iup": "i", "qlo": "q", "qup": "q"}
@@ -40,23 +39,6 @@ KNOB_NAMES = ["f0_i_re", "f0_i_im", "f0_q_re", "f0_q_im"] + [
 
 
 # BLOCK BENCHES
-
-def printed_figures(text, names, what):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"{what} printed {match.group(1)} as {match.group(2)!r}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"{what} printed no {', '.join(missing)}")
-    if not all(np.isfinite(list(found.values()))):
-        raise SimulationError(f"{what} printed a value that is not finite: {found}")
-    return found
-
 
 def filter_run(header, netlist, folder, source):
     text = deck_text(FILTER, "filter with the core as load", {"ain_mvp": DRIVE_MVP}, header, netlist, source=source)

@@ -2,13 +2,12 @@ import cmath
 import concurrent.futures
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from decks import ROOT, SimulationError, deck_text, freeze, run_deck
+from decks import ROOT, SimulationError, deck_text, freeze, printed_figures, run_deck
 from knob_trim import KNOBS, SIDES, TEMPLATE, ZERO, simulate
 
 sys.path.insert(0, str(ROOT))
@@ -19,7 +18,6 @@ from measure.sinefit import MeasureError
 DC_DECK = ROOT / "benches" / "knob_dc.sp"
 WORKERS = 3
 ENDS = (0, 31)
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 DC_NAMES = ["knob_reach_mv", "knob_step_max_mv", "knob_step_min_mv", "knob_zero_error_mv"] + [
     f"{knob}_{name}_mv" for knob in KNOBS for name in ("code0", "code16", "code31", "zero")
     + tuple(f"bit{bit}" for bit in range(5))]
@@ -27,24 +25,8 @@ DC_NAMES = ["knob_reach_mv", "knob_step_max_mv", "knob_step_min_mv", "knob_zero_
 
 def dc_offsets(header, netlist, folder, source):
     text = deck_text(DC_DECK, "knob offsets at rest", {}, header, netlist, source=source)
-    return dc_figures(run_deck(text, Path(folder) / "dc", "the knob DC sweep"))
-
-
-def dc_figures(printed):
-    found = {}
-    for line in printed.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in DC_NAMES:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SimulationError(f"the knob DC sweep printed {line.strip()!r}") from None
-    missing = [name for name in DC_NAMES if name not in found]
-    if missing:
-        raise SimulationError(f"the knob DC sweep printed no {', '.join(missing)}")
-    if not all(math.isfinite(value) for value in found.values()):
-        raise SimulationError(f"the knob DC sweep printed a value that is not finite: {found}")
-    return found
+    return printed_figures(run_deck(text, Path(folder) / "dc", "the knob DC sweep"), DC_NAMES,
+                           "the knob DC sweep")
 
 
 def knob_runs(header, netlist, folder, pool, source):

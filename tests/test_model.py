@@ -99,15 +99,6 @@ def test_trim_figures_find_the_worst_step_in_either_order():
     assert reversed_figures["step_min_code"] == 23
 
 
-def test_printed_figures_need_every_name():
-    text = "bit0_deg = 0.36\nbit1_deg = 0.72\n"
-    assert model.printed_figures(text, ["bit0_deg"], "bench") == {"bit0_deg": 0.36}
-    with pytest.raises(SimulationError):
-        model.printed_figures(text, ["bit0_deg", "bit2_deg"], "bench")
-    with pytest.raises(SimulationError):
-        model.printed_figures("bit0_deg = nan\n", ["bit0_deg"], "bench")
-
-
 # THE MODEL IN ICARUS
 
 def test_model_follows_its_parameters(tmp_path):

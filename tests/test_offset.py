@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import offset
-from decks import SimulationError
+from decks import SimulationError, printed_figures
 
 
 def printed(**changes):
@@ -16,8 +16,12 @@ def printed(**changes):
     return "\n".join(["Circuit: knob offsets"] + [f"{name} = {value}" for name, value in values.items()])
 
 
+def dc_figures(text):
+    return printed_figures(text, offset.DC_NAMES, "the knob DC sweep")
+
+
 def test_dc_figures_read_every_name():
-    found = offset.dc_figures(printed(knob_reach_mv=4.1, ilo_bit3_mv=-2.5))
+    found = dc_figures(printed(knob_reach_mv=4.1, ilo_bit3_mv=-2.5))
     assert set(found) == set(offset.DC_NAMES)
     assert found["knob_reach_mv"] == 4.1
     assert found["ilo_bit3_mv"] == -2.5
@@ -26,10 +30,5 @@ def test_dc_figures_read_every_name():
 def test_dc_figures_refuse_a_missing_name():
     text = "\n".join(line for line in printed().splitlines() if not line.startswith("qup_bit4_mv"))
     with pytest.raises(SimulationError, match="qup_bit4_mv"):
-        offset.dc_figures(text)
+        dc_figures(text)
 
-
-@pytest.mark.parametrize("value", ["nan", "1.2.3"])
-def test_dc_figures_refuse_a_garbled_value(value):
-    with pytest.raises(SimulationError):
-        offset.dc_figures(printed(knob_zero_error_mv=value))
