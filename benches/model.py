@@ -20,7 +20,8 @@ FILTER = ROOT / "benches" / "filter.sp"
 SHIFTER = ROOT / "benches" / "phase_shifter.sp"
 CORE = ROOT / "benches" / "core.sp"
 MODEL_SOURCES = [ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "model_sweep.sv"]
-TRIM_SOURCES = [ROOT / "rtl" / "trim_control.sv", ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "model_trim.sv"]
+TRIM_SOURCES = [ROOT / "rtl" / "trim_control.sv", ROOT / "model" / "quad_doubler.sv", ROOT / "verif" / "trim_tester.sv",
+                ROOT / "verif" / "model_trim.sv"]
 CORE_DRIVES_MVP = (100, 200, 400)
 MODEL_DRIVES_MVP = (100.0, 200.0, 400.0)
 DRIVE_MVP = 200.0

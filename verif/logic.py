@@ -9,6 +9,7 @@ ROOT = Path.cwd()
 OUT = Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
 RTL = "rtl/trim_control.sv"
 MODEL = "model/quad_doubler.sv"
+TESTER = "verif/trim_tester.sv"
 CASES = ["tests/cases/model_nominal.txt", "tests/cases/model_uneven.txt"]
 KNOB_CASES = ["tests/cases/knob_worst.txt", "tests/cases/knob_small.txt", "tests/cases/knob_coarse.txt"]
 
@@ -56,7 +57,7 @@ def main():
             raise LogicError(f"{tool} is not on the PATH")
     OUT.mkdir(parents=True, exist_ok=True)
 
-    bench = compile_bench("trim_control_tb", [RTL, MODEL, "verif/trim_control_tb.sv"])
+    bench = compile_bench("trim_control_tb", [RTL, MODEL, TESTER, "verif/trim_control_tb.sv"])
     reset = compile_bench("trim_control_reset_tb", [RTL, "verif/trim_control_reset_tb.sv"])
 
     for case in CASES + KNOB_CASES:

@@ -3,8 +3,7 @@
 
 module model_trim;
 
-  localparam real PI = 3.14159265358979;
-  localparam logic [1:0] REJECTION_I = 2'd1, REJECTION_Q = 2'd2;
+  import trim_tester::*;
 
   logic        rst_n = 0;
   logic        clk = 0, load = 0, sweep = 0, valid = 0;
@@ -29,13 +28,6 @@ module model_trim;
     .f_i_re(f_i_re), .f_i_im(f_i_im), .f_q_re(f_q_re), .f_q_im(f_q_im),
     .feedthrough_i_dbc(feedthrough_i), .feedthrough_q_dbc(feedthrough_q)
   );
-
-  // readings in 1/256 dB, all ones at 256 dB and above
-  function automatic logic [15:0] in_steps(input real decibels);
-    if (!(decibels > 0.0)) return 16'd0;
-    if (decibels * 256.0 >= 65535.0) return 16'hFFFF;
-    return 16'($rtoi(decibels * 256.0 + 0.5));
-  endfunction
 
   // TESTER
   always @(posedge clk) begin

@@ -2,11 +2,11 @@
 
 module trim_control_tb;
 
+  import trim_tester::*;
+
   // The parameter files given by +model_parameters and +knob_parameters are test inputs of this
   // bench, not the doubler's figures.
-  localparam real PI = 3.14159265358979;
   localparam int  READINGS = 9 * 32;
-  localparam logic [1:0] SIDEBAND = 2'd0, REJECTION_I = 2'd1, REJECTION_Q = 2'd2;
 
   logic        rst_n;
   logic        clk = 0, load = 0, sweep = 0, valid = 0;
@@ -45,23 +45,6 @@ module trim_control_tb;
     .phase_error_deg(reference_phase_error), .sideband_rejection_db(),
     .f_i_re(), .f_i_im(), .f_q_re(), .f_q_im(), .feedthrough_i_dbc(), .feedthrough_q_dbc()
   );
-
-  function automatic logic [15:0] in_steps(input real decibels);
-    if (!(decibels > 0.0)) return 16'd0;
-    if (decibels * 256.0 >= 65535.0) return 16'hFFFF;
-    return 16'($rtoi(decibels * 256.0 + 0.5));
-  endfunction
-
-  // Sideband rejection in 1/256 dB. The denominator is written as (1 - g)^2 + 2g(1 - cos t)
-  // so rounding cannot make it negative; a perfect code gives infinity and reads all ones.
-  function automatic logic [15:0] quantise(input real phase_deg, input real amplitude_i_mvp,
-                                           input real amplitude_q_mvp);
-    real ratio, cosine;
-    ratio = amplitude_i_mvp / amplitude_q_mvp;
-    cosine = $cos(phase_deg * PI / 180.0);
-    return in_steps(10.0 * $log10(((1.0 + ratio) ** 2 - 2.0 * ratio * (1.0 - cosine)) /
-                                  ((1.0 - ratio) ** 2 + 2.0 * ratio * (1.0 - cosine))));
-  endfunction
 
   // READING NOISE
   // Each f reading gets a complex floor (0.0005 of 2f a component, about -63 dBc in all) and
