@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from decks import freeze
 from knob_trim import KNOBS, SIDES, TEMPLATE, knob_trim
-from trim_mismatch import mismatch_header, run_seeds
+from trim_mismatch import run_seeds, seed_report
 from measure.knobsolve import dbc, f_vector, solve
 
 # Seeds 301 to 308 were fixed before any of them was simulated. A seed is not replaced
@@ -17,11 +17,7 @@ PROCESSES = 4  # ngspice runs at once, over all seeds
 MAX_TRIMMED_DBC = -40.0
 
 
-def run_seed(seed, header_text, netlist, folder, pool, source):
-    run = folder / f"seed{seed}"
-    run.mkdir(parents=True, exist_ok=True)
-    header = run / "header.spice"
-    header.write_text(mismatch_header(header_text, seed))
+def run_seed(header, netlist, run, pool, source):
     trim = knob_trim(header, netlist, run, pool, source)
     trim["before"] = {side: dbc(f_vector(trim["base"], side)) for side in SIDES}
     trim["after"] = {side: dbc(f_vector(trim["final"], side)) for side in SIDES}
@@ -30,22 +26,18 @@ def run_seed(seed, header_text, netlist, folder, pool, source):
     return trim
 
 
-def table_lines(outcomes):
-    lines = ["| Seed | Untrimmed I / Q (dBc) | Solved moves ILO, IUP, QLO, QUP (codes) | Codes ILO, IUP, QLO, QUP "
-             "| Trimmed I / Q (dBc) | Result |",
-             "|---|---|---|---|---|---|"]
-    for seed, trim in outcomes.items():
-        if isinstance(trim, Exception):
-            lines.append(f"| {seed} | | | | | failed: {trim} |")
-            continue
-        moves = ", ".join(f"{value:+.1f}" for side in SIDES for value in trim["moves"][side])
-        codes = ", ".join(str(code) for code in trim["codes"])
-        result = "missed" if trim["missed"] else "met"
-        if any(trim["solved"][side]["clamped"] for side in SIDES):
-            result += ", code out of range"
-        lines.append(f"| {seed} | {trim['before']['i']:.1f} / {trim['before']['q']:.1f} | {moves} | {codes} "
-                     f"| {trim['after']['i']:.1f} / {trim['after']['q']:.1f} | {result} |")
-    return lines
+COLUMNS = ["Seed", "Untrimmed I / Q (dBc)", "Solved moves ILO, IUP, QLO, QUP (codes)", "Codes ILO, IUP, QLO, QUP",
+           "Trimmed I / Q (dBc)", "Result"]
+
+
+def seed_row(trim):
+    moves = ", ".join(f"{value:+.1f}" for side in SIDES for value in trim["moves"][side])
+    result = "missed" if trim["missed"] else "met"
+    if any(trim["solved"][side]["clamped"] for side in SIDES):
+        result += ", code out of range"
+    return [f"{trim['before']['i']:.1f} / {trim['before']['q']:.1f}", moves,
+            ", ".join(str(code) for code in trim["codes"]),
+            f"{trim['after']['i']:.1f} / {trim['after']['q']:.1f}", result]
 
 
 def main():
@@ -56,18 +48,7 @@ def main():
 
     outcomes = run_seeds(SEEDS, run_seed, header_text, netlist, folder, source, PROCESSES)
 
-    # TABLE
-    lines = table_lines(outcomes)
-    (folder / "knob_mismatch.md").write_text("\n".join(lines) + "\n")
-    for line in lines:
-        print(line)
-
-    # SUMMARY
-    done = [trim for trim in outcomes.values() if not isinstance(trim, Exception)]
-    failed = len(outcomes) - len(done)
-    print(f"seeds = {len(outcomes)}")
-    print(f"seeds_failed = {failed}")
-    print(f"seeds_missed = {failed + sum(trim['missed'] for trim in done)}")
+    done = seed_report("knob_mismatch", outcomes, COLUMNS, seed_row, folder)
     if done:
         print(f"untrimmed_worst_dbc = {max(max(trim['before'].values()) for trim in done):.6g}")
         print(f"trimmed_worst_dbc = {max(max(trim['after'].values()) for trim in done):.6g}")
@@ -78,10 +59,7 @@ def main():
             if len(moves) > 1:
                 print(f"{name}_move_sigma_codes = {statistics.stdev(moves):.6g}")
         print(f"codes_at_the_ends = {sum(code in (0, 31) for trim in done for code in trim['codes'])}")
-    for seed, trim in outcomes.items():
-        if isinstance(trim, Exception):
-            print(f"knob_mismatch: seed {seed}: {trim}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if len(done) < len(outcomes) else 0
 
 
 if __name__ == "__main__":

@@ -27,11 +27,7 @@ def mismatch_header(text, seed):
     return text
 
 
-def run_seed(seed, header_text, netlist, folder, pool, source):
-    run = folder / f"seed{seed}"
-    run.mkdir(parents=True, exist_ok=True)
-    header = run / "header.spice"
-    header.write_text(mismatch_header(header_text, seed))
+def run_seed(header, netlist, run, pool, source):
     trim = trim_search(header, netlist, run, pool, source)
     trim["untrimmed_deg"] = trim["results"][(CODE_ZERO, DRIVE_MVP)]["phase_error_deg"]
     trim["missed"] = abs(trim["phase_error_deg"]) > MAX_PHASE_DEG or trim["sbr_db"] < MIN_SBR_DB
@@ -39,12 +35,20 @@ def run_seed(seed, header_text, netlist, folder, pool, source):
 
 
 def run_seeds(seeds, runner, header_text, netlist, folder, source, processes):
-    # Every seed's search shares one pool of ngspice runs. A seed that fails keeps its error in
+    # Each seed runs in a folder of its own under the header with mismatch on and its seed, and
+    # every seed's search shares one pool of ngspice runs. A seed that fails keeps its error in
     # place of a result, so the table still lists it.
+    def seed_run(seed, pool):
+        run = Path(folder) / f"seed{seed}"
+        run.mkdir(parents=True, exist_ok=True)
+        header = run / "header.spice"
+        header.write_text(mismatch_header(header_text, seed))
+        return runner(header, netlist, run, pool, source)
+
     outcomes = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=processes) as pool, \
             concurrent.futures.ThreadPoolExecutor(max_workers=len(seeds)) as searches:
-        jobs = {seed: searches.submit(runner, seed, header_text, netlist, folder, pool, source) for seed in seeds}
+        jobs = {seed: searches.submit(seed_run, seed, pool) for seed in seeds}
         for seed, job in jobs.items():
             try:
                 outcomes[seed] = job.result()
@@ -53,20 +57,42 @@ def run_seeds(seeds, runner, header_text, netlist, folder, source, processes):
     return outcomes
 
 
-def table_lines(outcomes):
-    lines = ["| Seed | Untrimmed at code 16 (deg) | Code | Trimmed (deg) | Sideband rejection (dB) "
-             "| Imbalance, 100 to 400 mVp (dB) | Result |",
-             "|---|---|---|---|---|---|---|"]
-    for seed, trim in outcomes.items():
-        if isinstance(trim, Exception):
-            lines.append(f"| {seed} | | | | | | failed: {trim} |")
+def seed_report(bench, outcomes, columns, row, folder):
+    """Write the seed table to folder/BENCH.md, print it with the seed counts, return the seeds that ran."""
+    lines = ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)]
+    for seed, outcome in outcomes.items():
+        if isinstance(outcome, Exception):
+            lines.append(f"| {seed} |" + " |" * (len(columns) - 2) + f" failed: {outcome} |")
             continue
-        result = "missed" if trim["missed"] else "met"
-        if trim["out_of_range"]:
-            result += ", code out of range"
-        lines.append(f"| {seed} | {trim['untrimmed_deg']:+.3f} | {trim['code']} | {trim['phase_error_deg']:+.3f} "
-                     f"| {trim['sbr_db']:.1f} | {trim['imbalance_db']:.3f} | {result} |")
-    return lines
+        cells = row(outcome)
+        if len(cells) != len(columns) - 1:
+            raise ValueError(f"seed {seed} has {len(cells)} cells for {len(columns) - 1} columns")
+        lines.append("| " + " | ".join([str(seed), *cells]) + " |")
+    (Path(folder) / f"{bench}.md").write_text("\n".join(lines) + "\n")
+    for line in lines:
+        print(line)
+
+    done = [outcome for outcome in outcomes.values() if not isinstance(outcome, Exception)]
+    failed = len(outcomes) - len(done)
+    print(f"seeds = {len(outcomes)}")
+    print(f"seeds_failed = {failed}")
+    print(f"seeds_missed = {failed + sum(outcome['missed'] for outcome in done)}")
+    for seed, outcome in outcomes.items():
+        if isinstance(outcome, Exception):
+            print(f"{bench}: seed {seed}: {outcome}", file=sys.stderr)
+    return done
+
+
+COLUMNS = ["Seed", "Untrimmed at code 16 (deg)", "Code", "Trimmed (deg)", "Sideband rejection (dB)",
+           "Imbalance, 100 to 400 mVp (dB)", "Result"]
+
+
+def seed_row(trim):
+    result = "missed" if trim["missed"] else "met"
+    if trim["out_of_range"]:
+        result += ", code out of range"
+    return [f"{trim['untrimmed_deg']:+.3f}", str(trim["code"]), f"{trim['phase_error_deg']:+.3f}",
+            f"{trim['sbr_db']:.1f}", f"{trim['imbalance_db']:.3f}", result]
 
 
 def main():
@@ -77,18 +103,7 @@ def main():
 
     outcomes = run_seeds(SEEDS, run_seed, header_text, netlist, folder, source, PROCESSES)
 
-    # TABLE
-    lines = table_lines(outcomes)
-    (folder / "trim_mismatch.md").write_text("\n".join(lines) + "\n")
-    for line in lines:
-        print(line)
-
-    # SUMMARY
-    done = [trim for trim in outcomes.values() if not isinstance(trim, Exception)]
-    failed = len(outcomes) - len(done)
-    print(f"seeds = {len(outcomes)}")
-    print(f"seeds_failed = {failed}")
-    print(f"seeds_missed = {failed + sum(trim['missed'] for trim in done)}")
+    done = seed_report("trim_mismatch", outcomes, COLUMNS, seed_row, folder)
     print(f"seeds_missing_phase = {sum(abs(trim['phase_error_deg']) > MAX_PHASE_DEG for trim in done)}")
     print(f"seeds_missing_sbr = {sum(trim['sbr_db'] < MIN_SBR_DB for trim in done)}")
     print(f"seeds_out_of_range = {sum(trim['out_of_range'] for trim in done)}")
@@ -102,11 +117,7 @@ def main():
         print(f"phase_error_worst_deg = {max(abs(trim['phase_error_deg']) for trim in done):.6g}")
         print(f"sbr_least_db = {min(trim['sbr_db'] for trim in done):.6g}")
         print(f"imbalance_worst_db = {max(trim['imbalance_db'] for trim in done):.6g}")
-
-    for seed, trim in outcomes.items():
-        if isinstance(trim, Exception):
-            print(f"trim_mismatch: seed {seed}: {trim}", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if len(done) < len(outcomes) else 0
 
 
 if __name__ == "__main__":
