@@ -94,6 +94,9 @@ Knob wait of 500 ns in the test procedure
 Knob bench at 35 s a run
    The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.
 
+Whole-circuit knob sweep at 35 s a corner
+   The knob_dc bench took 32 operating points of the whole circuit, each from scratch with gmin stepping, 35 to 38 s of CPU at tt when timed again (the 136 s of an earlier note could not be reproduced). One `.dc` sweep of a code source with behavioural pin drivers, started from the previous point, took 33 to 35 s, because under the compatibility mode that signoff sets every point of a sweep starts cold. The direct solve never converges on this circuit, so the deck now skips it (noopiter) and takes gmin steps by a factor of 2, which brings each point from about 340 iterations to about 120 and the bench to 14 s, with every figure within 3e-9 mV.
+
 Whole-circuit transient at 101 s of CPU
    With the first knobs in quad_doubler one doubler transient took 101 s of CPU at tt, against 33 s for the landed circuit on the same machine. Each knob held 32 unit devices and a buffer and an inverter for every bit, about 120 devices a knob, and the iteration count did not change, so the cost was the devices themselves. A bit's units always switch together, so each bit is now one device of its unit count (the kit scales its mismatch by the square root of the count), and each pin drives its RN switches directly with one inverter for the RP switches. The transient now takes 65 s, of which about 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs.
 
