@@ -225,6 +225,7 @@ Wake-up, design target 2 us at ss_cold (wake_up bench):
 - the phase shifter's gate returns at 15 kOhm in place of 30 kOhm: 0.99 us at tt and 1.00 us at ff_hot, with 0.2 dB less output at tt. Not kept.
 - with the knobs, VBK and the top-ups on the lines as well: 1.16 us at ss_cold (wake_up row in CI), 0.93 us at tt and 0.99 us at ff_hot (`signoff sim` of the wake_up bench). Still missed against the rule at tt and ff_hot.
 
-On this circuit nothing reaches the outputs for the first 0.4 us, while IREF charges VBN. At tt the phase settles last. It is inside 0.1 deg from 0.93 us and the amplitude from about 0.87 us, and the same phase tail (time constant about 60 ns) is already in the I/Q phase of the multiplier outputs, so it comes from the core's bias and not from the phase shifter. At ff_hot the amplitude settles last, from 1.7 dB high at 0.72 us. A 1.5 us record of the same deck with the bias lines and the phase shifter's nodes saved splits its last 0.1 dB about evenly. At 0.98 us the multiplier output is 0.055 dB high and follows the multiplier's output common mode (about 70 ns), which waits for the port lines. The phase shifter's gain is 0.051 dB high and follows its gates' common mode on VBS (about 125 ns at ff_hot, 220 to 300 ns at tt). The gain is high while the gates sit low, most likely because the short lvt pairs then have more V_DS and so more output resistance. At tt the two tails have opposite signs (+0.17 dB in the phase shifter and -0.12 dB in the multiplier at 0.93 us) and mostly cancel. At 0.95 us at tt VB_UPPER is still 207 mV below its value at 1.5 us, VBS 144 mV, VB_LOWER 85 mV and VCM 18 mV, while VBK has settled.
+On this circuit nothing reaches the outputs for the first 0.4 us, while IREF charges VBN. At tt the phase settles last. It is inside 0.1 deg from 0.93 us and the amplitude from about 0.87 us, and the same phase tail (time constant about 60 ns) is already in the I/Q phase of the multiplier outputs, so it comes from the core's bias and not from the phase shifter. At ff_hot the amplitude settles last, from 1.7 dB high at 0.72 us. Records of 1.5 us of the same deck with the bias lines and the phase shifter's nodes saved split its last 0.1 dB about evenly (figures against the value at 1.5 us). At 0.98 us the multiplier output is 0.055 dB high and follows the multiplier's output common mode (about 70 ns), which waits for the port lines. The phase shifter's gain is 0.051 dB high. It follows VBM, about 0.04 dB a mV, which is still 1.5 mV high at 0.95 us at ff_hot and 2.9 mV at tt, and to a smaller part its gates' common mode on VBS. At tt the two tails have opposite signs (+0.17 dB in the phase shifter and -0.12 dB in the multiplier at 0.93 us) and mostly cancel. At 0.95 us at tt VB_UPPER is still 207 mV below its value at 1.5 us, VBS 144 mV, VB_LOWER 85 mV and VCM 18 mV, while VBK has settled.
 
 - the port lines and VBS parked at VDD in power-down instead of VSS, so that their couplings hold about 0 V rather than the whole supply, with each port-line replica opened by a switch on VBM (W 50 um, L 0.5 um): 1.13 us at tt and 1.05 us at ff_hot. The phase is inside 0.1 deg by 0.85 us at tt, but the adders pull the couplings down as they wake, the lines fall below their values (VB_UPPER by 146 mV at 0.75 us at tt) and the multiplier output settles from above, 0.53 dB high at 0.94 us at tt. With VBS parked the phase shifter's pairs and cross pairs leak into their tails' drain junctions, which raised pd_current from 0.36 to 0.45 uA at ff_hot. The switches lift VB_LOWER by 13 mV and VB_UPPER by 5 mV (bias bench at tt). Not kept.
+- VBS alone parked at VDD (1.5 us records only): the gates' error at 0.95 us halves at ff_hot, but the phase shifter's gain tail falls only by a fifth (+0.059 against +0.076 dB at 0.93 us at ff_hot) and the amplitude at 0.98 us is no closer to its value. It also brings the leak above. Not kept.
