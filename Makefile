@@ -28,7 +28,7 @@ filter-error:
 	$(SIGNOFF) sim $(CONFIG) filter_error --corner $(CORNER)
 
 contributors:
-	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --samples 30 -j 3 --schematic --out build/contributors/signoff
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --samples 30 -j 2 --schematic --out build/contributors/signoff
 	$(PYTHON) benches/contributors.py --header-from build/contributors/signoff/spec/doubler/tt \
 		--seeds-from build/contributors/signoff/spec/doubler --out build/contributors
 

@@ -16,15 +16,18 @@ from measure.sinefit import MeasureError, doubler_figures, read_wrdata
 
 TEMPLATE = ROOT / "benches" / "doubler.sp"
 TOP = "quad_doubler"
-WORKERS = 3
+WORKERS = 2
 STEP_SIGMAS = 3.0  # each device is stepped by this many sigma, and the shift divided back
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 FIGURES = ("imbalance_db", "phase_error_deg")
 
 # DEVICES LEFT OUT
-# The DAC bit drivers sit at static logic levels and match nothing.
-SKIPPED = {"trim_dac": re.compile(r"(?i)^X(INV|BUF)\d")}
+# The DAC and knob bit drivers sit at static logic levels and match nothing. The bias power-down
+# switches are off whenever PD is low, which it is in the doubler deck.
+SKIPPED = {"trim_dac": re.compile(r"(?i)^X(INV|BUF)\d"),
+           "offset_dac": re.compile(r"(?i)^XINV\d"),
+           "bias": re.compile(r"(?i)^X(PD[NP]|SIREF|SV|SN)")}
 
 FET_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -275,7 +278,7 @@ def deck_text(header_text, files, vdd):
             continue
         if re.match(r"(?i)\.include\s+cells/", line):
             continue
-        if line.lower().startswith(".end") and not line.lower().startswith(".endc"):
+        if line.lower().split()[:1] == [".end"]:
             continue
         lines.append(line)
     includes = "\n".join(f'.include "{path}"' for path in files)
@@ -303,6 +306,11 @@ def simulate(run, header_text, files, vdd):
                                float(data["fin"][0]), cycles=int(data["cycles"][0]))
     except MeasureError as error:
         raise SimulationError(f"{run}: {error}") from None
+
+
+def run_label(device, sign=1):
+    # the whole path, because the four knobs are instances of one cell
+    return "_".join(name for _, name in device["path"]) + ("_minus" if sign < 0 else "")
 
 
 def header_from_run(folder):
@@ -425,9 +433,8 @@ def main():
 
         def step(job):
             device, sign = job
-            label = "_".join(name for _, name in device["path"][1:]) + ("_minus" if sign < 0 else "")
             files = library(cells, device, lambda line: device["edit"](line, sign * args.steps))
-            return simulate(folder / "runs" / label, header_text, files, vdd)
+            return simulate(folder / "runs" / run_label(device, sign), header_text, files, vdd)
 
         def sample(run):
             if args.resimulate_seeds:
