@@ -223,7 +223,28 @@ Every crossing keeps the function, with the imbalance between -0.011 and +0.006 
 
 The layout's +0.4 deg moves six seeds to codes 14 and 15. The worst trimmed error is 0.183 deg with at least 49.7 dB of rejection, against 0.189 deg and 50.8 dB before the phase shifter's couplings and the knobs, whose devices change each seed's draws.
 
-`make contributors` steps each matched device by its one-sigma mismatch, from the kit's own mismatch terms, on the schematic at tt. It was not rerun after the phase shifter's couplings and the knobs, and its earlier figures, from before the bias revision, are left out. The 30-seed run of the rows gives the imbalance and phase sigma of this circuit.
+`make contributors` steps each matched device by three sigma of its own mismatch, from the kit's mismatch terms, on the schematic at tt, and scales the shift back to one sigma. On this circuit its steps ran for the multipliers, the phase shifter, the bias and the four knobs (benches/contributors.py with `--only`, one group at a time, 182 devices in as many transients), and the adders, the filter and the trim DAC were left out for time. The bias power-down switches and the knobs' bit inverters sit at static levels and are never stepped, and the knob switches that are off at code 16 were left out of this run. Each row is the root-sum-square of its devices' shifts at one sigma.
+
+| Devices | Stepped | Imbalance (dB) | Phase (deg) |
+|---|---|---|---|
+| Multiplier quads | 8 | 0.0089 | 0.318 |
+| Multiplier R_M | 4 | 0.0150 | 0.053 |
+| Rest of the multipliers | 24 | 0.0012 | 0.011 |
+| Phase shifter tails and tail cascodes | 4 | 0.0212 | 0.040 |
+| Phase shifter R_O | 4 | 0.0082 | 0.033 |
+| Phase shifter cross pairs | 8 | 0.0018 | 0.025 |
+| Phase shifter main pairs | 4 | 0.0053 | 0.012 |
+| Phase shifter neutralization | 4 | 0.0036 | 0.005 |
+| Bleed PMOS, 12 units an output | 4 | 0.0012 | 0.003 |
+| Bleed reference | 2 | below 0.0001 | below 0.001 |
+| Gate returns to VBS | 4 | 0.0015 | 0.009 |
+| Input couplings | 4 | below 0.0001 | below 0.001 |
+| VBS, VBK and the port line top-ups | 12 | below 0.0001 | below 0.001 |
+| Rest of the bias | 40 | 0.0005 | 0.003 |
+| Knobs (R_S, units, switches on at code 16) | 56 | 0.0002 | 0.001 |
+| All stepped | 182 | 0.0295 | 0.328 |
+
+The devices that came with the couplings, the bleed and the knobs give 0.0019 dB and 0.009 deg together, and the bleed's PMOS, the first suspect, 0.0012 dB and 0.003 deg. The rise of the 30 seeds from 0.031 to 0.041 dB and from 0.33 to 0.38 deg would need 0.027 dB and 0.19 deg in root-sum-square, so none of the added devices explains it, and the bleed needs no larger units. We take the rise to be a new draw rather than a new sensitivity. The added devices change each seed's draws on the devices that were there before, the core's included, and two independent sets of 30 seeds of one circuit differ in sigma by a ratio of 1.15 or more in 23 % of cases and of 1.32 or more in 7 % (200,000 pairs of 30 normal samples, drawn with numpy). The quads still lead the phase sigma, and the phase shifter's tails and the multipliers' R_M the imbalance. The target's own 30 seeds (its first line, schematic, tt) give 0.351 deg and 0.037 dB on this circuit, against 0.328 deg and 0.030 dB from the stepped groups, which leave out the adders, the filter and the DAC. The stacks' room thus costs no mismatch sigma that the steps can find, and the rise listed under its cost is a new draw of the seeds.
 
 ## Ports
 
