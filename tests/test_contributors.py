@@ -29,13 +29,13 @@ def test_walk_steps_the_added_devices():
     found = paths(contributors.devices(contributors.read_cells(ROOT / "cells")))
     added = ["XSHIFT.XMBIP", "XSHIFT.XMBQN", "XSHIFT.XMBR", "XSHIFT.XMBN", "XSHIFT.XCIP", "XSHIFT.XRQN",
              "XBIAS.XMPS", "XBIAS.XMSD", "XBIAS.XRSS", "XBIAS.XMSB", "XBIAS.XMKD", "XBIAS.XMPTL",
-             "XBIAS.XMPTUD", "XKIL.XRSP", "XKIU.XUX", "XKQL.XS4N", "XKQU.XU3"]
+             "XBIAS.XMPTUD", "XBIAS.XRKF", "XKIL.XRSP", "XKIU.XUX", "XKQL.XS4N", "XKQU.XU3"]
     assert not [name for name in added if name not in found]
 
 
 def test_walk_leaves_out_static_drivers_and_power_down_switches():
     found = paths(contributors.devices(contributors.read_cells(ROOT / "cells")))
-    left_out = ["XKIL.XINV0N", "XKQU.XINV4P", "XDAC.XBUF2N", "XBIAS.XSVBS", "XBIAS.XSVBK", "XBIAS.XPDN",
+    left_out = ["XKIL.XDA0N", "XKQU.XDB4P", "XDAC.XBUF2N", "XBIAS.XSVBS", "XBIAS.XSVBK", "XBIAS.XPDN",
                 "XBIAS.XSIREF", "XBIAS.XSNPTP"]
     assert not [name for name in left_out if name in found]
     assert len([name for name in found if name.startswith("XKIL.")]) == 19

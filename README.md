@@ -77,7 +77,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 
 The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
-The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg, against 0.33 deg before the phase shifter's couplings and bleed and the knobs. The imbalance sigma rose from 0.031 to 0.041 dB over the same change. Which devices moved them was not traced. The bleed's PMOS sources, which carry a third of each output's current from twelve units of 1.7 um2, are the first suspect, and the added devices also change each seed's draws elsewhere. The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
+The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg, against 0.33 deg before the phase shifter's couplings and bleed and the knobs. The imbalance sigma rose from 0.031 to 0.041 dB over the same change. The device steps of `make contributors` put the added devices' share at 0.0019 dB and 0.009 deg, far short of the rise, so we take it to be a new draw of the seeds, since the added devices change every seed's draws (see the mismatch part below). The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
 
 The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
@@ -243,7 +243,7 @@ The layout's +0.4 deg moves six seeds to codes 14 and 15. The worst trimmed erro
 | Knobs (R_S, units, switches on at code 16) | 56 | 0.0002 | 0.001 |
 | All stepped | 182 | 0.0295 | 0.328 |
 
-The devices that came with the couplings, the bleed and the knobs give 0.0019 dB and 0.009 deg together, and the bleed's PMOS, the first suspect, 0.0012 dB and 0.003 deg. The rise of the 30 seeds from 0.031 to 0.041 dB and from 0.33 to 0.38 deg would need 0.027 dB and 0.19 deg in root-sum-square, so none of the added devices explains it, and the bleed needs no larger units. We take the rise to be a new draw rather than a new sensitivity. The added devices change each seed's draws on the devices that were there before, the core's included, and two independent sets of 30 seeds of one circuit differ in sigma by a ratio of 1.15 or more in 23 % of cases and of 1.32 or more in 7 % (200,000 pairs of 30 normal samples, drawn with numpy). The quads still lead the phase sigma, and the phase shifter's tails and the multipliers' R_M the imbalance. The target's own 30 seeds (its first line, schematic, tt) give 0.351 deg and 0.037 dB on this circuit, against 0.328 deg and 0.030 dB from the stepped groups, which leave out the adders, the filter and the DAC. The stacks' room thus costs no mismatch sigma that the steps can find, and the rise listed under its cost is a new draw of the seeds.
+The devices that came with the couplings, the bleed and the knobs give 0.0019 dB and 0.009 deg together, and the bleed's PMOS, the first suspect, 0.0012 dB and 0.003 deg. The rise of the 30 seeds from 0.031 to 0.041 dB and from 0.33 to 0.38 deg would need 0.027 dB and 0.19 deg in root-sum-square, so none of the added devices explains it, and the bleed needs no larger units. We take the rise to be a new draw rather than a new sensitivity. The added devices change each seed's draws on the devices that were there before, the core's included, and two independent sets of 30 seeds of one circuit differ in sigma by a ratio of 1.15 or more in 23 % of cases and of 1.32 or more in 7 % (200,000 pairs of 30 normal samples, drawn with numpy). The quads still lead the phase sigma, and the phase shifter's tails and the multipliers' R_M the imbalance. The target's own 30 seeds (its first line, schematic, tt) give 0.351 deg and 0.037 dB on this circuit, against 0.328 deg and 0.030 dB from the stepped groups, which leave out the adders, the filter and the DAC. The stacks' room thus costs no mismatch sigma that the steps can find, and the rise listed under its cost is a new draw of the seeds. These steps ran before the knob feed took its share through poly and the knobs' bit drivers moved to VB_LOWER. Those changes add one feed resistor, whose mismatch moves every knob's step alike, and nothing in the signal path.
 
 ## Ports
 
