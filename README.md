@@ -175,16 +175,16 @@ The knob_trim bench trims the four knobs on the whole circuit with the core extr
 
 | Seed | Untrimmed I / Q at tt (dBc) | Moves solved at tt, ILO, IUP, QLO, QUP (codes) | tt: codes, trimmed I / Q (dBc) | ss_cold: codes, trimmed I / Q (dBc) | ff_hot: codes, trimmed I / Q (dBc) |
 |---|---|---|---|---|---|
-| 301 | -23.8 / -27.7 | +1.2, +5.9, +4.2, +1.9 | 17, 22, 20, 18; -55.0 / -52.6 | 17, 22, 20, 18; -51.3 / -52.1 | 17, 22, 20, 18; -50.4 / -49.7 |
-| 302 | -25.7 / -30.8 | +4.8, +3.0, -3.3, +0.9 | 21, 19, 13, 17; -58.0 / -55.8 | 21, 19, 13, 17; -54.0 / -57.0 | 21, 19, 13, 17; -57.9 / -51.4 |
-| 303 | -26.4 / -26.4 | -5.5, -1.2, -5.3, -1.6 | 11, 15, 11, 14; -53.8 / -49.9 | 11, 15, 11, 14; -57.5 / -50.9 | 10, 15, 10, 14; -50.6 / -49.8 |
-| 304 | -28.8 / -39.4 | +4.6, -0.2, +1.3, +0.3 | 21, 16, 17, 16; -47.9 / -48.3 | 20, 16, 17, 16; -47.2 / -48.6 | 21, 16, 17, 16; -52.8 / -47.8 |
-| 305 | -34.7 / -32.5 | +0.1, +1.9, +2.1, +1.7 | 16, 18, 18, 18; -62.2 / -50.0 | 16, 18, 18, 18; -61.3 / -49.1 | 16, 18, 18, 18; -65.9 / -52.1 |
-| 306 | -46.3 / -28.1 | +0.1, +0.5, +3.8, -2.6 | 16, 16, 20, 13; -46.3 / -45.8 | 16, 16, 20, 13; -47.2 / -44.8 | 16, 17, 20, 13; -48.1 / -48.7 |
-| 307 | -39.0 / -28.5 | +1.0, +0.6, -1.3, -3.2 | 17, 17, 15, 13; -47.5 / -49.2 | 17, 17, 15, 13; -47.4 / -48.5 | 17, 17, 15, 13; -48.1 / -48.7 |
-| 308 | -29.5 / -33.3 | -3.7, -0.9, +1.9, -1.4 | 13, 15, 18, 15; -47.2 / -45.0 | 13, 15, 18, 15; -48.1 / -44.5 | 12, 15, 18, 15; -51.8 / -45.7 |
+| 301 | -32.2 / -30.5 | +2.4, +1.0, +2.4, -2.0 | 18, 17, 18, 14; -50.2 / -47.8 | 18, 17, 18, 14; -50.5 / -48.0 | 18, 17, 18, 14; -49.4 / -47.6 |
+| 302 | -26.7 / -36.8 | -5.4, -0.5, -0.0, +1.4 | 10, 15, 16, 17; -45.6 / -47.1 | 10, 15, 16, 17; -46.5 / -46.8 | 10, 15, 16, 17; -45.4 / -47.2 |
+| 303 | -25.1 / -40.4 | +6.5, -2.1, +1.1, +0.2 | 22, 14, 17, 16; -48.4 / -54.8 | 22, 14, 17, 16; -46.5 / -56.3 | 22, 14, 17, 16; -49.1 / -53.4 |
+| 304 | -21.9 / -37.5 | -0.3, -8.1, -1.2, +1.0 | 16, 8, 15, 17; -50.7 / -56.5 | 16, 8, 15, 17; -48.3 / -54.8 | 16, 8, 15, 17; -50.7 / -57.7 |
+| 305 | -23.5 / -37.6 | -1.2, +6.8, +0.7, -1.3 | 15, 23, 17, 15; -47.8 / -51.5 | 15, 23, 17, 15; -47.8 / -51.9 | 15, 23, 17, 15; -47.8 / -51.4 |
+| 306 | -29.0 / -24.8 | +4.3, -1.0, +1.2, +5.6 | 20, 14, 17, 21; -48.5 / -46.2 | 20, 14, 17, 22; -49.0 / -45.7 | 20, 14, 17, 21; -47.8 / -45.9 |
+| 307 | -25.0 / -25.8 | +6.2, +0.6, -4.9, +2.5 | 22, 17, 11, 19; -46.3 / -44.6 | 22, 17, 11, 19; -46.0 / -44.5 | 22, 17, 11, 19; -46.6 / -46.1 |
+| 308 | -36.2 / -29.2 | -0.5, +1.4, -2.9, -2.1 | 15, 18, 13, 14; -44.3 / -55.4 | 16, 17, 13, 14; -44.4 / -55.6 | 15, 18, 13, 14; -44.7 / -55.7 |
 
-Every seed at every corner is trimmed below -40 dBc, the worst to -44.5 dBc (ss_cold) from untrimmed figures down to -23.8 dBc. The residual is set by the knob's step, since half a step leaves -45.7 to -46.4 dBc on the steepest axis. The tt and ss_cold corners ran as `make feedthrough-mismatch`, whose ff_hot part was stopped to free the machine for CI and was then run alone with the same command at ff_hot (`signoff sim signoff/doubler.toml knob_mismatch --corner ff_hot`). Over the eight seeds the solved moves have a sigma of 3.6, 2.4, 3.4 and 2.0 codes at tt (ILO, IUP, QLO, QUP) and 3.8, 2.5, 3.6 and 2.0 codes at ff_hot. The widest axis thus needs about 0.98 mV a sigma at ff_hot and 3.93 mV for 4 sigma, against 3.90 mV of reach there, a miss of 1 % on a sigma that eight seeds fix only loosely (the plan's 50 seeds gave 0.9 mV and 3.7 mV). No seed needed a code at either end. One knob trim is 9 transients of about 65 s of CPU each (one thread at tt).
+Every seed at every corner is trimmed below -40 dBc, the worst to -44.3 dBc (seed 308 at tt) from untrimmed figures down to -21.9 dBc. These seeds draw differently from the earlier run of the same numbers, because the circuit has more devices. The run is `make feedthrough-mismatch` on this circuit, started with `-j 1` in place of the target's `-j 2` to leave cores to other runs (the same runs in a different order). The moves solved at tt need 8.1 codes at most, so no seed came near either end of a knob. Over the eight seeds the solved moves have a sigma of 4.1, 4.2, 2.4 and 2.6 codes at ff_hot (ILO, IUP, QLO, QUP), and about the same at tt and ss_cold. At ff_hot's step of 0.276 mV the widest single axis (IUP, 1.15 mV a sigma) needs 4.6 mV for 4 sigma against 4.14 mV of reach, a miss (signoff/pending, knob_reach_spread). The I and Q multipliers are the same circuit, so pooling each port's two axes gives 16 seeds and 3.47 codes a sigma for the upper ports, 3.83 mV for 4 sigma, which the reach covers at every supply and corner (3.98 mV at the least). Eight or sixteen seeds fix a sigma only to about 25 % or 18 %, and the plan's 50 seeds gave 0.9 mV a sigma and 3.7 mV for 4 sigma. One knob trim is 9 transients.
 
 ### Corners, crossings and mismatch
 
