@@ -107,7 +107,8 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | | power_down |
 | Wake-up, PD falling (us) | at most 2 | 1.05* | 1.16 | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.82 | 1.81 | 1.73 | | bias |
+| Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 700 | 796 | 588 | | knob_step |
+| Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.79 | 1.79 | 1.70 | | bias |
 
 Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code settling and the wake-up at ss_cold come from the CI run of this tree, and the bias settling from `signoff sim` of the bias bench on it. The wake-up at tt and ff_hot comes from `make startup`'s PD case on the circuit with the couplings but before the knobs, because its rerun with the knobs was stopped to leave the machine to CI. It is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
 
@@ -264,7 +265,7 @@ The whole circuit meets every row of the specification at every corner with its 
 - Output at every corner and crossing, 200 mVp: the extracted core gives 191 mVp at ff_hot (203 MHz) and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
 - The knob's reach at ff_hot is 1 % short of 4 sigma of the widest axis's spread over eight seeds (3.90 against 3.93 mV).
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.006 dB.
-- Bias settling after power-up: 1.73 to 1.82 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
+- Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
 - What the stacks' room cost: the wake-up at tt and ff_hot is 1.05 and 1.00 us against 0.87 and 0.97 us before, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection).
 - The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
 - CI time: 93 minutes for the clean-clone run of this tree on a shared machine, against the 30-minute aim.
