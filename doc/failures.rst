@@ -100,7 +100,7 @@ Whole-circuit knob sweep at 35 s a corner
    The knob_dc bench took 32 operating points of the whole circuit, each from scratch with gmin stepping, 35 to 38 s of CPU at tt when timed again (the 136 s of an earlier note could not be reproduced). One `.dc` sweep of a code source with behavioural pin drivers, started from the previous point, took 33 to 35 s, because under the compatibility mode that signoff sets every point of a sweep starts cold. The direct solve never converges on this circuit, so the deck now skips it (noopiter) and takes gmin steps by a factor of 2, which brings each point from about 340 iterations to about 120 and the bench to 14 s, with every figure within 3e-9 mV.
 
 Whole-circuit transient at 101 s of CPU
-   With the first knobs in quad_doubler one doubler transient took 101 s of CPU at tt, against 33 s for the landed circuit on the same machine. Each knob held 32 unit devices and a buffer and an inverter for every bit, about 120 devices a knob, and the iteration count did not change, so the cost was the devices themselves. A bit's units always switch together, so each bit is now one device of its unit count (the kit scales its mismatch by the square root of the count), and each pin drives its RN switches directly with one inverter for the RP switches. The transient now takes 65 s, of which about 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs.
+   With the first knobs in quad_doubler one doubler transient took 101 s of CPU at tt, against 33 s for the landed circuit on the same machine. Each knob held 32 unit devices and a buffer and an inverter for every bit, about 120 devices a knob, and the iteration count did not change, so the cost was the devices themselves. A bit's units always switch together, so each bit is now one device of its unit count (the kit scales its mismatch by the square root of the count), and each pin drives its RN switches directly with one inverter for the RP switches. The transient now takes 65 s, of which about 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs. Timed again alone on one thread, with OMP_NUM_THREADS=1 as signoff runs it, the same transient took 30 s of CPU at tt, and the 65 s and 33 s above could not be reproduced. Without the one-thread setting ngspice spreads the run over several threads and reports 48 s of user time for it.
 
 Supply current of 1.40 uA with PD high at ff_hot
    With the knobs wired into quad_doubler, the power_down bench read 1.40 uA at ff_hot against 0.36 uA before, although every knob branch carries under 1 nA with PD high. The four knobs' forty bit drivers were inverters of minimum length, as the trim DAC's are, and at ff and 85 C their off devices leak about 26 nA each. The code pins are static, so the drivers now have L 0.5 um (and are twenty inverters since the transient above), and the bench reads 0.356 uA at ff_hot.
