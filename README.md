@@ -193,20 +193,20 @@ Output over temperature follows from the multiplier without degeneration, whose 
 
 | Crossing | Process, R and C | VDD (V) | Temp (C) | Output at 200.5 / 203 MHz (mVp) | Phase error at code 16 (deg) | Current (mA) |
 |---|---|---|---|---|---|---|
-| slow, hot | ss, high | 1.62 | 85 | 214 / 208 | +0.497 / +0.502 | 5.97 |
+| slow, hot | ss, high | 1.62 | 85 | 214 / 208 | +0.497 / +0.502 | 5.98 |
 | fast, hot, low supply | ff, low | 1.62 | 85 | 173* / 169* | +0.349 / +0.353 | 6.51 |
-| fast, cold | ff, low | 1.62 | -20 | 309 / 302 | +0.355 / +0.360 | 6.03 |
-| fast, cold | ff, low | 1.98 | -20 | 335 / 328 | +0.361 / +0.367 | 6.27 |
+| fast, cold | ff, low | 1.62 | -20 | 309 / 302 | +0.355 / +0.360 | 6.04 |
+| fast, cold | ff, low | 1.98 | -20 | 336 / 328 | +0.361 / +0.367 | 6.28 |
 | slow, high supply | ss, high | 1.98 | -20 | 469 / 458 | +0.495 / +0.499 | 5.71 |
 | slow, high supply | ss, high | 1.98 | 85 | 267 / 259 | +0.502 / +0.507 | 6.16 |
-| typical, low supply | tt, nom | 1.62 | 27 | 275 / 268 | +0.442 / +0.446 | 5.96 |
-| typical, low supply | tt, nom | 1.62 | 85 | 198* / 192* | +0.441 / +0.444 | 6.21 |
+| typical, low supply | tt, nom | 1.62 | 27 | 275 / 268 | +0.442 / +0.446 | 5.97 |
+| typical, low supply | tt, nom | 1.62 | 85 | 198* / 193* | +0.440 / +0.444 | 6.22 |
 | slow devices, low R and C | ss, low | 1.62 | -20 | 325 / 318 | +0.315 / +0.320 | 5.95 |
-| slow devices, low R and C | ss, low | 1.62 | 85 | 177* / 172* | +0.298 / +0.302 | 6.44 |
-| fast devices, high R and C | ff, high | 1.62 | 85 | 208 / 202 | +0.513 / +0.517 | 6.03 |
+| slow devices, low R and C | ss, low | 1.62 | 85 | 177* / 173* | +0.298 / +0.302 | 6.44 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 208 / 202 | +0.513 / +0.518 | 6.04 |
 | fast devices, high R and C | ff, high | 1.98 | 85 | 252 / 245 | +0.515 / +0.519 | 6.22 |
 
-Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on this circuit, with the core extracted (24 runs). Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on the final circuit of this step, with the core extracted (24 runs), which moved no output by more than 1 mVp against its run before the knob feed's last change. Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
 `make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with the core extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on this circuit, run alone after CI (its first run on this circuit stopped at the bench's 60-minute time-out on a shared machine). The schematic column of earlier tables was not rerun and is left out.
 
