@@ -112,7 +112,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 
 Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code settling and the wake-up at ss_cold come from the CI run of this tree, and the bias settling from `signoff sim` of the bias bench on it. The wake-up at tt and ff_hot comes from `make startup`'s PD case on the circuit with the couplings but before the knobs, because its rerun with the knobs was stopped to leave the machine to CI. It is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
 
-`make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on this tree (schematic, 24 runs, 5.4 minutes of CPU). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
+`make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on the final circuit of this step (schematic, 24 runs, 5.4 minutes of CPU when it was timed before). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
 
 | Process | R, C | VDD (V) | Temp (C) | Tail / cascode (mV) | DAC unit / cascode (mV) | Reference / cascode (mV) | Largest step (deg) |
 |---|---|---|---|---|---|---|---|
