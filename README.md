@@ -87,7 +87,7 @@ One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CP
 
 The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -0.94 to -1.33 deg over the three corners, and model_monotonic fails (CI).
 
-model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.012 deg (code 16) and the largest amplitude difference 0.15 dB. At the chosen code the model is within 0.07 deg and 0.33 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner (`make datasheet` before the bias revision). Over the codes the agreement is worst at ss_cold, where the trim search's transistors turn about 3 % further than the model (6.96 against 6.73 deg below code 16, 6.52 against 6.32 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
+model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.092 deg (code 0) and the largest amplitude difference 0.15 dB (CI run and `make datasheet`). At the chosen code the model is within 0.085 deg and 0.41 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner, the largest differences at 400 mVp for the phase and at 100 mVp at ss_cold for the output (`make datasheet` on the final circuit of this step). Over the codes the reaches agree within 0.1 deg at every corner (7.03 against 7.00 deg below code 16 at ss_cold, 6.58 against 6.57 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
 The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight) turns the 7 to 8 step to -0.78 to -0.84 mV over the three corners, and knob_monotonic fails (CI). With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
 

@@ -36,15 +36,15 @@ The post scripts (`*_post.py`) read the waveform each deck writes and fit it wit
 
 ## Model parameters
 
-The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet`, with the core extracted, on the circuit before the phase shifter's couplings and the knobs (not rerun; the phase shifter's gain rose by about 1.1 dB since).
+The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet` on the final circuit of this step, with the core extracted (model_parameters.txt of each corner's model run, I side; the Q side agrees within 0.1 %).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| filter gain (V0 against the input) | 0.357 | 0.361 | 0.354 |
-| core product at the middle level (71 to 74 mVp of core drive), I (mVp) | 51.1 | 71.2 | 35.5 |
-| core phase error at the middle level (deg) | +0.419 | +0.471 | +0.347 |
-| phase shifter gain, small signal | 5.47 | 5.82 | 4.98 |
-| bit 0 to bit 4 (deg) | 0.363, 0.726, 1.451, 2.897, 5.781 | 0.421, 0.842, 1.682, 3.359, 6.704 | 0.320, 0.640, 1.279, 2.553, 5.095 |
+| filter gain (V0 against the input) | 0.357 | 0.361 | 0.353 |
+| core gain, 2f product per V2 of core drive (1/V) | 0.00959 | 0.01330 | 0.00682 |
+| core phase error, extrapolated to zero drive (deg) | +0.445 | +0.485 | +0.395 |
+| phase shifter gain, small signal | 6.30 | 6.56 | 5.80 |
+| bit 0 to bit 4 (deg) | 0.366, 0.731, 1.460, 2.917, 5.825 | 0.439, 0.877, 1.754, 3.504, 6.997 | 0.309, 0.618, 1.235, 2.468, 4.929 |
 
 ## Block results
 
