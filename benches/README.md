@@ -41,7 +41,7 @@ The model bench fits the core's gain and compression against the amplitude at th
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | filter gain (V0 against the input) | 0.357 | 0.361 | 0.353 |
-| core gain, 2f product per V2 of core drive (1/V) | 0.00959 | 0.01330 | 0.00682 |
+| core gain, 2f product in mV per mV squared of core drive, before compression | 0.00959 | 0.01330 | 0.00682 |
 | core phase error, extrapolated to zero drive (deg) | +0.445 | +0.485 | +0.395 |
 | phase shifter gain, small signal | 6.30 | 6.56 | 5.80 |
 | bit 0 to bit 4 (deg) | 0.366, 0.731, 1.460, 2.917, 5.825 | 0.439, 0.877, 1.754, 3.504, 6.997 | 0.309, 0.618, 1.235, 2.468, 4.929 |
