@@ -117,14 +117,10 @@ XMKD VBK VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.5
 * Each port line feeds two knobs of 32 units through R_S. A reference on VBK gives the line twice
 * its current back through a PMOS mirror, so the line sits where it sits with the knobs off. The
 * VB_LOWER reference has 40 units, because that line also feeds XRKF.
-* Each reference sits below a switch on VB_LOWER like the knobs' own, so it sees their drain voltage
-* and wakes with them.
-XMKTL ktls VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
-XMKTLS ktl VB_LOWER ktls VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=40 m=40
+XMKTL ktl VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40
 XMPTLD ktl ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPTL VB_LOWER ktl VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
-XMKTU ktus VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
-XMKTUS ktu VB_LOWER ktus VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+XMKTU ktu VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
 XMPTUD ktu ktu VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMPTU VB_UPPER ktu VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 * npd rises to VDD in power-down and stops the feed
