@@ -244,3 +244,4 @@ On this circuit nothing reaches the outputs for the first 0.4 us, while IREF cha
 
 - the port lines and VBS parked at VDD in power-down instead of VSS, so that their couplings hold about 0 V rather than the whole supply, with each port-line replica opened by a switch on VBM (W 50 um, L 0.5 um): 1.13 us at tt and 1.05 us at ff_hot. The phase is inside 0.1 deg by 0.85 us at tt, but the adders pull the couplings down as they wake, the lines fall below their values (VB_UPPER by 146 mV at 0.75 us at tt) and the multiplier output settles from above, 0.53 dB high at 0.94 us at tt. With VBS parked the phase shifter's pairs and cross pairs leak into their tails' drain junctions, which raised pd_current from 0.36 to 0.45 uA at ff_hot. The switches lift VB_LOWER by 13 mV and VB_UPPER by 5 mV (bias bench at tt). Not kept.
 - VBS alone parked at VDD (1.5 us records only): the gates' error at 0.95 us halves at ff_hot, but the phase shifter's gain tail falls only by a fifth (+0.059 against +0.076 dB at 0.93 us at ff_hot) and the amplitude at 0.98 us is no closer to its value. It also brings the leak above. Not kept.
+- the knob feed's poly share from VB_LOWER and the knobs' bit drivers on VB_LOWER, for the knob's reach: 1.02 us at tt and 1.00 us at ff_hot, against 0.93 and 0.99 us with the knobs before (`make startup`'s PD case). The top-up references below switches on VB_LOWER, so that they wake with the knob units, left both figures unchanged to the nanosecond, so that was not the cause, and they were taken out again. The cause was not traced, and the knob change was kept for its reach over the supply.
