@@ -145,15 +145,14 @@ The couplings and the bleed were checked on the whole circuit with the core extr
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's three `signoff sim` commands, two runs side by side. The PD falling row was run after the phase shifter's inputs were coupled but before the knobs went in, and the other two cases are from the circuit before the couplings. None was rerun with the knobs, whose line and top-ups join the lines that wake up: one wake-up transient now takes about 27 minutes of CPU (at ss_cold in CI), so the six cases were left for a later run.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's first two `signoff sim` commands on the final circuit of this step, two runs side by side on a shared machine. The supply-ramp case (13.45 us a run) was not rerun on this circuit and is left out.
 
-| Case | tt (us) | ff_hot (us) | CPU a run (s) |
-|---|---|---|---|
-| PD falling | 1.05 | 1.00 | about 800, before the knobs |
-| IREF arriving 1 us after VDD | 0.71 | 0.86 | about 485 |
-| VDD and IREF ramped over 10 us, input starting 50 ns before the end | 0.015 | 0.020 | about 1,200 |
+| Case | tt (us) | ff_hot (us) |
+|---|---|---|
+| PD falling | 1.02* | 1.00* |
+| IREF arriving 1 us after VDD | 0.74 | 0.89 |
 
-In the ramp case the bias settles during the ramp, so the figure is only the input's own five-cycle start. CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner.
+CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner. One wake-up transient at tt takes about 1,750 s of CPU on a loaded machine.
 
 The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.2 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise` on this circuit). A one-off breakdown by device at tt put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
 
@@ -208,20 +207,20 @@ Output over temperature follows from the multiplier without degeneration, whose 
 
 Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on the final circuit of this step, with the core extracted (24 runs), which moved no output by more than 1 mVp against its run before the knob feed's last change. Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
-`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with the core extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on this circuit, run alone after CI (its first run on this circuit stopped at the bench's 60-minute time-out on a shared machine). The schematic column of earlier tables was not rerun and is left out.
+`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with the core extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on the final circuit of this step. The schematic column of earlier tables was not rerun and is left out.
 
 | Seed | Untrimmed at code 16 (deg) | Code | Trimmed (deg) | Sideband rejection (dB) | Imbalance, 100 to 400 mVp (dB) | Result |
 |---|---|---|---|---|---|---|
-| 101 | +0.906 | 14 | +0.183 | 49.7 | 0.056 | met |
-| 102 | +0.827 | 14 | +0.091 | 53.2 | 0.048 | met |
-| 103 | +0.895 | 14 | +0.152 | 51.8 | 0.046 | met |
-| 104 | +0.778 | 14 | +0.069 | 59.2 | 0.016 | met |
-| 105 | +0.053 | 16 | +0.053 | 56.4 | 0.049 | met |
-| 106 | +0.739 | 14 | +0.030 | 52.8 | 0.043 | met |
-| 107 | +0.438 | 15 | +0.071 | 64.2 | 0.012 | met |
-| 108 | -0.060 | 16 | -0.060 | 59.3 | 0.018 | met |
+| 101 | +0.458 | 15 | +0.095 | 57.9 | 0.017 | met |
+| 102 | +0.695 | 14 | -0.019 | 57.5 | 0.023 | met |
+| 103 | +1.461 | 12 | -0.004 | 58.9 | 0.020 | met |
+| 104 | +0.631 | 14 | -0.099 | 52.7 | 0.038 | met |
+| 105 | -0.185 | 17 | +0.172 | 56.4 | 0.013 | met |
+| 106 | +0.673 | 14 | -0.034 | 61.1 | 0.014 | met |
+| 107 | +0.639 | 14 | -0.060 | 52.4 | 0.048 | met |
+| 108 | +0.971 | 13 | -0.136 | 54.9 | 0.037 | met |
 
-The layout's +0.4 deg moves six seeds to codes 14 and 15. The worst trimmed error is 0.183 deg with at least 49.7 dB of rejection, against 0.189 deg and 50.8 dB before the phase shifter's couplings and the knobs, whose devices change each seed's draws.
+The layout's +0.4 deg moves five seeds to codes 14 and 15. The worst trimmed error is 0.172 deg with at least 52.4 dB of rejection, against 0.183 deg and 49.7 dB in the run before the knob feed's change and 0.189 deg and 50.8 dB before the phase shifter's couplings. The seeds draw anew with every change in the device count, so the table moves more from the draws than from the circuit.
 
 `make contributors` steps each matched device by three sigma of its own mismatch, from the kit's mismatch terms, on the schematic at tt, and scales the shift back to one sigma. On this circuit its steps ran for the multipliers, the phase shifter, the bias and the four knobs (benches/contributors.py with `--only`, one group at a time, 182 devices in as many transients), and the adders, the filter and the trim DAC were left out for time. The bias power-down switches and the knobs' bit inverters sit at static levels and are never stepped, and the knob switches that are off at code 16 were left out of this run. Each row is the root-sum-square of its devices' shifts at one sigma.
 
