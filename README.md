@@ -262,16 +262,16 @@ The devices that came with the couplings, the bleed and the knobs give 0.0019 dB
 The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. Each multiplier port now has an offset knob, and the knob trim takes the input feedthrough below -40 dBc on every recorded mismatch seed (three in CI at tt, eight at each of the three corners). Every cascoded stack keeps 100 mV over V_dsat on both devices at both supplies and both temperature ends at the three corners, and in the 24 recorded crossings. The power-down mode draws 0.04 to 0.36 uA. These design targets are missed or not built, and stand in signoff/pending:
 
 - Output at every corner and crossing, 200 mVp: the extracted core gives 191 mVp at ff_hot (203 MHz) and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
-- The knob's reach at ff_hot is 1 % short of 4 sigma of the widest axis's spread over eight seeds (3.90 against 3.93 mV).
+- The knob's reach, 3.98 mV at the least (ff, 1.62 V, 85 C), covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.006 dB.
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
-- What the stacks' room cost: the wake-up at tt and ff_hot is 1.05 and 1.00 us against 0.87 and 0.97 us before, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection).
+- What the stacks' room and the knobs cost: the wake-up at tt and ff_hot is 1.02 and 1.00 us against 0.87 and 0.97 us before the phase shifter's couplings, with three attempts recorded, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection, while the worst of the eight mismatch seeds fell to 0.172 deg).
 - The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
 - CI time: 93 minutes for the clean-clone run of this tree on a shared machine, against the 30-minute aim.
 
 The input feedthrough without trim is -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
-Not run on this circuit, and listed in the sections above: `make startup`, `make contributors` and `make datasheet` (the datasheet's curves). The knobs' code settling is not simulated.
+Not run on this circuit, and listed in the sections above: `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole (its device steps ran for the multipliers, phase shifter, bias and knobs, on the circuit before the knob feed's last change).
 
 Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, which the trim removes.
 
