@@ -97,13 +97,13 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.05 | 1.16 | 1.00 | wake_up |
-| Wake-up with IREF arriving 1 us after VDD (us) | | 0.71 | | 0.86 | wake_up (`make startup`) |
-| Wake-up after a 10 us supply ramp (us) | | 0.015 | | 0.020 | wake_up (`make startup`) |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.02 | 1.16 | 1.00 | wake_up |
+| Wake-up with IREF arriving 1 us after VDD (us) | | 0.74 | | 0.89 | wake_up (`make startup`) |
+| Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 700 | 796 | 588 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
 | Additive noise floor near 2f, an estimate (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`) |
 
-CI runs the wake-up at ss_cold alone. The tt and ff_hot figures come from `make startup` on the circuit before the knobs, and the late-IREF and ramp cases from the circuit before the phase shifter's couplings. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
+CI runs the wake-up at ss_cold alone. The tt and ff_hot figures and the late-IREF case come from `make startup` on the final circuit of this step, and its supply-ramp case was not rerun on it. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
 
@@ -195,4 +195,4 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 - The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.70 to 1.79 us after power-up with their real load, against 1 us in the plan.
-- The wake-up at tt and ff_hot (1.05 and 1.00 us, before the knobs went in) is slower than before the phase shifter's couplings, though inside 2 us.
+- The wake-up at tt and ff_hot (1.02 and 1.00 us) is slower than before the phase shifter's couplings (0.87 and 0.97 us), though inside 2 us.
