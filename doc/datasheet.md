@@ -122,7 +122,7 @@ Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) th
 | f term left by half the largest step (dBc) | at most -45 | -45.9 | -45.7 | -46.4 | offset |
 | Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0004 / 0.005 / 0.06 | 0.0013 / 0.010 / 0.18 | 0.0003 / 0.003 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.5 dBc from untrimmed figures down to -23.8 dBc (`make feedthrough-mismatch`, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc from untrimmed figures down to -21.9 dBc (`make feedthrough-mismatch` on the final circuit of this step, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
