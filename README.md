@@ -51,7 +51,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Model: trim reach above code 16, 32 codes (deg) | at least 4 | 5.47 / 6.57 / 4.63 |  | model |
 | Model: largest step over 32 codes (deg) | at most 0.5 | 0.366 / 0.439 / 0.309 |  | model |
 | Model: smallest step over 32 codes (deg) | at least 0 | 0.351 / 0.424 / 0.299 |  | model |
-| Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.274 / 0.279 / 0.260 |  | model (knob_monotonic) |
+| Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.276 / 0.273 / 0.276 |  | model (knob_monotonic) |
 | Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -68.4 / -65.0 / -71.8 |  | model (knob_trimmed) |
 | Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | 0.092 / - / - |  | model_match |
 | Model against transistors, largest amplitude difference (dB) |  | 0.12 / - / - |  | model_match |
@@ -59,21 +59,22 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Logic reset test, unknown outputs | 0 | 0 |  | logic |
 | Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | 8.22, 0.281 |  | flow |
 | Routed logic, detailed-routing violations | 0 | 0 |  | flow |
-| Knob reach, shorter side of the worst knob (mV) | at least 3.7, our own | 4.12 / 4.19 / 3.90 |  | knob_dc |
-| Knob steps, smallest to largest over 32 codes and four knobs (mV) | at least 0, our own | 0.274 to 0.275 / 0.279 to 0.279 / 0.260 to 0.262 |  | knob_dc (knob_dc_monotonic) |
+| Knob reach, shorter side of the worst knob (mV) | at least 3.7, our own | 4.15 / 4.10 / 4.14 |  | knob_dc |
+| Knob steps, smallest to largest over 32 codes and four knobs (mV) | at least 0, our own | 0.2765 to 0.2765 / 0.2732 to 0.2733 / 0.2758 to 0.2759 |  | knob_dc (knob_dc_monotonic) |
 | Knob offset at code 16 (mV) | at most 0.1, our own | below 0.00001 at every corner |  | knob_dc (knob_zero) |
-| f term left by half the largest knob step (dBc) | at most -45, our own | -45.9 / -45.7 / -46.4 |  | offset (knob_halfstep) |
+| f term left by half the largest knob step (dBc) | at most -45, our own | -45.8 / -45.9 / -46.0 |  | offset (knob_halfstep) |
 | Angle between each multiplier's knob axes, I / Q (deg) |  | 86.9, 87.1 / 87.8, 88.0 / 86.5, 86.5 |  | offset |
-| Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0004 / 0.0013 / 0.0003 |  | offset |
-| Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0049 / 0.0101 / 0.0030 |  | offset |
-| Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.056 / 0.182 / 0.017 |  | offset |
-| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -44.5, -47.8, -47.4 (untrimmed -26.6, -26.4, -28.5) | knob_trim (feedthrough_trimmed) |
+| Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0005 / 0.0012 / 0.0004 |  | offset |
+| Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0050 / 0.0096 / 0.0025 |  | offset |
+| Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.057 / 0.174 / 0.021 |  | offset |
+| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -47.5, -50.2, -56.2 (untrimmed -25.8, -21.5, -23.2) | knob_trim (feedthrough_trimmed) |
 | Phase shifter tail stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 |  | phase_shifter |
 | Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 131 |  | phase_shifter |
 | Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.041 / 0.045 / 0.356 |  | power_down |
 | Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.05* / 1.16 / 1.00* |  | wake_up (tt and ff_hot before the knobs) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | code_step |
+| Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
 The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 

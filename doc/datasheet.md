@@ -115,14 +115,14 @@ Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) th
 
 | Figure | Target, our own | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Offset step (mV) | at least 0 | 0.274 to 0.275 | 0.279 to 0.279 | 0.260 to 0.262 | knob_dc |
-| Reach from code 16, shorter side of the worst knob (mV) | at least 3.7 | 4.12 | 4.19 | 3.90 | knob_dc |
+| Offset step (mV) | at least 0 | 0.2765 to 0.2765 | 0.2732 to 0.2733 | 0.2758 to 0.2759 | knob_dc |
+| Reach from code 16, shorter side of the worst knob (mV) | at least 3.7 | 4.15 | 4.10 | 4.14 | knob_dc |
 | f term per mV of offset, lower / upper port (% of 2f) | | 3.07 / 3.70 | 3.05 / 3.72 | 3.07 / 3.64 | offset |
 | Angle between a multiplier's two knob axes, I / Q (deg) | | 86.9 / 87.1 | 87.8 / 88.0 | 86.5 / 86.5 | offset |
-| f term left by half the largest step (dBc) | at most -45 | -45.9 | -45.7 | -46.4 | offset |
-| Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0004 / 0.005 / 0.06 | 0.0013 / 0.010 / 0.18 | 0.0003 / 0.003 / 0.02 | offset |
+| f term left by half the largest step (dBc) | at most -45 | -45.8 | -45.9 | -46.0 | offset |
+| Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0005 / 0.005 / 0.06 | 0.0012 / 0.010 / 0.17 | 0.0004 / 0.002 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.6, -26.4, -28.5 dBc to -44.5, -47.8, -47.4 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc from untrimmed figures down to -21.9 dBc (`make feedthrough-mismatch` on the final circuit of this step, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -25.8, -21.5, -23.2 dBc to -47.5, -50.2, -56.2 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc from untrimmed figures down to -21.9 dBc (`make feedthrough-mismatch` on the final circuit of this step, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
