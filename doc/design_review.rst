@@ -61,7 +61,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - A lower-pair offset sigma of 4.3 mV gives about -22 dBc of input-frequency feedthrough at one sigma.
      - stretch row, and purity in silicon
      - Lower pair and quads are 25 um2 each (W 50 um, L 0.5 um, regular VT), about 0.67 mV sigma.
-     - row feedthrough (nominal, -66 to -70 dBc on the extracted core). The 30-seed run gives -26.7 dBc mean and -20.6 dBc worst, recorded in the README (finding 16).
+     - row feedthrough (nominal, -66 to -70 dBc on the extracted core). The 30-seed run gives -26.0 dBc mean and -20.7 dBc worst, recorded in the README (finding 16).
    * - 11
      - Second review: with hard-switched quads I follows abs(A45) and Q follows abs(A0), so a 2 % filter amplitude error gives -0.087 dB of imbalance and 0.58 deg of phase, to first order.
      - would break amplitude_balance
@@ -186,7 +186,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - A nominal supply cap of 6.2 mA would leave the 3-sigma end of the 30 seeds over the specification's 6.5 mA.
      - about 0.7 % of parts over 6.5 mA
      - The 30 seeds' 3-sigma upper end is held to 6.5 mA. With the knobs, VBS and the bleed the nominal current at tt is 6.08 mA, against 6.06 mA before.
-     - row supply_current_3sigma (doubler bench, 30 seeds at tt, 6.04 mA mean, 3-sigma upper end 6.41 mA).
+     - row supply_current_3sigma (doubler bench, 30 seeds at tt, 6.05 mA mean, 3-sigma upper end 6.42 mA).
    * - 36
      - Coupling the phase shifter's inputs loses output at ff, 1.62 V and 85 C, the weakest crossing.
      - a crossing output worse than before
@@ -196,7 +196,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Knob units of 10 nA on VBN would add about 25 pF to VBN and slow the wake-up, and their total would move the port lines.
      - wake-up and multiplier headroom
      - Units of about 84 nA on VBK, a line of their own fed about 3.9 uA from IREF and about 1.5 uA through poly from VB_LOWER, pulled to VSS with PD. R_S is 1.64 kOhm, and each line's knob total is given back by a matched top-up.
-     - rows wake_up (1.16 at ss_cold) and pd_current; bias bench line_move_mv.
+     - rows wake_up (1.13 at ss_cold) and pd_current; bias bench line_move_mv.
    * - 38
      - A one-device phase shifter tail held to 1 % would need L of 4 to 5 um and 20 to 30 pF on VBM.
      - wake-up near 2 us

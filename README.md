@@ -33,18 +33,18 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Figure | Limit | tt / ss_cold / ff_hot | 30 seeds at tt (3 for the knob trim) | Run |
 |---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass / pass / pass |  | doubler |
-| Supply current (mA) | at most 6.5 at tt | 6.08 / 5.52 / 6.75 | 6.04, 3-sigma 5.67 to 6.41 | doubler, samples (supply_current, supply_current_3sigma) |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 292 / 404 / 193* | 291, 3-sigma 276 to 305 | doubler |
-| Untrimmed phase error at code 16 (deg) |  | +0.45 / +0.50 / +0.37 | mean +0.42, sigma 0.38 | doubler, samples |
-| Untrimmed I/Q imbalance at 200 mVp (dB) |  | -0.001 / -0.003 / +0.002 | sigma 0.041 | doubler, samples |
-| Input feedthrough, untrimmed (dBc) | stretch below -35 | -68.4 / -65.0 / -71.8 | mean -26.7, worst -20.4* | doubler, samples |
+| Supply current (mA) | at most 6.5 at tt | 6.08 / 5.52 / 6.76 | 6.05, 3-sigma 5.68 to 6.42 | doubler, samples (supply_current, supply_current_3sigma) |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 292 / 404 / 193* | 290, 3-sigma 276 to 305 | doubler |
+| Untrimmed phase error at code 16 (deg) |  | +0.45 / +0.50 / +0.37 | mean +0.41, sigma 0.32 | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) |  | -0.001 / -0.003 / +0.002 | sigma 0.025 | doubler, samples |
+| Input feedthrough, untrimmed (dBc) | stretch below -35 | -68.4 / -65.0 / -71.9 | mean -26.0, worst -20.7* | doubler, samples |
 | Trim reach below code 16 (deg) | at least 4 | 5.76 / 7.03 / 4.83 |  | trim |
 | Trim reach above code 16 (deg) | at least 4 | 5.40 / 6.58 / 4.52 |  | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.360 / 0.444 / 0.303 |  | trim |
-| Smallest step (deg) | at least 0 | 0.359 / 0.438 / 0.299 |  | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.360 / 0.444 / 0.302 |  | trim |
+| Smallest step (deg) | at least 0 | 0.359 / 0.438 / 0.301 |  | trim |
 | Chosen code |  | 15 / 15 / 15 |  | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.087 / 0.055 / 0.066 |  | trim |
-| Sideband rejection after trim (dB) | at least 38 | 62.3 / 66.2 / 64.2 |  | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.087 / 0.055 / 0.065 |  | trim |
+| Sideband rejection after trim (dB) | at least 38 | 62.3 / 66.2 / 64.4 |  | trim |
 | I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 / 0.003 / 0.006 |  | trim |
 | Core alone, I/Q imbalance (dB) | at most 0.15 | 0.005 / 0.005 / 0.005 |  | core (doubler_core.toml) |
 | Model: trim reach below code 16, 32 codes (deg) | at least 4 | 5.82 / 7.00 / 4.93 |  | model |
@@ -52,7 +52,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Model: largest step over 32 codes (deg) | at most 0.5 | 0.366 / 0.439 / 0.309 |  | model |
 | Model: smallest step over 32 codes (deg) | at least 0 | 0.351 / 0.424 / 0.299 |  | model |
 | Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.276 / 0.273 / 0.276 |  | model (knob_monotonic) |
-| Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -68.4 / -65.0 / -71.8 |  | model (knob_trimmed) |
+| Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -68.4 / -65.0 / -71.9 |  | model (knob_trimmed) |
 | Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | 0.092 / - / - |  | model_match |
 | Model against transistors, largest amplitude difference (dB) |  | 0.12 / - / - |  | model_match |
 | Logic bench, failed checks | 0 | 0 |  | logic |
@@ -72,17 +72,17 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 131 |  | phase_shifter |
 | Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.041 / 0.045 / 0.356 |  | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.05* / 1.16 / 1.00* |  | wake_up (tt and ff_hot before the knobs) |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | code_step |
 | Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
 The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
-The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.38 deg, against 0.33 deg before the phase shifter's couplings and bleed and the knobs. The imbalance sigma rose from 0.031 to 0.041 dB over the same change. The device steps of `make contributors` put the added devices' share at 0.0019 dB and 0.009 deg, far short of the rise, so we take it to be a new draw of the seeds, since the added devices change every seed's draws (see the mismatch part below). The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
+The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.32 deg and an imbalance sigma of 0.025 dB. The run before this one gave 0.38 deg and 0.041 dB, and the one before the phase shifter's couplings and the knobs 0.33 deg and 0.031 dB. Every change in the device count draws the seeds anew, and the device steps of `make contributors` put the added devices' share at 0.0019 dB and 0.009 deg, so these moves are draws of the seeds, not sensitivities (see the mismatch part below). The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
 
-The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.4 dBc at worst, which leaves 20.4 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
+The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.7 dBc at worst, which leaves 20.7 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 65 s of CPU on one thread at tt with the core extracted, measured with `/usr/bin/time` on ngspice in signoff's run folder of the doubler bench on an otherwise idle machine. The landed circuit before this step took 33 s on the same machine the same way (the 17.6 s of earlier notes was measured on another day). About 12 s come from the phase shifter's couplings and bleed and about 20 s from the knobs (doc/failures.rst). The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 136 s (32 operating points of the whole circuit, each with gmin stepping), offset about 460 s (five transients and the DC sweep, counted from the figures before it, not timed as a whole), knob_trim about 590 s a seed and knob_mismatch about 78 minutes a corner (9 and 72 transients, counted the same way), `make headroom-crossings` 5.4 minutes, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s, power_down 3 to 5 s, code_step 70 to 75 s and noise 17 s before this step's changes, and wake_up at ss_cold about 26 minutes (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 5,569 s of wall time on 8 cores, on a machine that was running the recorded make targets at the same time: 4,194 s for the 39 rows of `signoff run signoff/doubler.toml` and 1,019 s for its five planted faults, of which the two model faults rerun the model and its knob measurement at every corner. That is three times the 30-minute aim (signoff/pending), mostly from the doubled transient and the 26-minute wake-up.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 38 s of CPU on one thread at tt with the core extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with `set num_threads=1`, while one other simulation ran on the machine. The circuit before the knob feed's last change took 30 s the same way on a quiet machine. The 65 s of an earlier note could not be reproduced, and without the one-thread setting ngspice spreads the run over several threads and reports 48 to 71 s of user time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. CI_SENTENCE
 
 ### Model, logic and flow
 
@@ -106,7 +106,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 1.05* | 1.16 | 1.00* | | wake_up |
+| Wake-up, PD falling (us) | at most 2 | 1.02* | 1.13 | 1.00* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 700 | 796 | 588 | | knob_step |
 | Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.79 | 1.79 | 1.70 | | bias |
@@ -270,7 +270,7 @@ The whole circuit meets every row of the specification at every corner with its 
 - The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
 - CI time: 93 minutes for the clean-clone run of this tree on a shared machine, against the 30-minute aim.
 
-The input feedthrough without trim is -26.7 dBc on average and -20.4 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
+The input feedthrough without trim is -26.0 dBc on average and -20.7 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
 Not run on this circuit, and listed in the sections above: `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole (its device steps ran for the multipliers, phase shifter, bias and knobs, on the circuit before the knob feed's last change).
 

@@ -54,17 +54,17 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_h
 | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass | pass | pass | extracted |
-| Supply current (mA) | at most 6.5 at tt | 6.08 | 5.52 | 6.75 | extracted |
+| Supply current (mA) | at most 6.5 at tt | 6.08 | 5.52 | 6.76 | extracted |
 | Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 292 | 404 | 193 | extracted |
 | Untrimmed phase error at code 16 (deg) |  | +0.45 | +0.50 | +0.37 | extracted |
-| Input feedthrough, knobs at 16 (dBc) | stretch below -35 | -68.4 | -65.0 | -71.8 | extracted |
+| Input feedthrough, knobs at 16 (dBc) | stretch below -35 | -68.4 | -65.0 | -71.9 | extracted |
 | Trim reach below code 16 (deg) | at least 4 | 5.76 | 7.03 | 4.83 | extracted |
 | Trim reach above code 16 (deg) | at least 4 | 5.40 | 6.58 | 4.52 | extracted |
-| Largest step at the major carries (deg) | at most 0.5 | 0.360 | 0.444 | 0.303 | extracted |
-| Smallest step (deg) | at least 0 | 0.359 | 0.438 | 0.299 | extracted |
+| Largest step at the major carries (deg) | at most 0.5 | 0.360 | 0.444 | 0.302 | extracted |
+| Smallest step (deg) | at least 0 | 0.359 | 0.438 | 0.301 | extracted |
 | Chosen code |  | 15 | 15 | 15 | extracted |
-| Phase error after trim (deg) | at most 0.5 | 0.087 | 0.055 | 0.066 | extracted |
-| Sideband rejection after trim (dB) | at least 38 | 62.3 | 66.2 | 64.2 | extracted |
+| Phase error after trim (deg) | at most 0.5 | 0.087 | 0.055 | 0.065 | extracted |
+| Sideband rejection after trim (dB) | at least 38 | 62.3 | 66.2 | 64.4 | extracted |
 | I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 | 0.003 | 0.006 | extracted |
 | Core alone, I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted (core bench) |
 | Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.82 | 7.00 | 4.93 | model |
@@ -80,13 +80,13 @@ Mismatch, from the rows' 30-seed run at tt on the extracted core:
 
 | Figure | Mean | Sigma | Worst | Limit |
 |---|---|---|---|---|
-| Untrimmed phase error at code 16 (deg) | +0.42 | 0.38 | | sigma at most 1.2, stretch 0.6 |
-| I/Q imbalance at 200 mVp (dB) | | 0.041 | | |
-| Input feedthrough, knobs at 16 (dBc) | -26.7 | | -20.4 | stretch below -35 (missed under mismatch without trim) |
-| Supply current (mA) | 6.04 | 3-sigma 5.67 to 6.41 | | 3-sigma upper end at most 6.5, our own |
-| Output (mVp) | 291 | 3-sigma 276 to 305 | | |
+| Untrimmed phase error at code 16 (deg) | +0.41 | 0.32 | | sigma at most 1.2, stretch 0.6 |
+| I/Q imbalance at 200 mVp (dB) | | 0.025 | | |
+| Input feedthrough, knobs at 16 (dBc) | -26.0 | | -20.7 | stretch below -35 (missed under mismatch without trim) |
+| Supply current (mA) | 6.05 | 3-sigma 5.68 to 6.42 | | 3-sigma upper end at most 6.5, our own |
+| Output (mVp) | 290 | 3-sigma 276 to 305 | | |
 
-`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.183 deg with at least 49.7 dB of sideband rejection.
+`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.172 deg with at least 52.4 dB of sideband rejection (on the final circuit of this step).
 
 `make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 169 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 404 mVp.
 
@@ -97,7 +97,7 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.02 | 1.16 | 1.00 | wake_up |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.02 | 1.13 | 1.00 | wake_up |
 | Wake-up with IREF arriving 1 us after VDD (us) | | 0.74 | | 0.89 | wake_up (`make startup`) |
 | Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 700 | 796 | 588 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
