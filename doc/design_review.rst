@@ -165,8 +165,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 31
      - The new benches would take CI to 35 to 55 minutes if every case ran there.
      - CI over its time limit
-     - CI runs pd_current at every corner, the wake-up at ss_cold only and code_settle at every corner. The wake-up at tt and ff_hot, late IREF and the supply ramp are ``make startup``. One run takes about 5 s (power_down), 75 s (code_step) and 345 s (wake_up at ss_cold) of CPU.
-     - README (CPU times and CI wall time).
+     - CI runs pd_current at every corner, the wake-up at ss_cold only and code_settle at every corner. The wake-up at tt and ff_hot, late IREF and the supply ramp are ``make startup``. The wake-up and code-step rows come first among our own rows, so their runs start early. knob_dc is one DC sweep (14 s).
+     - README (CPU times and CI wall time, 3,796 s for the clean-clone run of this tree).
    * - 32
      - The bias bench put no load on VB_LOWER, VB_UPPER or VCM, so a knob DAC's current through its return resistors could move a line unseen.
      - multiplier headroom lost at ss_cold

@@ -82,7 +82,7 @@ The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch,
 
 The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.7 dBc at worst, which leaves 20.7 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 38 s of CPU on one thread at tt with the core extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with `set num_threads=1`, while one other simulation ran on the machine. The circuit before the knob feed's last change took 30 s the same way on a quiet machine. The 65 s of an earlier note could not be reproduced, and without the one-thread setting ngspice spreads the run over several threads and reports 48 to 71 s of user time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. CI_SENTENCE
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 38 s of CPU on one thread at tt with the core extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with `set num_threads=1`, while one other simulation ran on the machine. The circuit before the knob feed's last change took 30 s the same way on a quiet machine. The 65 s of an earlier note could not be reproduced, and without the one-thread setting ngspice spreads the run over several threads and reports 48 to 71 s of user time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 3,796 s of wall time on 8 cores with nothing else loading the machine: about 3 minutes for the unit tests, the layout and `signoff run signoff/doubler_core.toml`, 3,107 s for the 40 rows of `signoff run signoff/doubler.toml` and 556 s for its five planted faults. The rows' time is set by the wake_up transient at ss_cold, about 33 minutes on the loaded machine. Its row and code_settle's now come first among our own rows, so their runs start once the locked rows' runs are handed out, 19 minutes in rather than 34, but the wake-up still ends last. That is twice the 30-minute aim (signoff/pending).
 
 ### Model, logic and flow
 
@@ -268,7 +268,7 @@ The whole circuit meets every row of the specification at every corner with its 
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
 - What the stacks' room and the knobs cost: the wake-up at tt and ff_hot is 1.02 and 1.00 us against 0.87 and 0.97 us before the phase shifter's couplings, with three attempts recorded, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection, while the worst of the eight mismatch seeds fell to 0.172 deg).
 - The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
-- CI time: 93 minutes for the clean-clone run of this tree on a shared machine, against the 30-minute aim.
+- CI time: 63 minutes for the clean-clone run of this tree, against the 30-minute aim.
 
 The input feedthrough without trim is -26.0 dBc on average and -20.7 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
