@@ -272,7 +272,7 @@ The whole circuit meets every row of the specification at every corner with its 
 
 The input feedthrough without trim is -26.0 dBc on average and -20.7 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
 
-Not run on this circuit, and listed in the sections above: `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole (its device steps ran for the multipliers, phase shifter, bias and knobs, on the circuit before the knob feed's last change).
+Not run on the final circuit of this step, and listed in the sections above: `make noise`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole (its device steps ran for the multipliers, phase shifter, bias and knobs, on the circuit before the knob feed's last change).
 
 Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, which the trim removes.
 
