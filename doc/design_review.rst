@@ -126,7 +126,7 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Under mismatch the input feedthrough reaches -26.5 dBc on average and -20.1 dBc at worst over 50 seeds on the extracted core, a Rayleigh spread that leaves about 1 % of parts under the function's 20 dB of 2f purity.
      - function yield and the stretch row in silicon
      - An offset knob on each of the four multiplier ports (offset_dac), trimmed in production before the phase. The multiplier's gate returns end on pins of the core, and each knob puts a signed current through two R_S of 1.64 kOhm to the port's line.
-     - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, -44.5 to -47.8 dBc from -26.4 to -28.5 dBc); ``make feedthrough-mismatch`` (eight seeds at three corners, every seed below -40 dBc at tt, ss_cold and ff_hot, the worst -44.3 dBc).
+     - row feedthrough_trimmed (knob_trim bench, three fixed seeds at tt, -47.5 to -56.2 dBc from -21.5 to -25.8 dBc); ``make feedthrough-mismatch`` (eight seeds at three corners, every seed below -40 dBc at tt, ss_cold and ff_hot, the worst -44.3 dBc).
    * - 24
      - The cascode line VBC was a diode plus 20 uA across poly and moved against the bottom devices' V_dsat, so the DAC cascodes kept 61 mV and the phase shifter tails 54 to 63 mV over V_dsat.
      - tail currents that move with supply and common mode
