@@ -108,6 +108,9 @@ Supply current of 1.40 uA with PD high at ff_hot
 Benches
 -------
 
+Contributors script on the knob circuit
+   benches/contributors.py dropped every line of the doubler deck starting with .end except .endc, so the knob pin subcircuit lost its .ends and ngspice refused the deck, the same fault that benches/decks.py once had. It also named each step's run folder after the device alone, so the four knobs' devices of one name (XKIL.XRSN and XKIU.XRSN) shared a folder. It now drops only the deck's own .end line and names each folder after the device's whole path. The steps already run were two workers and 14 jobs apart, so only their folders were overwritten and no figure was affected.
+
 Knob pin drivers dropped from the command benches' decks
    The doubler bench drives the twenty knob pins from a small subcircuit of its own. benches/decks.py dropped every line starting with .end when it rebuilt a deck for the trim and knob benches, so the subcircuit lost its .ends and ngspice refused the deck, and it also refused the subcircuit as a cell missing from signoff's netlist. It now drops only the deck's own .end line and passes over subcircuits that the deck defines itself.
 
