@@ -95,15 +95,23 @@ headroom-crossings:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # LAYOUT
-# always remade, so that a fault's patched script is never hidden behind a newer GDS
-layout:
+# Every drawn cell has its script layout/CELL.tcl, and its flat extraction with merged fingers is
+# what the benches simulate. Always remade, so that a fault's patched script is never hidden
+# behind a newer GDS.
+DRAWN := doubler_core
+LAYOUT_CELLS := $(addprefix layout-,$(DRAWN))
+
+.PHONY: $(LAYOUT_CELLS)
+layout: $(LAYOUT_CELLS)
+
+$(LAYOUT_CELLS): layout-%:
 	mkdir -p build/gds build/pex
-	rm -f build/gds/doubler_core.gds build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
-	$(MAGIC) layout/doubler_core.tcl </dev/null >build/gds/magic.log 2>&1
-	test -s build/gds/doubler_core.gds || { tail -40 build/gds/magic.log; exit 1; }
-	$(MAGIC) layout/extract.tcl </dev/null >build/pex/magic.log 2>&1
-	test -s build/pex/doubler_core.raw.spice || { tail -40 build/pex/magic.log; exit 1; }
-	$(PYTHON) layout/merged_netlist.py build/pex/doubler_core.raw.spice build/pex/doubler_core.spice
+	rm -f build/gds/$*.gds build/pex/$*.raw.spice build/pex/$*.spice
+	$(MAGIC) layout/$*.tcl </dev/null >build/gds/$*.log 2>&1
+	test -s build/gds/$*.gds || { tail -40 build/gds/$*.log; exit 1; }
+	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/pex/$*.log 2>&1
+	test -s build/pex/$*.raw.spice || { tail -40 build/pex/$*.log; exit 1; }
+	$(PYTHON) layout/merged_netlist.py $* build/pex/$*.raw.spice build/pex/$*.spice
 
 # the extraction that the benches need, made once on a fresh clone
 $(EXTRACTION):

@@ -1,11 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root layout draw.tcl]
 
-# Cells are drawn from scratch: a .mag left from an earlier run would be
-# loaded and drawn over, so the folder is emptied first. The old GDS goes
-# too, so that a script error leaves no layout behind to be checked.
-file delete -force $root/build/mag $root/build/gds/doubler_core.gds
-file mkdir $root/build/mag $root/build/gds
-cd $root/build/mag
+start_layout doubler_core
 
 # MULTIPLIER SIZES
 set tail_w 50             ;# total width, um
@@ -24,87 +20,6 @@ set rl_l 33.98
 set quad_w 50             ;# lower pair and quad, nf 10 each
 set port_r_l 47.5
 set cap_unit 16           ;# 2 x 2 units of 16 um for the 32 um capacitor
-
-# DRAWING HELPERS
-
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc via {name x y} {
-    switch $name {
-        mcon {square locali $x $y 0.33; square metal1 $x $y 0.35; square mcon $x $y 0.17}
-        via1 {square metal1 $x $y 0.38; square metal2 $x $y 0.38; square via1 $x $y 0.26}
-        via2 {square metal2 $x $y 0.40; square metal3 $x $y 0.50; square via2 $x $y 0.28}
-        via3 {square metal3 $x $y 0.50; square metal4 $x $y 0.50; square via3 $x $y 0.32}
-    }
-}
-
-# stack from metal1 up to the named metal
-proc stack {x y top} {
-    foreach name {via1 via2 via3} layer {metal2 metal3 metal4} {
-        via $name $x $y
-        if {$layer eq $top} break
-    }
-}
-
-# horizontal or vertical wire of the given width
-proc hwire {layer x1 x2 y width} {
-    set h [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 width} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
-}
-
-# One generated cell for each distinct device, then placed by its centre.
-proc device {gen args} {
-    global devices
-    set key [list $gen {*}$args]
-    if {[info exists devices($key)]} {return $devices($key)}
-    set p [sky130::${gen}_defaults]
-    foreach {k v} $args {dict set p $k $v}
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$gen scratch_device {*}$p
-    select cell scratch_device
-    set devices($key) [instance list celldef scratch_device]
-    delete
-    return $devices($key)
-}
-
-proc place {def x y {orient ""}} {
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $def $orient child 0 0 parent ${x}um ${y}um
-    }
-    select clear
-}
-
-proc nfet {w l nf gate} {
-    set top [expr {$gate eq "top"}]
-    device sky130_fd_pr__nfet_01v8 w [expr {double($w) / $nf}] l $l nf $nf topc $top botc [expr {1 - $top}]
-}
-
-proc res {w l} {
-    set name [dict get {0.35 0p35 5.73 5p73} $w]
-    device sky130_fd_pr__res_high_po_$name l $l
-}
-
-# Generator geometry, from its own drawing: finger pitch l + 0.29, source and
-# drain strips w tall and offset 0.155 away from the gate contacts, which sit
-# 0.16 beyond them. Resistor contacts are centred 1.0 beyond l/2.
-proc strip_x {l nf k} {expr {($k - $nf / 2.0) * ($l + 0.29)}}
-proc finger_x {l nf k} {expr {($k + 0.5 - $nf / 2.0) * ($l + 0.29)}}
-proc res_end {l} {expr {$l / 2.0 + 1.0}}
 
 # ADDER
 # Every device row is one generated device whose fingers are wired one by
@@ -791,12 +706,6 @@ foreach net $channel {
 hwire metal3 [expr {-$x_path - $x_rm_vdd}] [expr {$x_path + $x_rm_vdd}] $y_vdd 0.5
 
 # PORTS
-proc pin {net number x y layer} {
-    box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
-    label $net FreeSans 0.2u 0 0 0 c $layer
-    port make $number
-}
-
 set number 0
 foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM RILP RILN RIUP RIUN RQLP RQLN RQUP RQUN VDD VSS} {
     incr number
@@ -817,6 +726,4 @@ foreach net {P0 P90 P180 P270 MIP MIN MQP MQN VBN VBM VCM RILP RILN RIUP RIUN RQ
     }
 }
 
-save doubler_core
-gds write $root/build/gds/doubler_core.gds
-quit -noprompt
+finish_layout doubler_core

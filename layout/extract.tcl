@@ -1,14 +1,15 @@
+set cell $env(CELL)
 crashbackups stop
 drc off
-gds read build/gds/doubler_core.gds
-load doubler_core
+gds read build/gds/$cell.gds
+load $cell
 select top cell
 expand
 
 # FLATTEN
 # Coupling between overlapping subcells is found only on a flat copy, as the sign-off extraction sees it.
-flatten doubler_core_flat
-load doubler_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 select top cell
 
 # EXTRACTION
@@ -21,5 +22,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o doubler_core.raw.spice
+ext2spice -o $cell.raw.spice
 quit -noprompt

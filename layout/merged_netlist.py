@@ -48,9 +48,9 @@ def merge(lines):
 
 
 def main():
-    source, target = sys.argv[1], sys.argv[2]
+    cell, source, target = sys.argv[1:4]
     text = open(source).read().replace("#", "_h")
-    text = re.sub(r"(?m)^\.subckt doubler_core_flat\b", ".subckt doubler_core", text)
+    text = re.sub(rf"(?m)^\.subckt {cell}_flat\b", f".subckt {cell}", text)
     text = re.sub(r"\n\+", " ", text)
     head, devices, tail = [], [], []
     for line in text.splitlines():
@@ -60,8 +60,8 @@ def main():
             tail.append(line)
         else:
             head.append(line)
-    if not any(line.split()[:2] == [".subckt", "doubler_core"] for line in head) or not devices:
-        sys.exit(f"merged_netlist: no doubler_core devices in {source}")
+    if not any(line.split()[:2] == [".subckt", cell] for line in head) or not devices:
+        sys.exit(f"merged_netlist: no {cell} devices in {source}")
     with open(target, "w") as netlist:
         netlist.write("\n".join(head + merge(devices) + tail) + "\n")
 
