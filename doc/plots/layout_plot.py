@@ -5,8 +5,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-GDS = ROOT / "build" / "gds" / "doubler_core.gds"
-PNG = ROOT / "doc" / "plots" / "doubler_core.png"
+CELLS = ("doubler_core", "polyphase", "phase_shifter", "trim_dac", "offset_dac", "bias")
+WIDTH = 1000
 
 # GDS LAYERS
 # (layer, datatype, fill colour) in drawing order: wells and diffusion under poly, metals on top
@@ -23,13 +23,7 @@ LAYERS = (
 )
 
 
-def main():
-    source = Path(sys.argv[1]) if len(sys.argv) > 1 else GDS
-    target = Path(sys.argv[2]) if len(sys.argv) > 2 else PNG
-    if not source.exists():
-        print(f"layout_plot: {source} not found, run make layout first", file=sys.stderr)
-        return 1
-
+def plot(source, target):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -45,9 +39,20 @@ def main():
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
+    box = view.cellview(index).layout().top_cell().dbbox()
+    height = max(200, min(1100, round(WIDTH * box.height() / box.width())))
     target.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(target), 1400, 1100)
-    print(f"wrote {target} ({target.stat().st_size // 1024} KB)")
+    view.save_image(str(target), WIDTH, height)
+    print(f"wrote {target}, {box.width():.1f} by {box.height():.1f} um ({target.stat().st_size // 1024} KB)")
+
+
+def main():
+    missing = [cell for cell in CELLS if not (ROOT / "build" / "gds" / f"{cell}.gds").exists()]
+    if missing:
+        print(f"layout_plot: no GDS for {' '.join(missing)}, run make layout first", file=sys.stderr)
+        return 1
+    for cell in CELLS:
+        plot(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "doc" / "plots" / f"{cell}.png")
     return 0
 
 
