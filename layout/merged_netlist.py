@@ -56,13 +56,13 @@ def merge(lines):
 
 def kind(model, values):
     if "fet" in model:
-        return ("mos", model, round(values["w"], 4), round(values["l"], 4), int(values.get("count", 1)))
+        return ("mos", model, float(values["w"]), float(values["l"]), int(values.get("count", 1)))
     if "res_high_po" in model:
         width = re.search(r"_(\d)p(\d+)$", model)
         width = float(f"{width[1]}.{width[2]}") if width else values["w"]
-        return ("res", round(width, 3), round(values["l"], 3), int(values.get("count", 1)))
+        return ("res", float(width), float(values["l"]), int(values.get("count", 1)))
     if "cap_mim" in model:
-        return ("cap", round(values["area"] if "area" in values else values["w"] * values["l"], 1))
+        return ("cap", float(values["area"] if "area" in values else values["w"] * values["l"]))
     return None
 
 
@@ -112,6 +112,19 @@ def extracted_devices(lines):
     return [(nets, kind(model, values), indices) for nets, model, values, indices in groups.values()]
 
 
+def same_kind(first, second):
+    # sizes within 1 %, as the generators snap them to their grid
+    if first is None or second is None or len(first) != len(second) or first[0] != second[0]:
+        return False
+    for a, b in zip(first[1:], second[1:]):
+        if isinstance(a, float) and isinstance(b, float):
+            if abs(a - b) > 0.01 * max(abs(a), abs(b)):
+                return False
+        elif a != b:
+            return False
+    return True
+
+
 def fits(schematic_nets, extracted_nets, device_kind, names, images):
     pairs = [list(zip(schematic_nets, extracted_nets))]
     if device_kind[0] == "mos":
@@ -130,9 +143,11 @@ def schematic_names(lines, path, cell):
     if not found:
         return {}, {}
     ports, schematic = found
-    names = {port.lower(): port.lower() for port in ports}
-    images = dict(names)
     extracted = extracted_devices(lines)
+    # ports, and inner nets that the layout labels with their schematic names
+    known = {net.lower() for _, nets, _ in schematic for net in nets} | {port.lower() for port in ports}
+    names = {net.lower(): net.lower() for nets, _, _ in extracted for net in nets if net.lower() in known}
+    images = dict(names)
     unnamed = set(range(len(extracted)))
     devices = {}
     progress = True
@@ -145,7 +160,7 @@ def schematic_names(lines, path, cell):
             matches = []
             for index in unnamed:
                 extracted_nets, extracted_kind, _ = extracted[index]
-                if extracted_kind != device_kind:
+                if not same_kind(extracted_kind, device_kind):
                     continue
                 found = fits(lower, [net.lower() for net in extracted_nets], device_kind, names, images)
                 if found:

@@ -22,10 +22,10 @@ X2 a_10_20# IN VSS VSS sky130_fd_pr__nfet_01v8 ad=0.3 as=0.4 pd=2.6 ps=2.7 w=1 l
 X3 OUT VDD a_10_20# VSS sky130_fd_pr__nfet_01v8 ad=0.3 as=0.3 pd=2.6 ps=2.6 w=1 l=1
 X4 OUT VDD VSS sky130_fd_pr__res_high_po_0p35 l=10
 X5 VDD OUT VSS sky130_fd_pr__res_high_po_0p35 l=10
-X6 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-X7 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-X8 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
-X9 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X6 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10.01 w=10.01
+X7 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10.01 w=10.01
+X8 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10.01 w=10.01
+X9 a_10_20# VSS sky130_fd_pr__cap_mim_m3_1 l=10.01 w=10.01
 C0 a_10_20# VSS 1.5f
 .ends
 """
@@ -58,3 +58,35 @@ def test_a_hierarchical_schematic_leaves_magic_names(tmp_path):
     text = merged(tmp_path, SCHEMATIC.replace("XC1 mid VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20",
                                               "XC1 mid VSS decoupling"))
     assert "a_10_20_h" in text and " mid " not in text
+
+
+LADDER = """* ladder
+.subckt ladder A B VSS
+XRA A left VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XRB A right VSS sky130_fd_pr__res_high_po w=0.35 l=10
+XCA left B sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCB right B sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+"""
+
+LADDER_EXTRACTED = """* extracted
+.subckt ladder_flat A B VSS
+X0 A right VSS sky130_fd_pr__res_high_po_0p35 l=10
+X1 A a_5_5# VSS sky130_fd_pr__res_high_po_0p35 l=10
+X2 a_5_5# B sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+X3 right B sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+.ends
+"""
+
+
+def test_a_labelled_inner_net_settles_a_symmetric_pair(tmp_path):
+    schematic = tmp_path / "ladder.spice"
+    schematic.write_text(LADDER)
+    raw = tmp_path / "raw.spice"
+    raw.write_text(LADDER_EXTRACTED)
+    target = tmp_path / "merged.spice"
+    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", "ladder", raw, target, schematic],
+                   check=True, capture_output=True)
+    lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line[:1] == "X"}
+    assert lines["XRB"][1:3] == ["A", "right"] and lines["XRA"][1:3] == ["A", "left"]
+    assert lines["XCA"][1:3] == ["left", "B"]
