@@ -111,8 +111,17 @@ XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VB_LOWER through poly. The poly share falls as R_S rises and the PMOS share rises with the devices,
 * so the knob step u R_S holds within 3 % over the corners, where R_S alone moves 20 %.
 XMPKF VBK npd VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 394k, about 27 % of the feed at tt
-XRKF VB_LOWER VBK VSS sky130_fd_pr__res_high_po w=0.35 l=395
+* 394k, about 27 % of the feed at tt, drawn as nine units whose heads add 8.7k, so each unit is
+* shortened to 43.03 um
+XRKF0 VB_LOWER kf1 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF1 kf1 kf2 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF2 kf2 kf3 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF3 kf3 kf4 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF4 kf4 kf5 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF5 kf5 kf6 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF6 kf6 kf7 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF7 kf7 kf8 VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
+XRKF8 kf8 VBK VSS sky130_fd_pr__res_high_po w=0.35 l=43.03
 XMKD VBK VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=64 m=64
 * Each port line feeds two knobs of 32 units through R_S. A reference on VBK gives the line twice
 * its current back through a PMOS mirror, so the line sits where it sits with the knobs off. The
@@ -162,5 +171,22 @@ XSNPA npa PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XSNSK nsk PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNPD npd pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSNPTP nptp pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DUMMIES
+* the ends of the drawn rows, every terminal on its rail
+XDR VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+XDRC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XDRS VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XDNB VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+XDNC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
+XDCM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 mult=2 m=2
+XDMC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2
+XDAB VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 mult=4 m=4
+* two dummy fingers at the ends of each of the six rows of the VBK array
+XDK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
+XDS VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XDPD VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+XDPT VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 mult=2 m=2
+XDPS VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 
 .ends bias
