@@ -110,6 +110,11 @@ CVBK vbk 0 0.55p
 * 1 TOhm in the transient. The operating points at the end bring it to 1 Ohm, which holds VBK at VSS
 * and stops the units and the top-ups, for the lines without knobs.
 RKOFF vbk 0 1T
+* The knob feed from VB_LOWER belongs to the knob line, so its first inner node is held at VB_LOWER
+* for the same points and no feed current leaves the line. The node is labelled in the layout, so
+* the extraction has it too.
+EFEED feed 0 vb_lower 0 1
+RFEED feed xb.kf1 1T
 
 .csparam vdd_v={vdd}
 .tran 1n 6u 0 5n uic
@@ -123,16 +128,13 @@ wrdata bias.dat vbn vbcn vbcm vbm vcm vb_lower vb_upper vbk vbs idd
 
 * LINE MOVEMENT
 * port lines at codes 0, 16 and 31 against the same lines with the knobs off
-* The knob feed resistor from VB_LOWER is part of the knob line, so it is opened as well.
-let feed_r = @r.xb.xrkf.rbody[resistance]
-set feed_r = $&feed_r
 alter rkoff = 1
-alter @r.xb.xrkf.rbody[resistance] = 1e15
+alter rfeed = 1
 op
 let lower_off = v(vb_lower)
 let upper_off = v(vb_upper)
 alter rkoff = 1e12
-alter @r.xb.xrkf.rbody[resistance] = $feed_r
+alter rfeed = 1e12
 set keep = $curplot
 let move = 0
 foreach c 0 16 31

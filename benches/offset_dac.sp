@@ -53,6 +53,11 @@ XPQU qup qun adder 0 port gate=0.42p
 * KNOBS OFF
 * 1 TOhm for the sweep, 1 Ohm for the lines without knobs, which holds VBK at VSS
 RKOFF vbk 0 1T
+* The knob feed from VB_LOWER belongs to the knob line, so its first inner node is held at VB_LOWER
+* for the same points and no feed current leaves the line. The node is labelled in the layout, so
+* the extraction has it too.
+EFEED feed 0 vb_lower 0 1
+RFEED feed xb.kf1 1T
 
 .csparam vdd_v={vdd}
 
@@ -92,15 +97,12 @@ end
 * PORT LINES
 * movement over every code against the same lines with the knobs off
 set sweep = $curplot
-* The knob feed resistor from VB_LOWER is part of the knob line, so it is opened as well.
-let feed_r = @r.xb.xrkf.rbody[resistance]
-set feed_r = $&feed_r
 alter rkoff = 1
-alter @r.xb.xrkf.rbody[resistance] = 1e15
+alter rfeed = 1
 op
 set off = $curplot
 alter rkoff = 1e12
-alter @r.xb.xrkf.rbody[resistance] = $feed_r
+alter rfeed = 1e12
 setplot $sweep
 let move = max(abs(v(vb_lower) - {$off}.v(vb_lower)), abs(v(vb_upper) - {$off}.v(vb_upper)))
 let line_move_mv = vecmax(move)*1e3

@@ -64,8 +64,9 @@ XMNS gn nsk VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=
 * VBCM
 * phase shifter tail cascodes, fed from nptp like the tails, so the drop across XRMS rises with T/R
 XMPMF VBCM nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* the tail cascode's density and length
-XMMC VBCM VBCM ym VSS sky130_fd_pr__nfet_01v8 w=33 l=0.15 nf=3 ad=6.38 as=6.38 pd=45.16 ps=45.16
+* the tail cascode's density and length, written as its drawn fingers because the kit's corners give
+* nf fingers and m copies different currents
+XMMC VBCM VBCM ym VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=3 m=3
 XRMS ym xm VSS sky130_fd_pr__res_high_po w=0.35 l=10.5
 * 1.8 times the tail's width for the current
 XMMB xm VBM VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=1 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
@@ -83,8 +84,9 @@ XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * about VT ln(8 IREF/I) and the current rises with T/R. MB's gate is fixed by IREF, so there is no loop
 * and no zero-current state.
 XMP5 npa npd VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMA npa npa VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
-XMB nptp npa nsb VSS sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 mult=8 m=8
+* both written finger by finger, as drawn in units of five
+XMA npa npa VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=10 m=10
+XMB nptp npa nsb VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=80 m=80
 XRP nsb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10
 XMPT nptp nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP6 VBM nptp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -102,7 +104,7 @@ XCLR VB_LOWER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * VB_UPPER
 * quad replica at its density, quad sources 0.7 V up at 48 uA. The drop grows with T, so at 1.62 V
 * and 85 C the PMOS feeding it runs out of room first and VB_UPPER stops near 1.43 V.
-XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 mult=2 m=2
+XMUR VB_UPPER VB_UPPER nur VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
 XRUR nur VSS VSS sky130_fd_pr__res_high_po w=0.35 l=30.5 mult=2 m=2
 XCUR VB_UPPER VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -179,14 +181,14 @@ XDRC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=1 nf=1 ad=0.638 as=0.638 pd
 XDRS VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XDNB VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
 XDNC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4
-XDCM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 mult=2 m=2
-XDMC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58 mult=2 m=2
-XDAB VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74 mult=4 m=4
+XDCM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 mult=2 m=2
+XDMC VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=2 m=2
+XDAB VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=20 m=20
 * two dummy fingers at the ends of each of the six rows of the VBK array
 XDK VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=12 m=12
 XDS VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
-XDPD VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-XDPT VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 mult=2 m=2
+XDPD VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+XDPT VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 XDPS VDD VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
 
 .ends bias

@@ -146,6 +146,11 @@ proc draw_serpentine {x y l nx first last} {
     }
     via via1 $x_first [expr {$y - $end}]
     down $x_first [expr {$y - $end}] $first
+
+    # the first inner node is named, so that benches can hold it
+    set x_label [expr {$x_first + 0.415}]
+    box [expr {$x_label - 0.1}]um [expr {$y + $end - 0.1}]um [expr {$x_label + 0.1}]um [expr {$y + $end + 0.1}]um
+    label kf1 FreeSans 0.1u 0 0 0 c metal1
     set x_last [expr {$x_first + ($nx - 1) * 0.83}]
     set y_last [expr {($nx - 1) % 2 == 0 ? $y + $end : $y - $end}]
     via via1 $x_last $y_last
@@ -415,8 +420,8 @@ set y [row [list \
     [space 3] \
     [dummy n 4 1] \
     [mos n 4 1 1 VSS VBM VBM VSS] \
-    [mos n 7.2 1 2 VSS xm VBM VSS] \
-    [mos n 10.8 1 2 VSS xs VBM VSS] \
+    [mos n 7.2 1 1 VSS xm VBM VSS] \
+    [mos n 10.8 1 1 VSS xs VBM VSS] \
     [dummy n 4 1]] $x0 $y]
 
 foreach k {0 1} {
@@ -433,15 +438,15 @@ for {set k 0} {$k < 11} {incr k} {lappend items [mos n 4 0.5 1 yn gn gn VSS]}
 lappend items [dummy n 4 0.5] [space 3] [dummy n 4 0.5] \
     [mos n 4 0.5 1 nlr VB_LOWER VB_LOWER VSS] [mos n 4 0.5 1 nlr VB_LOWER VB_LOWER VSS] \
     [mos n 8 0.5 2 nur VB_UPPER VB_UPPER VSS] [mos n 8 0.5 2 nur VB_UPPER VB_UPPER VSS] \
-    [dummy n 4 0.5] [space 3] [dummy n 9 0.5 2]
-for {set k 0} {$k < 3} {incr k} {lappend items [mos n 9 0.5 2 VSS ncm ncm VSS]}
-lappend items [dummy n 9 0.5 2]
+    [dummy n 4 0.5] [space 3] [dummy n 9 0.5]
+for {set k 0} {$k < 3} {incr k} {lappend items [mos n 9 0.5 1 VSS ncm ncm VSS]}
+lappend items [dummy n 9 0.5]
 set y [row $items $x0 $y]
 
-# VBCM diode in six units of 5.5 um, the VBS device beside it
-set items [list [dummy n 5.5 0.15]]
-for {set k 0} {$k < 6} {incr k} {lappend items [mos n 5.5 0.15 1 VBCM ym VBCM VSS]}
-lappend items [dummy n 5.5 0.15] [space 3] [mos lvt 4 0.18 1 VBS ns VBS VSS]
+# VBCM diode as its three fingers, the VBS device beside it
+set items [list [dummy n 11 0.15]]
+for {set k 0} {$k < 3} {incr k} {lappend items [mos n 11 0.15 1 VBCM ym VBCM VSS]}
+lappend items [dummy n 11 0.15] [space 3] [mos lvt 4 0.18 1 VBS ns VBS VSS]
 set y [row $items $x0 $y]
 
 # DELTA-V_GS PAIR
@@ -462,14 +467,14 @@ foreach k {0 1} {
 # TOP-UP MIRRORS AND THE PD INVERTER
 set y [expr {$y + 1.0}]
 set y [row [list \
-    [dummy p 16 2 4] \
-    [mos p 16 2 4 VDD VB_LOWER ktl VDD] \
-    [mos p 16 2 4 VDD ktl ktl VDD] \
-    [mos p 16 2 4 VDD VB_LOWER ktl VDD] \
-    [mos p 16 2 4 VDD VB_UPPER ktu VDD] \
-    [mos p 16 2 4 VDD ktu ktu VDD] \
-    [mos p 16 2 4 VDD VB_UPPER ktu VDD] \
-    [dummy p 16 2 4] \
+    [dummy p 16 2] \
+    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
+    [mos p 16 2 1 VDD ktl ktl VDD] \
+    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
+    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
+    [mos p 16 2 1 VDD ktu ktu VDD] \
+    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
+    [dummy p 16 2] \
     [space 6] \
     [dummy p 1 0.5] \
     [mos p 1 0.5 1 VDD npd pdb VDD] \
@@ -478,21 +483,23 @@ set y [row [list \
     [dummy p 1 0.5]] $x0 $y]
 
 # PMOS DISTRIBUTION
-# One row of W 4 units (XMPKF alone is W 1), mirrored about its centre.
-set side {XMP2 XMP3 XMP4 XMP5 XMP6 XMPMF XMPNO XMP2 XMP3 XMP4 XMP2 XMP0 XMPT}
-set middle {XMPS XMPNF XMPRF XMPKF XMPS XMPRO XMPK XMPS}
+# One row of single fingers of W 8 and W 4 (XMPKF W 1), the devices of
+# several fingers split evenly about the centre.
+set side {XMP3 XMP2 XMP4}
+set middle {XMPS XMP5 XMPNF XMPMF XMPRF XMP0 XMPS XMP2 XMPKF XMPT XMPRO XMPNO XMPK XMP6 XMPS}
 set units {
     XMP0 {npd npd} XMPT {nptp nptp} XMP2 {VCM npd} XMP3 {VB_LOWER nptp} XMP4 {VB_UPPER nptp}
     XMP5 {npa npd} XMP6 {VBM nptp} XMPMF {VBCM nptp} XMPNO {VBCN nptp} XMPS {VBS nptp}
     XMPNF {gn npd} XMPRF {gr npd} XMPRO {VBCR nptp} XMPK {nsk nptp} XMPKF {VBK npd}
 }
-set items [list [dummy p 4 1]]
+set width {XMP0 8 XMPT 8 XMP2 8 XMP3 8 XMP4 8 XMP5 8 XMP6 8 XMPMF 8 XMPNO 8 XMPKF 1}
+set items [list [dummy p 8 1]]
 foreach name [concat $side $middle [lreverse $side]] {
     lassign [dict get $units $name] drain gate
-    set w [expr {$name eq "XMPKF" ? 1 : 4}]
+    set w [expr {[dict exists $width $name] ? [dict get $width $name] : 4}]
     lappend items [mos p $w 1 1 VDD $drain $gate VDD]
 }
-lappend items [dummy p 4 1]
+lappend items [dummy p 8 1]
 set y [row $items $x0 $y]
 set y_top [expr {$y + 1.0}]
 

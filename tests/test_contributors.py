@@ -29,7 +29,7 @@ def test_walk_steps_the_added_devices():
     found = paths(contributors.devices(contributors.read_cells(ROOT / "cells")))
     added = ["XSHIFT.XMBIP", "XSHIFT.XMBQN", "XSHIFT.XMBR", "XSHIFT.XMBN", "XSHIFT.XCIP", "XSHIFT.XRQN",
              "XBIAS.XMPS", "XBIAS.XMSD", "XBIAS.XRSS", "XBIAS.XMSB", "XBIAS.XMKD", "XBIAS.XMPTL",
-             "XBIAS.XMPTUD", "XBIAS.XRKF", "XKIL.XRSP", "XKIU.XUX", "XKQL.XS4N", "XKQU.XU3"]
+             "XBIAS.XMPTUD", "XBIAS.XRKF0", "XKIL.XRSP", "XKIU.XUX", "XKQL.XS4N", "XKQU.XU3"]
     assert not [name for name in added if name not in found]
 
 
