@@ -401,28 +401,18 @@ foreach pattern $pairs {
 }
 
 # REFERENCE AND ITS MIRRORS
-# XM0 with XM1, the cascode XMC0 and the VBN devices, dummies at the ends;
-# the 24 XMNB units in two rows of twelve fingers.
+# XM0 with XM1, its cascode XMC0 and the VBCR replica stack on XMRB, then the
+# offset sink's diode; the 24 XMNB units in two rows of twelve fingers.
 set y [row [list \
     [dummy n 4 1] \
     [mos n 4 1 1 VSS npd IREF VSS] \
     [mos n 4 1 1 VSS nref IREF VSS] \
     [mos n 4 1 1 nref IREF VBCR VSS] \
     [mos n 3.6 1 1 VSS yr VBN VSS] \
-    [dummy n 4 1] \
-    [space 3] \
-    [dummy n 2.2 1] \
     [mos n 2.2 1 1 yr gr gr VSS] \
     [mos n 2 1 1 VSS gr nsk VSS] \
     [mos n 2 1 1 VSS nsk nsk VSS] \
-    [mos n 3.6 1 1 VSS gn nsk VSS] \
-    [dummy n 3.6 1] \
-    [space 3] \
-    [dummy n 4 1] \
-    [mos n 4 1 1 VSS VBM VBM VSS] \
-    [mos n 7.2 1 1 VSS xm VBM VSS] \
-    [mos n 10.8 1 1 VSS xs VBM VSS] \
-    [dummy n 4 1]] $x0 $y]
+    [dummy n 2 1]] $x0 $y]
 
 foreach k {0 1} {
     set y [row [list \
@@ -432,10 +422,11 @@ foreach k {0 1} {
 }
 
 # CASCODE REPLICAS
-# the VBCN diode's eleven units, the port line replicas and VCM's three
+# Each line's stack in a group of its own: the VBCN diode's eleven units over
+# XMNB with its offset sink, the port line replicas, and VCM's three.
 set items [list [dummy n 4 0.5]]
 for {set k 0} {$k < 11} {incr k} {lappend items [mos n 4 0.5 1 yn gn gn VSS]}
-lappend items [dummy n 4 0.5] [space 3] [dummy n 4 0.5] \
+lappend items [mos n 3.6 1 1 VSS gn nsk VSS] [dummy n 3.6 1] [space 3] [dummy n 4 0.5] \
     [mos n 4 0.5 1 nlr VB_LOWER VB_LOWER VSS] [mos n 4 0.5 1 nlr VB_LOWER VB_LOWER VSS] \
     [mos n 8 0.5 2 nur VB_UPPER VB_UPPER VSS] [mos n 8 0.5 2 nur VB_UPPER VB_UPPER VSS] \
     [dummy n 4 0.5] [space 3] [dummy n 9 0.5]
@@ -443,10 +434,16 @@ for {set k 0} {$k < 3} {incr k} {lappend items [mos n 9 0.5 1 VSS ncm ncm VSS]}
 lappend items [dummy n 9 0.5]
 set y [row $items $x0 $y]
 
-# VBCM diode as its three fingers, the VBS device beside it
+# The VBCM stack and the VBS stack on either side of the VBM diode, whose
+# mirrors XMMB and XMSB are their bottom devices.
 set items [list [dummy n 11 0.15]]
 for {set k 0} {$k < 3} {incr k} {lappend items [mos n 11 0.15 1 VBCM ym VBCM VSS]}
-lappend items [dummy n 11 0.15] [space 3] [mos lvt 4 0.18 1 VBS ns VBS VSS]
+lappend items \
+    [mos n 7.2 1 1 VSS xm VBM VSS] \
+    [mos n 4 1 1 VSS VBM VBM VSS] \
+    [mos n 10.8 1 1 VSS xs VBM VSS] \
+    [mos lvt 4 0.18 1 VBS ns VBS VSS] \
+    [dummy lvt 4 0.18]
 set y [row $items $x0 $y]
 
 # DELTA-V_GS PAIR
