@@ -20,6 +20,7 @@ test:
 
 signoff: layout
 	$(SIGNOFF) run signoff/doubler_core.toml
+	$(SIGNOFF) run signoff/bias.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

@@ -172,13 +172,13 @@ proc draw_mim {x y size top bottom} {
 
 # A row: items placed left to right from x_start, centred at y.
 proc row {items x_start y_floor} {
-    global gap track_pitch drops rows tracks
+    global gap track_pitch drops tracks
     set high 0
     set below {}
     set above {}
     foreach item $items {set high [expr {max($high, [lindex $item 3])}]}
 
-    # first pass finds the nets above and below, with the row at zero
+    # placement along the row, then the nets above and below it
     set drops {}
     set placed {}
     set x $x_start
@@ -189,32 +189,9 @@ proc row {items x_start y_floor} {
         set x [expr {$x + $half + $gap}]
     }
     set x_end $x
-    set saved [list]
     foreach item $placed {
-        lassign $item kind data xc
-        switch $kind {
-            mos {dry_mos $xc {*}$data}
-            res {
-                lassign $data w l ends
-                foreach pair $ends {
-                    lassign $pair t b
-                    up 0 0 $t
-                    down 0 0 $b
-                }
-                down 0 0 VSS
-            }
-            serpentine {
-                lassign $data l nx first last
-                down 0 0 $first
-                if {($nx - 1) % 2 == 0} {up 0 0 $last} else {down 0 0 $last}
-                down 0 0 VSS
-            }
-            mim {
-                lassign $data size t b
-                up 0 0 $t
-                down 0 0 $b
-            }
-        }
+        lassign $item kind data
+        item_drops $kind $data
     }
     foreach drop $drops {
         lassign $drop -- -- net dir
@@ -268,12 +245,34 @@ proc row {items x_start y_floor} {
     return [expr {$y + $high + 0.75 + $track_pitch * max([llength $above] - 1, 0) + 0.25 + 0.6}]
 }
 
-# the drops of a device without drawing it
-proc dry_mos {x type w l nf even odd gate body} {
-    up 0 0 $even
-    up 0 0 $odd
-    down 0 0 $gate
-    down 0 0 $body
+# the nets that an item takes above and below its row, without drawing it
+proc item_drops {kind data} {
+    switch $kind {
+        mos {
+            lassign $data type w l nf even odd gate body
+            up 0 0 $even
+            up 0 0 $odd
+            down 0 0 $gate
+            down 0 0 $body
+        }
+        res {
+            foreach pair [lindex $data 2] {
+                up 0 0 [lindex $pair 0]
+                down 0 0 [lindex $pair 1]
+            }
+            down 0 0 VSS
+        }
+        serpentine {
+            lassign $data l nx first last
+            down 0 0 $first
+            if {($nx - 1) % 2 == 0} {up 0 0 $last} else {down 0 0 $last}
+            down 0 0 VSS
+        }
+        mim {
+            up 0 0 [lindex $data 1]
+            down 0 0 [lindex $data 2]
+        }
+    }
 }
 
 # SIZES

@@ -7,6 +7,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
 | bias | supply and IREF rising together over 100 ns | tail and cascode gates counted from the areas (11.2 pF on VBN, 2.7 pF on VBM, 3.33 pF on VBCN, 1.59 pF on VBCM), the eight multiplier port returns (45 kOhm and a 2 pF coupling each) on VB_LOWER and VB_UPPER, the filter's four output returns and the make-up gates on VCM, the phase shifter's four input returns (30 kOhm and a 1.8 pF coupling each) on VBS | line voltages, settle_us (2 mV band, slowest line), current |
+| bias_lines (signoff/bias.toml) | command: the bias deck's circuit and load with the knobs at code 16, a 6 us transient from the supply ramp, once on the extracted bias and once on its schematic | as bias | each line's voltage and its difference between the two views, line_error_mv |
 | filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
