@@ -275,13 +275,10 @@ proc item_drops {kind data} {
     }
 }
 
-# SIZES
-set n4 {n 4 1 1}
-
 # ROWS
 # From the bottom: the decoupling capacitors, the resistors with the
 # power-down switches apart, the VBK array, the NMOS mirrors and replicas,
-# the delta-V_GS pair, and the two PMOS rows under the top edge.
+# the delta-V_GS pair, and the PMOS row under the top edge.
 
 set x0 44.0
 set y 0.0
@@ -399,10 +396,11 @@ foreach pattern $pairs {
     set y [unit_array $pattern $x0 $y]
 }
 
-# REFERENCE AND ITS MIRRORS
+# REFERENCE, VBCM AND VBS
 # XM0 with XM1, its cascode XMC0 and the VBCR replica stack on XMRB, then the
-# offset sink's diode; the 24 XMNB units in two rows of twelve fingers.
-set y [row [list \
+# offset sink's diode. Beside them the VBCM stack and the VBS stack on either
+# side of the VBM diode, whose mirrors XMMB and XMSB are their bottom devices.
+set items [list \
     [dummy n 4 1] \
     [mos n 4 1 1 VSS npd IREF VSS] \
     [mos n 4 1 1 VSS nref IREF VSS] \
@@ -411,8 +409,17 @@ set y [row [list \
     [mos n 2.2 1 1 yr gr gr VSS] \
     [mos n 2 1 1 VSS gr nsk VSS] \
     [mos n 2 1 1 VSS nsk nsk VSS] \
-    [dummy n 2 1]] $x0 $y]
+    [dummy n 2 1] [space 3] [dummy n 11 0.15]]
+for {set k 0} {$k < 3} {incr k} {lappend items [mos n 11 0.15 1 VBCM ym VBCM VSS]}
+lappend items \
+    [mos n 7.2 1 1 VSS xm VBM VSS] \
+    [mos n 4 1 1 VSS VBM VBM VSS] \
+    [mos n 10.8 1 1 VSS xs VBM VSS] \
+    [mos lvt 4 0.18 1 VBS ns VBS VSS] \
+    [dummy lvt 4 0.18]
+set y [row $items $x0 $y]
 
+# the 24 XMNB units in two rows of twelve fingers
 foreach k {0 1} {
     set y [row [list \
         [dummy n 1 6] \
@@ -433,54 +440,23 @@ for {set k 0} {$k < 3} {incr k} {lappend items [mos n 9 0.5 1 VSS ncm ncm VSS]}
 lappend items [dummy n 9 0.5]
 set y [row $items $x0 $y]
 
-# The VBCM stack and the VBS stack on either side of the VBM diode, whose
-# mirrors XMMB and XMSB are their bottom devices.
-set items [list [dummy n 11 0.15]]
-for {set k 0} {$k < 3} {incr k} {lappend items [mos n 11 0.15 1 VBCM ym VBCM VSS]}
-lappend items \
-    [mos n 7.2 1 1 VSS xm VBM VSS] \
-    [mos n 4 1 1 VSS VBM VBM VSS] \
-    [mos n 10.8 1 1 VSS xs VBM VSS] \
-    [mos lvt 4 0.18 1 VBS ns VBS VSS] \
-    [dummy lvt 4 0.18]
+# DELTA-V_GS PAIR
+# units of five fingers, MA's two placed symmetrically among MB's sixteen
+set items [list [dummy n 25 0.5 5]]
+foreach unit {B B B B A B B B B B B B B A B B B B} {
+    if {$unit eq "A"} {
+        lappend items [mos n 25 0.5 5 VSS npa npa VSS]
+    } else {
+        lappend items [mos n 25 0.5 5 nsb nptp npa VSS]
+    }
+}
+lappend items [dummy n 25 0.5 5]
 set y [row $items $x0 $y]
 
-# DELTA-V_GS PAIR
-# units of five fingers, MA's two at the centre of MB's sixteen
-foreach k {0 1} {
-    set items [list [dummy n 25 0.5 5]]
-    foreach unit {B B B B A B B B B} {
-        if {$unit eq "A"} {
-            lappend items [mos n 25 0.5 5 VSS npa npa VSS]
-        } else {
-            lappend items [mos n 25 0.5 5 nsb nptp npa VSS]
-        }
-    }
-    lappend items [dummy n 25 0.5 5]
-    set y [row $items $x0 $y]
-}
-
-# TOP-UP MIRRORS AND THE PD INVERTER
-set y [expr {$y + 1.0}]
-set y [row [list \
-    [dummy p 16 2] \
-    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
-    [mos p 16 2 1 VDD ktl ktl VDD] \
-    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
-    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
-    [mos p 16 2 1 VDD ktu ktu VDD] \
-    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
-    [dummy p 16 2] \
-    [space 6] \
-    [dummy p 1 0.5] \
-    [mos p 1 0.5 1 VDD npd pdb VDD] \
-    [mos p 1 0.5 1 VDD nptp pdb VDD] \
-    [mos p 1 0.15 1 VDD pdb PD VDD] \
-    [dummy p 1 0.5]] $x0 $y]
-
-# PMOS DISTRIBUTION
-# One row of single fingers of W 8 and W 4 (XMPKF W 1), the devices of
-# several fingers split evenly about the centre.
+# PMOS DISTRIBUTION, TOP-UP MIRRORS AND THE PD INVERTER
+# The distribution is one group of single fingers of W 8 and W 4 (XMPKF W 1),
+# the devices of several fingers split evenly about its centre. The top-up
+# mirrors and the PD inverter's devices follow as groups of their own.
 set side {XMP3 XMP2 XMP4}
 set middle {XMPS XMP5 XMPNF XMPMF XMPRF XMP0 XMPS XMP2 XMPKF XMPT XMPRO XMPNO XMPK XMP6 XMPS}
 set units {
@@ -495,8 +471,22 @@ foreach name [concat $side $middle [lreverse $side]] {
     set w [expr {[dict exists $width $name] ? [dict get $width $name] : 4}]
     lappend items [mos p $w 1 1 VDD $drain $gate VDD]
 }
-lappend items [dummy p 8 1]
-set y [row $items $x0 $y]
+lappend items [dummy p 8 1] [space 4] \
+    [dummy p 16 2] \
+    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
+    [mos p 16 2 1 VDD ktl ktl VDD] \
+    [mos p 16 2 1 VDD VB_LOWER ktl VDD] \
+    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
+    [mos p 16 2 1 VDD ktu ktu VDD] \
+    [mos p 16 2 1 VDD VB_UPPER ktu VDD] \
+    [dummy p 16 2] \
+    [space 6] \
+    [dummy p 1 0.5] \
+    [mos p 1 0.5 1 VDD npd pdb VDD] \
+    [mos p 1 0.5 1 VDD nptp pdb VDD] \
+    [mos p 1 0.15 1 VDD pdb PD VDD] \
+    [dummy p 1 0.5]
+set y [row $items $x0 [expr {$y + 1.0}]]
 set y_top [expr {$y + 1.0}]
 
 # TRUNKS AND PORTS
