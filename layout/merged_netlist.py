@@ -133,7 +133,11 @@ def fits(schematic_nets, extracted_nets, device_kind, names, images):
     elif device_kind[0] == "res":
         pairs.append(list(zip(schematic_nets, reversed(extracted_nets))))
     for turned, pairing in enumerate(pairs):
-        if all(names.get(e, s) == s and images.get(s, e) == e for s, e in pairing):
+        local_names, local_images = dict(names), dict(images)
+        for s, e in pairing:
+            if local_names.setdefault(e, s) != s or local_images.setdefault(s, e) != e:
+                break
+        else:
             return pairing, turned
     return None
 

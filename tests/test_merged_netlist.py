@@ -90,3 +90,28 @@ def test_a_labelled_inner_net_settles_a_symmetric_pair(tmp_path):
     lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line[:1] == "X"}
     assert lines["XRB"][1:3] == ["A", "right"] and lines["XRA"][1:3] == ["A", "left"]
     assert lines["XCA"][1:3] == ["left", "B"]
+
+
+def test_a_diode_is_not_named_across_its_own_nets(tmp_path):
+    schematic = tmp_path / "diode.spice"
+    schematic.write_text("""* diode
+.subckt diode A VSS
+XMD gate gate tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
+XMT tail A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+XR A gate VSS sky130_fd_pr__res_high_po w=0.35 l=10
+.ends
+""")
+    raw = tmp_path / "raw.spice"
+    raw.write_text("""* extracted
+.subckt diode_flat A VSS
+X0 a_1# a_1# a_2# VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 VSS A a_2# VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X2 a_1# A VSS sky130_fd_pr__res_high_po_0p35 l=10
+.ends
+""")
+    target = tmp_path / "merged.spice"
+    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", "diode", raw, target, schematic],
+                   check=True, capture_output=True)
+    lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line[:1] == "X"}
+    assert lines["XMD"][1:4] == ["gate", "gate", "tail"]
+    assert lines["XMT"][1:4] == ["tail", "A", "VSS"]
