@@ -45,9 +45,11 @@ let v0_mvp = mag(v0) * 1e3
 let v90_mvp = mag(v90) * 1e3
 let quad_phase_deg = ph(v90 / v0) * 180 / pi
 let amplitude_ratio_db = db(v90 / v0)
+let quad_error_deg = abs(quad_phase_deg - 90)
 echo "v0_mvp = $&v0_mvp"
 echo "v90_mvp = $&v90_mvp"
 echo "quad_phase_deg = $&quad_phase_deg"
 echo "amplitude_ratio_db = $&amplitude_ratio_db"
+echo "quad_error_deg = $&quad_error_deg"
 .endc
 .end
