@@ -41,10 +41,15 @@ RO4 o4s ofs4 1k
 
 * BIAS WITH KNOBS
 XB iref pd vbn vbcn vbm vbcm vcm vb_lower vb_upper vbk vbs vdd 0 bias
-XKIL ofs0 ofs1 ofs2 ofs3 ofs4 ilp iln vb_lower vbk vb_lower 0 offset_dac
-XKQL ofs0 ofs1 ofs2 ofs3 ofs4 qlp qln vb_lower vbk vb_lower 0 offset_dac
-XKIU ofs0 ofs1 ofs2 ofs3 ofs4 iup iun vb_upper vbk vb_lower 0 offset_dac
-XKQU ofs0 ofs1 ofs2 ofs3 ofs4 qup qun vb_upper vbk vb_lower 0 offset_dac
+* each knob's return current comes in through a source of its own
+XKIL ofs0 ofs1 ofs2 ofs3 ofs4 ilp iln vbil vbk vb_lower 0 offset_dac
+XKQL ofs0 ofs1 ofs2 ofs3 ofs4 qlp qln vbql vbk vb_lower 0 offset_dac
+XKIU ofs0 ofs1 ofs2 ofs3 ofs4 iup iun vbiu vbk vb_lower 0 offset_dac
+XKQU ofs0 ofs1 ofs2 ofs3 ofs4 qup qun vbqu vbk vb_lower 0 offset_dac
+VKIL vb_lower vbil 0
+VKQL vb_lower vbql 0
+VKIU vb_upper vbiu 0
+VKQU vb_upper vbqu 0
 XPIL ilp iln adder 0 port gate=0.27p
 XPQL qlp qln adder 0 port gate=0.27p
 XPIU iup iun adder 0 port gate=0.42p
@@ -61,8 +66,10 @@ set knobs = ( il ql iu qu )
 dc vcode 0 31 1
 
 * OFFSETS AND STEPS
+* reach is the shorter side of the worst knob, as in the whole-circuit knob bench
 let step_max = -1
 let step_min = 1
+let reach = 100
 foreach k $knobs
   let off = (v(xp{$k}.gp) - v(xp{$k}.gn))*1e3
   let code0 = off[0]
@@ -74,7 +81,9 @@ foreach k $knobs
   let step = off[1,31] - off[0,30]
   let step_max = max(step_max, vecmax(step))
   let step_min = min(step_min, vecmin(step))
+  let reach = min(reach, min(off[16] - off[0], off[31] - off[16]))
 end
+echo "knob_reach_mv = $&reach"
 echo "knob_step_max_mv = $&step_max"
 echo "knob_step_min_mv = $&step_min"
 
@@ -140,10 +149,9 @@ end
 foreach dev xmkd xmktl xmktu
   let leak = leak + abs(@m.xb.{$dev}.msky130_fd_pr__nfet_01v8[id])
 end
+* The arrays are taken by their return currents, which holds on the extraction too.
 foreach k $knobs
-  foreach dev xux xu0 xu1 xu2 xu3 xu4
-    let leak = leak + abs(@m.xk{$k}.{$dev}.msky130_fd_pr__nfet_01v8[id])
-  end
+  let leak = leak + abs(i(vk{$k}))
 end
 let pd_knob_na = leak*1e9
 echo "pd_knob_current_na = $&pd_knob_na"

@@ -58,4 +58,11 @@ XU4 s4 VBK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 
 XS4P RP bn4 s4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 XS4N RN bp4 s4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 
+* HELD-OFF PARTNERS
+* Two units share each drain strip of the array, so bit 0, the extra unit and the two halves of
+* bit 1 (split across the rows for a common centroid) each pair with a finger whose gate sits on VSS.
+XH0 s0 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XH1 s1 VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2
+XHX xs VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .ends offset_dac

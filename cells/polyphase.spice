@@ -6,8 +6,10 @@
 * The 0 and 90 inputs share INP and the 180 and 270 inputs share INN. Each output takes
 * R from its own phase and C from the phase before it, so V90 leads V0.
 * 300 ohm with 3.215 pF, pole near 165 MHz
-* Each capacitor of a stage is drawn as equal units of the schematic's total area, interleaved
-* with the other phases' units, because the MIM generator stops at 30 um.
+* Every capacitor is drawn as two or four equal units with the area of its single square, so that
+* the four phases' units of a stage interleave about one centroid and stay within the MIM generator's
+* 30 um. The units' longer perimeter adds 0.6 to 0.9 % to each capacitor, alike on every phase.
+* Bottom plates (second terminal) sit on the driven side.
 XR1_0 INP n1_0 VSS sky130_fd_pr__res_high_po w=2.85 l=9.26 mult=4 m=4
 XR1_90 INP n1_90 VSS sky130_fd_pr__res_high_po w=2.85 l=9.26 mult=4 m=4
 XR1_180 INN n1_180 VSS sky130_fd_pr__res_high_po w=2.85 l=9.26 mult=4 m=4

@@ -9,8 +9,8 @@ load polyphase -force
 # as the schematic gives them: unit size, units a phase.
 set caps {
     C1 {19.975 4}
-    C2 {19.743 2}
-    C3 {14.057 2}
+    C2 {19.745 2}
+    C3 {14.06 2}
     CO {22.285 4}
 }
 set resistors {
@@ -31,9 +31,9 @@ set cap_pitch 25.5
 set cap_gap 33.0           ;# middle of the row to the first column's edge
 set res_pitch 3.33         ;# the 2.85 um generator's unit pitch
 set rb_pitch 0.83
-set bus_pitch 1.2          ;# bus to shield
-set bus_w 0.4
-set shield_w 0.3
+set bus_pitch 1.6          ;# bus to shield
+set bus_w 0.3
+set shield_w 0.2
 set row_margin 1.2
 set lane_top -0.8          ;# resistor lanes to the band above and below
 set lane_bottom 0.8
@@ -161,7 +161,7 @@ proc res_row {l units y band_low band_high low_nets high_nets} {
 # CAPACITOR ROW
 # Top plates up to the band above, bottom plates down to the band below, so
 # every bottom plate sits on the driven side.
-proc cap_row {name w units y band_low band_high low_nets high_nets} {
+proc cap_row {w units y band_low band_high low_nets high_nets} {
     global cap_top cap_bottom
     set def [device sky130_fd_pr__cap_mim_m3_1 w $w l $w]
     foreach {x phase} [cap_columns $units] {
@@ -215,10 +215,10 @@ foreach {stage cap res low high} $stages {
     lassign [dict get $caps $cap] w units
     lassign [dict get $resistors $res] l res_units
     res_row $l [expr {$res_units * 4}] $y_row($stage) $low $high $nodes($low) $nodes($high)
-    cap_row $cap $w [expr {$units * 4}] $y_row($stage) $low $high [previous $nodes($low)] $nodes($high)
+    cap_row $w [expr {$units * 4}] $y_row($stage) $low $high [previous $nodes($low)] $nodes($high)
 }
 lassign [dict get $caps CO] w units
-cap_row CO $w [expr {$units * 4}] $y_row(O) N3 OUT $nodes(N3) $nodes(OUT)
+cap_row $w [expr {$units * 4}] $y_row(O) N3 OUT $nodes(N3) $nodes(OUT)
 
 foreach name {IN N1 N3 OUT} {band_lines $name $x_full $x_shield}
 band_lines N2 $x_half $x_shield
@@ -242,6 +242,14 @@ vwire metal1 $x_corner [lindex $band_shields(OUT) end] $y_corner 0.3
 via via1 $x_corner [lindex $band_shields(OUT) end]
 hwire metal2 -2.0 8.05 $y_vcm 0.4
 
+# inner nodes named for probes
+foreach band {N1 N2 N3} {
+    foreach net $nodes($band) {
+        box 0um $bus_y($band,$net)um 0um $bus_y($band,$net)um
+        label $net FreeSans 0.2u 0 0 0 c metal2
+    }
+}
+
 # VSS SPINES, both edges
 foreach s {-1 1} {
     vwire metal3 [expr {$s * $x_shield}] 0 $y_top 1.0
@@ -261,19 +269,14 @@ foreach net {P0 P90 P180 P270} x {13.4 12.0 10.6 9.2} {
 vwire metal3 7.8 [expr {$y_vcm - 0.25}] $y_top 0.5
 via via2 7.8 $y_vcm
 
+set places [dict create INP {-31.8 0.3} INN {31.8 0.3} VSS [list [expr {-$x_shield}] 0.5]]
+foreach net {P0 P90 P180 P270 VCM} x {13.4 12.0 10.6 9.2 7.8} {
+    dict set places $net [list $x [expr {$y_top - 0.3}]]
+}
 set number 0
 foreach net {INP INN P0 P90 P180 P270 VCM VSS} {
     incr number
-    switch $net {
-        INP {pin $net $number -31.8 0.3 metal3}
-        INN {pin $net $number 31.8 0.3 metal3}
-        P0 {pin $net $number 13.4 [expr {$y_top - 0.3}] metal3}
-        P90 {pin $net $number 12.0 [expr {$y_top - 0.3}] metal3}
-        P180 {pin $net $number 10.6 [expr {$y_top - 0.3}] metal3}
-        P270 {pin $net $number 9.2 [expr {$y_top - 0.3}] metal3}
-        VCM {pin $net $number 7.8 [expr {$y_top - 0.3}] metal3}
-        VSS {pin $net $number [expr {-$x_shield}] 0.5 metal3}
-    }
+    pin $net $number {*}[dict get $places $net] metal3
 }
 
 finish_layout polyphase

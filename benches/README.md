@@ -7,7 +7,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | doubler | whole circuit, 200 mVp from 50 ohm a leg, amplitude raised over five cycles | 100 fF on each output | function, phase_error_deg, vout_mvp, idd_ma, feedthrough_dbc, imbalance_db |
 | trim | doubler deck at the codes of the search, four runs side by side | as doubler | reach, steps, chosen code, its phase error, sideband rejection, imbalance over 100 to 400 mVp |
 | bias | supply and IREF rising together over 100 ns | tail and cascode gates counted from the areas (11.2 pF on VBN, 2.7 pF on VBM, 3.33 pF on VBCN, 1.59 pF on VBCM), the eight multiplier port returns (45 kOhm and a 2 pF coupling each) on VB_LOWER and VB_UPPER, the filter's four output returns and the make-up gates on VCM, the phase shifter's four input returns (30 kOhm and a 1.8 pF coupling each) on VBS | line voltages, settle_us (2 mV band, slowest line), current |
-| filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio |
+| filter | 200 mVp from 50 ohm a leg, AC | the drawn core (its extraction in signoff runs), 120 fF on each core output | V0 and V90 amplitude, quadrature phase and ratio, quad_error_deg (distance of the phase from 90 deg) |
 | adder | filter at 400 mVp, transient | both multipliers | adder amplitudes, A0/A45 and A90/A135 ratios, HD3 |
 | multiplier | 100 mVp ports 90 deg apart behind the adders' 2 kOhm | phase shifter and DAC | stack voltages, 2f output, HD4, feedthrough |
 | phase_shifter | 60 mVp I and Q behind the multipliers' 1.2 kOhm, AC over 32 codes, input common mode from a DC copy of a multiplier output branch | 100 fF on each output | trim reach and steps, bit angles, gain, input capacitance, both margins over V_dsat of every cascoded stack (main tails, DAC units at codes 0, 16 and 31, the bias reference) |
@@ -22,7 +22,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | crossings.py | collects the doubler runs of `make crossings` | | one table of output, phase, imbalance, current and function |
 | headroom_crossings.py | collects the phase shifter runs of `make headroom-crossings` | | one table of both margins of every cascoded stack and the largest step, misses starred |
 | knob_dc | whole circuit at rest, input at its common mode, all four knobs on one code, a `.dc` sweep over 32 codes through behavioural bit drivers behind 1 kOhm | as doubler | each knob's offset at codes 0, 16 and 31, its bit weights, the smallest and largest step, the reach and the zero error |
-| offset_dac | bias, four knobs and the port networks alone, one code on all four, operating points | port networks (45 kOhm and 2 pF on each return) | offsets, steps, bit weights, line movement against the knobs off, unit drains, knob current, currents with PD high |
+| offset_dac | bias, four knobs and the port networks alone, one code on all four, operating points | port networks (45 kOhm and 2 pF on each return) | offsets, the reach as knob_dc defines it, steps, bit weights, line movement against the knobs off, unit drains, knob current, currents with PD high (the arrays' share through each knob's return source) |
 | offset | command: knob_dc, then the doubler deck with every knob at 16 and with the lower-port and upper-port knobs at 0 and at 31, three runs side by side | as doubler | axis of each knob (f term per mV), angle between each multiplier's axes, half-step residual, imbalance, phase and output moved by the knobs |
 | knob_trim | command: the doubler deck at knob codes 16, lower knobs at 24, upper knobs at 24, then the solved codes and their neighbours and the kept codes, three runs side by side | as doubler | feedthrough before and after trim, the worse of I and Q, kept codes, axis angles |
 | knob_mismatch | knob_trim on mismatch seeds 301 to 308 at the corner, four runs side by side | as doubler | a table of each seed's untrimmed and trimmed feedthrough, solved moves and codes, and the spread of the moves |
