@@ -5,13 +5,13 @@ start_layout polyphase
 load polyphase -force
 
 # SIZES
-# Capacitors are rows of equal MIM units and resistors rows of 2.85 um units,
-# as the schematic gives them: unit size, units a phase.
+# Capacitors are columns of equal MIM units and resistors rows of 2.85 um
+# units, as the schematic gives them: unit size, units a phase, units a column.
 set caps {
-    C1 {19.975 4}
-    C2 {19.745 2}
-    C3 {14.06 2}
-    CO {22.285 4}
+    C1 {19.975 4 2}
+    C2 {19.745 2 1}
+    C3 {14.06 2 1}
+    CO {22.285 4 2}
 }
 set resistors {
     R1 {9.26 4}
@@ -22,10 +22,11 @@ set rb_l 12.38
 
 # PLACEMENT
 # Every stage is one row: its resistor units in the middle, its capacitor
-# units in columns on both sides. Units run in the phase order below from the
+# columns on both sides, four a side. Columns run in phase order from the
 # middle outwards and mirror about x = 0, so every phase of a stage shares one
-# centroid. Each row's nodes run on buses in the band above it, each bus
-# between two VSS shields.
+# centroid. The units of a column belong to one phase and are joined plate to
+# plate, which keeps the rows, and so the buses, short. Each row's nodes run
+# on buses in the band above it, each bus between two VSS shields.
 set phases {0 90 180 270}
 set cap_pitch 25.5
 set cap_gap 33.0           ;# middle of the row to the first column's edge
@@ -39,6 +40,7 @@ set lane_top -0.8          ;# resistor lanes to the band above and below
 set lane_bottom 0.8
 set cap_top -3.0           ;# capacitor top plate (metal4) and bottom plate (metal3) lanes
 set cap_bottom 3.0
+set cap_gap_y 1.2          ;# between the bottom plates of a column
 
 proc column_order {units} {
     set order {}
@@ -49,13 +51,12 @@ proc column_order {units} {
     return $order
 }
 
-# unit positions of a row: x and phase index, mirrored about x = 0
-proc cap_columns {units} {
+# column positions of a row: x and phase index, mirrored about x = 0
+proc cap_columns {} {
     global cap_pitch cap_gap
-    set half [expr {$units / 2}]
     set result {}
     set k 0
-    foreach phase [column_order $half] {
+    foreach phase {0 1 2 3} {
         set x [expr {$cap_gap + $cap_pitch * ($k + 0.5)}]
         lappend result [expr {-$x}] $phase $x $phase
         incr k
@@ -160,14 +161,29 @@ proc res_row {l units y band_low band_high low_nets high_nets} {
 
 # CAPACITOR ROW
 # Top plates up to the band above, bottom plates down to the band below, so
-# every bottom plate sits on the driven side.
-proc cap_row {w units y band_low band_high low_nets high_nets} {
-    global cap_top cap_bottom
+# every bottom plate sits on the driven side. In a column the top plates are
+# bridged on metal4, and the bottom plates merge into one metal3 piece.
+proc cap_half {w stack} {
+    global cap_gap_y
+    expr {($stack * ($w + 0.4) + ($stack - 1) * $cap_gap_y) / 2.0}
+}
+
+proc cap_row {w stack y band_low band_high low_nets high_nets} {
+    global cap_top cap_bottom cap_gap_y
     set def [device sky130_fd_pr__cap_mim_m3_1 w $w l $w]
-    foreach {x phase} [cap_columns $units] {
-        place $def $x $y
-        top_plate_lane [expr {$x + $cap_top}] [expr {$y + $w / 2.0 - 0.7}] $band_high [lindex $high_nets $phase]
-        bottom_plate_lane [expr {$x + $cap_bottom}] [expr {$y - $w / 2.0 + 0.1}] $band_low [lindex $low_nets $phase]
+    set pitch [expr {$w + 0.4 + $cap_gap_y}]
+    set y_first [expr {$y - ($stack - 1) / 2.0 * $pitch}]
+    set y_last [expr {$y + ($stack - 1) / 2.0 * $pitch}]
+    foreach {x phase} [cap_columns] {
+        for {set k 0} {$k < $stack} {incr k} {
+            set y_unit [expr {$y_first + $k * $pitch}]
+            place $def $x $y_unit
+            if {$k == 0} continue
+            vwire metal4 [expr {$x + $cap_top}] [expr {$y_unit - $pitch + $w / 2.0 - 0.7}] [expr {$y_unit - $w / 2.0 + 0.7}] 0.6
+            rect metal3 [expr {$x - $w / 2.0 - 0.93}] [expr {$y_unit - $pitch + $w / 2.0}] [expr {$x + $w / 2.0 + 0.93}] [expr {$y_unit - $w / 2.0}]
+        }
+        top_plate_lane [expr {$x + $cap_top}] [expr {$y_last + $w / 2.0 - 0.7}] $band_high [lindex $high_nets $phase]
+        bottom_plate_lane [expr {$x + $cap_bottom}] [expr {$y_first - $w / 2.0 + 0.1}] $band_low [lindex $low_nets $phase]
     }
 }
 
@@ -183,8 +199,7 @@ set nodes(OUT) {P0 P90 P180 P270}
 proc previous {nets} {concat [lrange $nets end end] [lrange $nets 0 end-1]}
 
 # ROWS, FROM THE INPUTS UP
-set x_full [expr {$cap_gap + 8 * $cap_pitch}]
-set x_half [expr {$cap_gap + 4 * $cap_pitch}]
+set x_full [expr {$cap_gap + 4 * $cap_pitch}]
 set x_shield [expr {$x_full + 1.5}]
 
 set y [band IN 1.0 {INP INN}]
@@ -194,14 +209,14 @@ set stages {
     3 C3 R3 N2 N3
 }
 foreach {stage cap res low high} $stages {
-    lassign [dict get $caps $cap] w units
+    lassign [dict get $caps $cap] w units stack
     lassign [dict get $resistors $res] l res_units
-    set half [expr {max($w / 2.0 + 0.2, $l / 2.0 + 2.73)}]
+    set half [expr {max([cap_half $w $stack], $l / 2.0 + 2.73)}]
     set y_row($stage) [expr {$y + $row_margin + $half}]
     set y [band $high [expr {$y_row($stage) + $half + $row_margin}] $nodes($high)]
 }
-lassign [dict get $caps CO] w units
-set half [expr {$w / 2.0 + 0.2}]
+lassign [dict get $caps CO] w units stack
+set half [cap_half $w $stack]
 set y_row(O) [expr {$y + $row_margin + $half}]
 set y [band OUT [expr {$y_row(O) + $half + $row_margin}] $nodes(OUT)]
 
@@ -212,16 +227,15 @@ set y_vcm [expr {$y_rb + $rb_half + $row_margin + 0.5}]
 set y_top [expr {$y_vcm + 1.5}]
 
 foreach {stage cap res low high} $stages {
-    lassign [dict get $caps $cap] w units
+    lassign [dict get $caps $cap] w units stack
     lassign [dict get $resistors $res] l res_units
     res_row $l [expr {$res_units * 4}] $y_row($stage) $low $high $nodes($low) $nodes($high)
-    cap_row $w [expr {$units * 4}] $y_row($stage) $low $high [previous $nodes($low)] $nodes($high)
+    cap_row $w $stack $y_row($stage) $low $high [previous $nodes($low)] $nodes($high)
 }
-lassign [dict get $caps CO] w units
-cap_row $w [expr {$units * 4}] $y_row(O) N3 OUT $nodes(N3) $nodes(OUT)
+lassign [dict get $caps CO] w units stack
+cap_row $w $stack $y_row(O) N3 OUT $nodes(N3) $nodes(OUT)
 
-foreach name {IN N1 N3 OUT} {band_lines $name $x_full $x_shield}
-band_lines N2 $x_half $x_shield
+foreach name {IN N1 N2 N3 OUT} {band_lines $name $x_full $x_shield}
 
 # OUTPUT RETURNS
 # one unit a phase in phase order; the ring ties through its corner to the
