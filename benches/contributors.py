@@ -23,10 +23,11 @@ SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 FIGURES = ("imbalance_db", "phase_error_deg")
 
 # DEVICES LEFT OUT
-# The DAC and knob bit drivers sit at static logic levels and match nothing. The bias power-down
-# switches are off whenever PD is low, which it is in the doubler deck.
+# The DAC and knob bit drivers sit at static logic levels and match nothing, and the knobs'
+# held-off partners carry no current. The bias power-down switches are off whenever PD is low,
+# which it is in the doubler deck.
 SKIPPED = {"trim_dac": re.compile(r"(?i)^X(INV|BUF)\d"),
-           "offset_dac": re.compile(r"(?i)^XD[AB]\d"),
+           "offset_dac": re.compile(r"(?i)^X(D[AB]\d|H)"),
            "bias": re.compile(r"(?i)^X(PD[NP]|SIREF|SV|SN)")}
 
 FET_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
