@@ -18,10 +18,18 @@ bench: $(EXTRACTION)
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Each drawn leaf is signed off on its own, three at a time, before the whole circuit. The whole
+# circuit runs even when a leaf fails, and make then fails with the leaves' status.
+LEAF_CONFIGS := doubler_core polyphase offset_dac bias
+LEAF_RUNS := $(addprefix signoff-,$(LEAF_CONFIGS))
+
+.PHONY: $(LEAF_RUNS)
 signoff: layout
-	$(SIGNOFF) run signoff/doubler_core.toml
-	$(SIGNOFF) run signoff/bias.toml
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) --no-print-directory --output-sync=target -k -j 3 $(LEAF_RUNS); leaves=$$?; \
+	$(SIGNOFF) run $(CONFIG) && exit $$leaves
+
+$(LEAF_RUNS): signoff-%:
+	$(SIGNOFF) run signoff/$*.toml
 
 check: test signoff
 
@@ -99,7 +107,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every drawn cell has its script layout/CELL.tcl, and its flat extraction with merged fingers is
 # what the benches simulate. Always remade, so that a fault's patched script is never hidden
 # behind a newer GDS.
-DRAWN := doubler_core bias
+DRAWN := doubler_core polyphase offset_dac bias
 LAYOUT_CELLS := $(addprefix layout-,$(DRAWN))
 
 .PHONY: $(LAYOUT_CELLS)
