@@ -27,6 +27,11 @@ RSN srcn inn 50
 
 * FILTER
 XPP inp inn p0 p90 p180 p270 vcm 0 polyphase
+* wire from each filter output to its four adders
+CWP0 p0 0 30f
+CWP90 p90 0 30f
+CWP180 p180 0 30f
+CWP270 p270 0 30f
 
 * ADDERS
 XA0 p0 p180 p0 p180 a0p a0n vbn vcm vdda 0 adder_axis

@@ -18,6 +18,11 @@ XKQL QLO0 QLO1 QLO2 QLO3 QLO4 RQLP RQLN VB_LOWER VBK VB_LOWER VSS offset_dac
 XKQU QUP0 QUP1 QUP2 QUP3 QUP4 RQUP RQUN VB_UPPER VBK VB_LOWER VSS offset_dac
 
 * WIRE ESTIMATES
+* each filter output runs to four adders
+CWP0 P0 VSS 30f
+CWP90 P90 VSS 30f
+CWP180 P180 VSS 30f
+CWP270 P270 VSS 30f
 * multiplier outputs cross to the phase shifter, bias lines span the macro
 CWMIP MIP VSS 15f
 CWMIN MIN VSS 15f
