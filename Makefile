@@ -98,7 +98,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every drawn cell has its script layout/CELL.tcl, and its flat extraction with merged fingers is
 # what the benches simulate. Always remade, so that a fault's patched script is never hidden
 # behind a newer GDS.
-DRAWN := doubler_core
+DRAWN := doubler_core phase_shifter
 LAYOUT_CELLS := $(addprefix layout-,$(DRAWN))
 
 .PHONY: $(LAYOUT_CELLS)
@@ -111,7 +111,7 @@ $(LAYOUT_CELLS): layout-%:
 	test -s build/gds/$*.gds || { tail -40 build/gds/$*.log; exit 1; }
 	CELL=$* $(MAGIC) layout/extract.tcl </dev/null >build/pex/$*.log 2>&1
 	test -s build/pex/$*.raw.spice || { tail -40 build/pex/$*.log; exit 1; }
-	$(PYTHON) layout/merged_netlist.py $* build/pex/$*.raw.spice build/pex/$*.spice
+	$(PYTHON) layout/merged_netlist.py $* build/pex/$*.raw.spice build/pex/$*.spice cells/$*.spice
 
 # the extraction that the benches need, made once on a fresh clone
 $(EXTRACTION):

@@ -67,15 +67,10 @@ XMBIN IOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 nf=1 ad=0.986 as=0.98
 XMBQP QOUTP pb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 mult=12 m=12
 XMBQN QOUTN pb VDD VDD sky130_fd_pr__pfet_01v8 w=3.4 l=0.5 nf=1 ad=0.986 as=0.986 pd=7.38 ps=7.38 mult=12 m=12
 
-* wire estimate, with the neutralization bottom plate
-CWIP IOUTP VSS 17f
-CWIN IOUTN VSS 17f
-CWQP QOUTP VSS 17f
-CWQN QOUTN VSS 17f
-* coupling bottom plates, 900 um2 of metal3 with its fringe
-CBIP IINP VSS 30f
-CBIN IINN VSS 30f
-CBQP QINP VSS 30f
-CBQN QINN VSS 30f
+* DUMMIES
+* main pair row ends and centres, and the R_O row ends, tied off
+XDM VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=6 m=6
+XRD1 VDD VDD VSS sky130_fd_pr__res_high_po w=5.73 l=32
+XRD2 VDD VDD VSS sky130_fd_pr__res_high_po w=5.73 l=32
 
 .ends phase_shifter

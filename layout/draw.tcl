@@ -114,3 +114,9 @@ proc pin {net number x y layer} {
     label $net FreeSans 0.2u 0 0 0 c $layer
     port make $number
 }
+
+# an inner net named on metal, so that the extraction keeps the schematic's name
+proc tag {net x y layer} {
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $net FreeSans 0.2u 0 0 0 c $layer
+}

@@ -47,6 +47,53 @@ def merge(lines):
     return merged + others
 
 
+def schematic_devices(path, cell):
+    # the cell's own MOS lines, with their size per finger and finger count
+    text = re.sub(r"\n\+", " ", open(path).read())
+    inside = False
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "Xx" and ("fet" in line):
+            nets, model, values = parse(line)
+            fingers = values.get("nf", 1) * values.get("m", 1)
+            devices.append((words[0], nets, model, values["w"] / values.get("nf", 1), values["l"], fingers))
+    return devices
+
+
+def named(merged, devices):
+    # A merged device that is exactly one schematic device, by nets, model, size and finger count,
+    # takes its name and terminal order, so that a bench can probe it as on the schematic.
+    result = []
+    for line in merged:
+        nets, model, values = parse(line)
+        if "fet" not in model:
+            result.append(line)
+            continue
+        drain, gate, source, body = nets
+        matches = [device for device in devices
+                   if device[2] == model and device[1][1] == gate and device[1][3] == body
+                   and {device[1][0], device[1][2]} == {drain, source}
+                   and abs(device[3] - values["w"]) < 1e-3 and abs(device[4] - values["l"]) < 1e-3
+                   and round(device[5]) == round(values["m"])]
+        if len(matches) != 1:
+            result.append(line)
+            continue
+        name, (d, g, s, b) = matches[0][0], matches[0][1]
+        if d != drain:
+            values["ad"], values["as"] = values["as"], values["ad"]
+            values["pd"], values["ps"] = values["ps"], values["pd"]
+        sizes = " ".join(f"{key}={values[key]:.6g}" for key in TERMINALS)
+        count = round(values["m"])
+        result.append(f"{name} {d} {g} {s} {b} {model} {sizes} w={values['w']:g} l={values['l']:g}"
+                      f" mult={count} m={count}")
+    return result
+
+
 def main():
     cell, source, target = sys.argv[1:4]
     text = open(source).read().replace("#", "_h")
@@ -63,7 +110,10 @@ def main():
     if not any(line.split()[:2] == [".subckt", cell] for line in head) or not devices:
         sys.exit(f"merged_netlist: no {cell} devices in {source}")
     with open(target, "w") as netlist:
-        netlist.write("\n".join(head + merge(devices) + tail) + "\n")
+        merged = merge(devices)
+        if len(sys.argv) > 4:
+            merged = named(merged, schematic_devices(sys.argv[4], cell))
+        netlist.write("\n".join(head + merged + tail) + "\n")
 
 
 if __name__ == "__main__":
