@@ -98,7 +98,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every drawn cell has its script layout/CELL.tcl, and its flat extraction with merged fingers is
 # what the benches simulate. Always remade, so that a fault's patched script is never hidden
 # behind a newer GDS.
-DRAWN := doubler_core phase_shifter
+DRAWN := doubler_core phase_shifter trim_dac
 LAYOUT_CELLS := $(addprefix layout-,$(DRAWN))
 
 .PHONY: $(LAYOUT_CELLS)

@@ -92,4 +92,8 @@ XMQ4C q4d VBC q4s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=
 XSQ4P TQP b4 q4d VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XSQ4N TQN bn4 q4d VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
+* DUMMIES
+* the ring of sources around each half's array, gates on VBN and drains tied off
+XDS VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=88 m=88
+
 .ends trim_dac
