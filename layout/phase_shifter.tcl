@@ -139,12 +139,18 @@ set y_bleed 102.9
 set y_top 138.2
 
 set main_ring [expr {8 / 2.0 + 0.715}]
-# A VSS line between the Q and I gate buses keeps the two inputs from coupling
-# over the full width, which turned the phase at code 16 by about 1 deg.
-set gate_nets {gqp gqn VSS gin gip}
-foreach net $gate_nets k {0 1 2 3 4} {
-    dict set gate_bus $net [expr {$y_main - $main_ring - 0.75 - 0.9 * $k}]
+# GATE BUSES
+# Each half has its own pair on the two buses next to its main row and the
+# other half's pair on the two beyond a VSS line, which keeps the I and Q
+# inputs from coupling over the full width. The Q half's order is the mirror
+# of the I half's, and the pairs change places just right of the channel.
+set levels {}
+foreach k {0 1 2 3 4} {lappend levels [expr {$y_main - $main_ring - 0.75 - 0.9 * $k}]}
+foreach h {I Q} own {{gip gin} {gqp gqn}} other {{gqp gqn} {gip gin}} {
+    set gate_bus($h) {}
+    foreach net [list {*}$own VSS {*}$other] y $levels {dict set gate_bus($h) $net $y}
 }
+
 set y_vbc [expr {$y_casc + 12.995 + 0.8}]
 set y_vbm [expr {$y_vbc + 0.9}]
 set y_vss_tail [expr {$y_tail + 11.8 / 2.0 + 0.715 + 0.75}]
@@ -179,6 +185,7 @@ proc half {h} {
     set s [expr {$h eq "Q" ? 1 : -1}]
     set o [expr {$h eq "Q" ? "i" : "q"}]
     set g [string tolower $h]
+    set gbus $gate_bus($h)
     set orient [expr {$s > 0 ? "" : "h"}]
 
     # COUPLING CAPACITORS AND GATE RETURNS
@@ -188,8 +195,8 @@ proc half {h} {
         place $couple $xc $y_cap $orient
         set net g$g[string tolower $pol]
         set xr [expr {$xc - $s * 0.73}]
-        vwire metal4 $xr [expr {$y_cap + 14.0}] [dict get $gate_bus $net] 0.6
-        via via3 $xr [dict get $gate_bus $net]
+        vwire metal4 $xr [expr {$y_cap + 14.0}] [dict get $gbus $net] 0.6
+        via via3 $xr [dict get $gbus $net]
         vwire metal3 $xc $y_pin [expr {$y_cap - 14.8}] 1.0
 
         set xm [expr {$s * [dict get $x_res $pol]}]
@@ -200,8 +207,8 @@ proc half {h} {
         vwire metal2 $x_vbs $y_res $y_vbs 0.3
         via via2 $x_vbs $y_vbs
         via via1 $x_gate $y_res
-        vwire metal2 $x_gate $y_res [dict get $gate_bus $net] 0.3
-        via via2 $x_gate [dict get $gate_bus $net]
+        vwire metal2 $x_gate $y_res [dict get $gbus $net] 0.3
+        via via2 $x_gate [dict get $gbus $net]
     }
 
     # MAIN ROW
@@ -212,7 +219,7 @@ proc half {h} {
         A [list s$g ${h}OUTN g${g}p] B [list s$g ${h}OUTP g${g}n] \
         N1 [list T${h}N ${h}OUTN g${o}p] N2 [list T${h}N ${h}OUTP g${o}n] \
         P1 [list T${h}P ${h}OUTP g${o}p] P2 [list T${h}P ${h}OUTN g${o}n]]
-    set buses $gate_bus
+    set buses $gbus
     foreach net [list s$g T${h}N T${h}P VSS] k {0 1 2 3} {
         dict set buses $net [expr {$y_main + $main_ring + 0.75 + 0.9 * $k}]
     }
@@ -245,7 +252,7 @@ proc half {h} {
         hwire metal3 [expr {$xl - $s * 0.25}] [expr {$s * ($x_end + 0.3)}] [dict get $buses $net] 0.5
         via via3 $xl [dict get $buses $net]
     }
-    foreach net {P N} y [list $y_outp $y_outn] x_n {19.5 13.5} y_n {46.9 42.4} gate {p n} {
+    foreach net {P N} y [list $y_outp $y_outn] x_n {19.5 13.0} y_n {46.9 43.4} gate {p n} {
         set xo [expr {$s * [dict get $x_out $net]}]
         hwire metal3 [expr {$s * $x_n}] [expr {$s * ($x_end + 0.3)}] $y 0.5
         via via3 $xo $y
@@ -254,8 +261,8 @@ proc half {h} {
         # neutralization capacitor on its output line, top plate down to the gate bus
         set xn [expr {$s * $x_n}]
         place $neutral $xn $y_n $orient
-        set xr [expr {$xn - $s * 0.73}]
-        set bus [dict get $gate_bus g$g$gate]
+        set xr [expr {$xn + $s * ($gate eq "n" ? 0.4 : -0.73)}]
+        set bus [dict get $gbus g$g$gate]
         vwire metal4 $xr [expr {$y_n + 1.0}] $bus 0.5
         via via3 $xr $bus
     }
@@ -308,10 +315,43 @@ half I
 
 # CHANNEL LINES AND SHARED BUSES
 set x_far 79.1
-foreach net $gate_nets {
-    hwire metal3 [expr {-$x_far}] $x_far [dict get $gate_bus $net] 0.5
+# The crossing: gip and gin step down in metal4, gqp and gqn step up and pass
+# over them in metal4 above the top bus.
+set x_far 79.1
+set x_cross {gqp 8.0 gip 8.9 gqp_end 9.8 gqn 10.7 gin 11.6 gqn_end 12.5}
+set y_over [expr {[lindex $levels 0] + 0.9}]
+foreach net {gip gin} {
+    set x [dict get $x_cross $net]
+    set y_i [dict get $gate_bus(I) $net]
+    set y_q [dict get $gate_bus(Q) $net]
+    hwire metal3 [expr {-$x_far}] [expr {$x + 0.25}] $y_i 0.5
+    hwire metal3 [expr {$x - 0.25}] $x_far $y_q 0.5
+    vwire metal4 $x [expr {$y_q - 0.25}] [expr {$y_i + 0.25}] 0.5
+    via via3 $x $y_i
+    via via3 $x $y_q
 }
-via via3 [dict get $x_line VSS] [dict get $gate_bus VSS]
+foreach net {gqp gqn} {
+    set x1 [dict get $x_cross $net]
+    set x2 [dict get $x_cross ${net}_end]
+    set y_i [dict get $gate_bus(I) $net]
+    set y_q [dict get $gate_bus(Q) $net]
+    hwire metal3 [expr {-$x_far}] [expr {$x1 + 0.25}] $y_i 0.5
+    hwire metal3 [expr {$x2 - 0.25}] $x_far $y_q 0.5
+    vwire metal4 $x1 [expr {$y_i - 0.25}] [expr {$y_over + 0.25}] 0.5
+    hwire metal4 [expr {$x1 - 0.25}] [expr {$x2 + 0.25}] $y_over 0.5
+    vwire metal4 $x2 [expr {$y_q - 0.25}] [expr {$y_over + 0.25}] 0.5
+    via via3 $x1 $y_i
+    via via3 $x2 $y_q
+}
+hwire metal3 [expr {-$x_far}] $x_far [lindex $levels 2] 0.5
+via via3 [dict get $x_line VSS] [lindex $levels 2]
+
+# VSS lines above and below the gate buses, so that every gate bus has the
+# same neighbours
+foreach y [list [expr {[lindex $levels 0] + 0.815}] [expr {[lindex $levels 4] - 0.815}]] {
+    hwire metal3 [expr {-$x_far}] $x_far $y 0.3
+    via via3 [dict get $x_line VSS] $y
+}
 hwire metal3 -45.45 45.45 $y_vbs 0.5
 set x_vbc_end [expr {$x_stack + 6.98 + 6.6 + 0.3}]
 hwire metal3 [expr {-$x_vbc_end}] $x_vbc_end $y_vbc 0.5
@@ -372,7 +412,7 @@ via via3 0 $y_vdd_ro
 via via3 0 $y_vdd_bleed
 
 # INNER NET NAMES
-foreach net {gip gin gqp gqn} {tag $net 0 [dict get $gate_bus $net] metal3}
+foreach net {gip gin gqp gqn} {tag $net -30.0 [dict get $gate_bus(I) $net] metal3}
 foreach g {i q} s {-1 1} {
     tag s$g [expr {$s * ($x_row + 1.0)}] [expr {$y_main + $main_ring + 0.75}] metal3
     tag t$g [expr {$s * ($x_stack + 9.0)}] [expr {$y_tail + 0.155}] metal3
