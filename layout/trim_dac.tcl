@@ -299,15 +299,9 @@ for {set r -1} {$r <= 8} {incr r} {
 vwire metal2 [dict get $strap VBN] [expr {-$pitch_y + 0.4}] $y_top 0.4
 vwire metal2 [dict get $strap VBC] 2.0 $y_top 0.4
 
-# BIT LINES
-foreach name {b0 bn0 b1 bn1 b2 bn2 b3 bn3 b4 bn4} {
-    set xs [lsort -real $span($name)]
-    hwire metal3 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [bit_line $name] 0.5
-}
-
 # BIT DRIVERS
-# inverter and buffer of each bit side by side, P row above the N row,
-# under the gap so that the bit lines reach both halves alike
+# inverter and buffer of each bit side by side, P row above the N row, below
+# the bit lines just right of the gap, so that the lines reach both halves alike
 set x_driver [expr {$x_gap + 4.0}]
 set y_p [expr {[bit_line bn4] - 4.0}]
 set y_n [expr {$y_p - 3.2}]
@@ -360,7 +354,7 @@ set x_pin(VDD) $x_driver_end
 vwire metal2 [dict get $strap VSS] $y_bottom $y_top 0.4
 via via2 [dict get $strap VSS] $y_vss
 
-# bit lines again, now that the drivers have joined them
+# BIT LINES
 foreach name {b0 bn0 b1 bn1 b2 bn2 b3 bn3 b4 bn4} {
     set xs [lsort -real $span($name)]
     hwire metal3 [expr {[lindex $xs 0] - 0.25}] [expr {[lindex $xs end] + 0.25}] [bit_line $name] 0.5
