@@ -144,8 +144,9 @@ set main_ring [expr {8 / 2.0 + 0.715}]
 # other half's pair on the two beyond a VSS line, which keeps the I and Q
 # inputs from coupling over the full width. The Q half's order is the mirror
 # of the I half's, and the pairs change places just right of the channel.
+# The P and N buses of a pair sit 1.5 um apart, which halves their coupling.
 set levels {}
-foreach k {0 1 2 3 4} {lappend levels [expr {$y_main - $main_ring - 0.75 - 0.9 * $k}]}
+foreach dy {0 1.5 2.6 3.7 5.2} {lappend levels [expr {$y_main - 4.9 - $dy}]}
 foreach h {I Q} own {{gip gin} {gqp gqn}} other {{gqp gqn} {gip gin}} {
     set gate_bus($h) {}
     foreach net [list {*}$own VSS {*}$other] y $levels {dict set gate_bus($h) $net $y}
@@ -160,8 +161,8 @@ set y_vdd_bleed [expr {$y_bleed + 3.3}]
 
 # channel lines at the centre, bottom edge pins
 set x_line {TIP -7.0 TIN -5.6 VBS -4.2 VBC -2.8 VBN -1.4 VBM 1.4 VSS 2.8 TQN 5.6 TQP 7.0}
-# output lines from the main rows to the top edge
-set x_out {P 24.0 N 25.4}
+# output lines from the main rows to the top edge, spaced for less coupling
+set x_out {P 24.0 N 26.6}
 
 # DEVICES
 set main [device sky130_fd_pr__nfet_01v8_lvt w 8 l 0.18 nf 1 topc 0 botc 1]
@@ -319,7 +320,7 @@ set x_far 79.1
 # over them in metal4 above the top bus.
 set x_far 79.1
 set x_cross {gqp 8.0 gip 8.9 gqp_end 9.8 gqn 10.7 gin 11.6 gqn_end 12.5}
-set y_over [expr {[lindex $levels 0] + 0.9}]
+set y_over [expr {[lindex $levels 0] + 1.6}]
 foreach net {gip gin} {
     set x [dict get $x_cross $net]
     set y_i [dict get $gate_bus(I) $net]
@@ -346,12 +347,10 @@ foreach net {gqp gqn} {
 hwire metal3 [expr {-$x_far}] $x_far [lindex $levels 2] 0.5
 via via3 [dict get $x_line VSS] [lindex $levels 2]
 
-# VSS lines above and below the gate buses, so that every gate bus has the
-# same neighbours
-foreach y [list [expr {[lindex $levels 0] + 0.815}] [expr {[lindex $levels 4] - 0.815}]] {
-    hwire metal3 [expr {-$x_far}] $x_far $y 0.3
-    via via3 [dict get $x_line VSS] $y
-}
+# a VSS line under the gate buses screens the bottom one from the VBS returns
+set y_screen [expr {([lindex $levels 4] + $y_vbs) / 2.0}]
+hwire metal3 [expr {-$x_far}] $x_far $y_screen 0.3
+via via3 [dict get $x_line VSS] $y_screen
 hwire metal3 -45.45 45.45 $y_vbs 0.5
 set x_vbc_end [expr {$x_stack + 6.98 + 6.6 + 0.3}]
 hwire metal3 [expr {-$x_vbc_end}] $x_vbc_end $y_vbc 0.5
@@ -388,7 +387,7 @@ hwire metal3 -51.6 [expr {$x_ref + 0.3}] $y_vdd_bleed 0.5
 # all four side by side, I and Q alternating, a dummy at each end; VDD at the
 # bottom, the outputs from the tops to lines above the row
 set end [res_end 32]
-set y_lines {IOUTP 135.0 QOUTP 135.0 QOUTN 135.9 IOUTN 136.8}
+set y_lines {IOUTP 135.0 QOUTP 135.0 QOUTN 136.1 IOUTN 137.2}
 foreach net {dummy IOUTP QOUTN IOUTN QOUTP dummy} k {0 1 2 3 4 5} {
     set x [expr {($k - 2.5) * 7.6}]
     place $load_res $x $y_ro
