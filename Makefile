@@ -20,7 +20,7 @@ test:
 
 # Each drawn leaf is signed off on its own, three at a time, before the whole circuit. The whole
 # circuit runs even when a leaf fails, and make then fails with the leaves' status.
-LEAF_CONFIGS := doubler_core polyphase offset_dac bias
+LEAF_CONFIGS := doubler_core polyphase phase_shifter trim_dac offset_dac bias
 LEAF_RUNS := $(addprefix signoff-,$(LEAF_CONFIGS))
 
 .PHONY: $(LEAF_RUNS)
@@ -107,7 +107,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # Every drawn cell has its script layout/CELL.tcl, and its flat extraction with merged fingers is
 # what the benches simulate. Always remade, so that a fault's patched script is never hidden
 # behind a newer GDS.
-DRAWN := doubler_core polyphase offset_dac bias
+DRAWN := doubler_core polyphase phase_shifter trim_dac offset_dac bias
 LAYOUT_CELLS := $(addprefix layout-,$(DRAWN))
 
 .PHONY: $(LAYOUT_CELLS)

@@ -23,6 +23,11 @@ CWP0 P0 VSS 30f
 CWP90 P90 VSS 30f
 CWP180 P180 VSS 30f
 CWP270 P270 VSS 30f
+* the phase shifter's outputs run to the macro's edge
+CWIOP IOUTP VSS 5f
+CWION IOUTN VSS 5f
+CWQOP QOUTP VSS 5f
+CWQON QOUTN VSS 5f
 * multiplier outputs cross to the phase shifter, bias lines span the macro
 CWMIP MIP VSS 15f
 CWMIN MIN VSS 15f
