@@ -196,7 +196,7 @@ proc half {h} {
         place $couple $xc $y_cap $orient
         set net g$g[string tolower $pol]
         set xr [expr {$xc - $s * 0.73}]
-        vwire metal4 $xr [expr {$y_cap + 14.0}] [dict get $gbus $net] 0.6
+        vwire metal4 $xr [expr {$y_cap + 14.0}] [dict get $gbus $net] 0.3
         via via3 $xr [dict get $gbus $net]
         vwire metal3 $xc $y_pin [expr {$y_cap - 14.8}] 1.0
 
@@ -255,16 +255,16 @@ proc half {h} {
     }
     foreach net {P N} y [list $y_outp $y_outn] x_n {19.5 13.0} y_n {46.9 43.4} gate {p n} {
         set xo [expr {$s * [dict get $x_out $net]}]
-        hwire metal3 [expr {$s * $x_n}] [expr {$s * ($x_end + 0.3)}] $y 0.5
+        hwire metal3 [expr {$s * $x_n}] [expr {$s * ($x_end + 0.3)}] $y 0.3
         via via3 $xo $y
-        vwire metal4 $xo [expr {$y - 0.25}] $y_top 0.6
+        vwire metal4 $xo [expr {$y - 0.25}] $y_top 0.3
 
         # neutralization capacitor on its output line, top plate down to the gate bus
         set xn [expr {$s * $x_n}]
         place $neutral $xn $y_n $orient
         set xr [expr {$xn + $s * ($gate eq "n" ? 0.4 : -0.73)}]
         set bus [dict get $gbus g$g$gate]
-        vwire metal4 $xr [expr {$y_n + 1.0}] $bus 0.5
+        vwire metal4 $xr [expr {$y_n + 1.0}] $bus 0.3
         via via3 $xr $bus
     }
 
@@ -306,7 +306,7 @@ proc half {h} {
         set y_row [expr {$y_bleed + 0.18 + $dy}]
         unit $bleed 0.5 12 3.4 $xb $y_bleed [list VDD ${h}OUT$net pb] $bleed_buses [list $y_row] $s p
         set xo [expr {$s * [dict get $x_out $net]}]
-        hwire metal3 [expr {$xo - $s * 0.25}] $xb $y_row 0.5
+        hwire metal3 [expr {$xo - $s * 0.25}] $xb $y_row 0.3
         via via3 $xo $y_row
     }
 }
@@ -316,28 +316,28 @@ half I
 
 # CHANNEL LINES AND SHARED BUSES
 set x_far 79.1
-# The crossing: gip and gin step down in metal4, gqp and gqn step up and pass
-# over them in metal4 above the top bus.
-set x_far 79.1
+# The crossing: gip and gin step down in metal2, gqp and gqn step up and pass
+# over them in metal4 above the top bus. Two metal4 steps side by side coupled
+# each Q gate to its I namesake alone, so the I steps go under in metal2.
 set x_cross {gqp 8.0 gip 8.9 gqp_end 9.8 gqn 10.7 gin 11.6 gqn_end 12.5}
 set y_over [expr {[lindex $levels 0] + 1.6}]
 foreach net {gip gin} {
     set x [dict get $x_cross $net]
     set y_i [dict get $gate_bus(I) $net]
     set y_q [dict get $gate_bus(Q) $net]
-    hwire metal3 [expr {-$x_far}] [expr {$x + 0.25}] $y_i 0.5
-    hwire metal3 [expr {$x - 0.25}] $x_far $y_q 0.5
-    vwire metal4 $x [expr {$y_q - 0.25}] [expr {$y_i + 0.25}] 0.5
-    via via3 $x $y_i
-    via via3 $x $y_q
+    hwire metal3 [expr {-$x_far}] [expr {$x + 0.25}] $y_i 0.3
+    hwire metal3 [expr {$x - 0.25}] $x_far $y_q 0.3
+    vwire metal2 $x [expr {$y_q - 0.2}] [expr {$y_i + 0.2}] 0.3
+    via via2 $x $y_i
+    via via2 $x $y_q
 }
 foreach net {gqp gqn} {
     set x1 [dict get $x_cross $net]
     set x2 [dict get $x_cross ${net}_end]
     set y_i [dict get $gate_bus(I) $net]
     set y_q [dict get $gate_bus(Q) $net]
-    hwire metal3 [expr {-$x_far}] [expr {$x1 + 0.25}] $y_i 0.5
-    hwire metal3 [expr {$x2 - 0.25}] $x_far $y_q 0.5
+    hwire metal3 [expr {-$x_far}] [expr {$x1 + 0.25}] $y_i 0.3
+    hwire metal3 [expr {$x2 - 0.25}] $x_far $y_q 0.3
     vwire metal4 $x1 [expr {$y_i - 0.25}] [expr {$y_over + 0.25}] 0.5
     hwire metal4 [expr {$x1 - 0.25}] [expr {$x2 + 0.25}] $y_over 0.5
     vwire metal4 $x2 [expr {$y_q - 0.25}] [expr {$y_over + 0.25}] 0.5
@@ -386,8 +386,15 @@ hwire metal3 -51.6 [expr {$x_ref + 0.3}] $y_vdd_bleed 0.5
 # R_O LOADS
 # all four side by side, I and Q alternating, a dummy at each end; VDD at the
 # bottom, the outputs from the tops to lines above the row
+# IOUTN and QOUTN must cross at the centre. QOUTN runs on a lower step as far
+# as a metal1 jog beyond the IOUTN riser, which passes the step in metal1 under
+# a VDD metal2 plate, with a VDD line between the two. The jog's metal1
+# balances the riser's, so both outputs carry about the same wiring.
 set end [res_end 32]
-set y_lines {IOUTP 135.0 QOUTP 135.0 QOUTN 136.1 IOUTN 137.2}
+set y_lines {P 136.0 N 137.5}
+set y_step 135.0
+set y_screen_ro 136.2
+set x_jog 8.5
 foreach net {dummy IOUTP QOUTN IOUTN QOUTP dummy} k {0 1 2 3 4 5} {
     set x [expr {($k - 2.5) * 7.6}]
     place $load_res $x $y_ro
@@ -396,18 +403,45 @@ foreach net {dummy IOUTP QOUTN IOUTN QOUTP dummy} k {0 1 2 3 4 5} {
         vwire metal1 $x [expr {$y_ro - $end}] [expr {$y_ro + $end}] 0.4
         continue
     }
-    set y_line [dict get $y_lines $net]
-    via via1 $x [expr {$y_ro + $end}]
-    vwire metal2 $x [expr {$y_ro + $end}] $y_line 0.3
-    via via2 $x $y_line
+    set y_head [expr {$y_ro + $end}]
+    set y_line [dict get $y_lines [string index $net end]]
     set side [expr {[string index $net 0] eq "Q" ? 1 : -1}]
     set xo [expr {$side * [dict get $x_out [string index $net end]]}]
-    hwire metal3 [expr {min($x, $xo) - 0.25}] [expr {max($x, $xo) + 0.25}] $y_line 0.5
+    set x_start $x
+    via via1 $x $y_head
+    switch $net {
+        QOUTN {
+            vwire metal2 $x $y_head $y_step 0.3
+            via via2 $x $y_step
+            hwire metal3 [expr {$x - 0.25}] [expr {$x_jog + 0.25}] $y_step 0.3
+            via via2 $x_jog $y_step
+            via via1 $x_jog $y_step
+            vwire metal1 $x_jog $y_step $y_line 0.3
+            via via1 $x_jog $y_line
+            set x_start $x_jog
+        }
+        IOUTN {
+            set y_drop [expr {$y_step - 1.0}]
+            vwire metal2 $x $y_head $y_drop 0.3
+            via via1 $x $y_drop
+            vwire metal1 $x $y_drop $y_line 0.3
+            via via1 $x $y_line
+            rect metal2 [expr {$x - 0.7}] [expr {$y_step - 0.55}] [expr {$x + 0.7}] [expr {$y_screen_ro + 0.25}]
+            via via2 $x $y_screen_ro
+        }
+        default {
+            vwire metal2 $x $y_head $y_line 0.3
+        }
+    }
+    via via2 $x_start $y_line
+    hwire metal3 [expr {min($x_start, $xo) - 0.25}] [expr {max($x_start, $xo) + 0.25}] $y_line 0.3
     via via3 $xo $y_line
 }
 hwire metal3 -19.25 19.25 $y_vdd_ro 0.5
 vwire metal4 0 [expr {$y_vdd_ro - 0.25}] $y_top 0.6
 via via3 0 $y_vdd_ro
+hwire metal3 -4.6 4.6 $y_screen_ro 0.5
+via via3 0 $y_screen_ro
 via via3 0 $y_vdd_bleed
 
 # INNER NET NAMES
