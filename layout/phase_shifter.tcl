@@ -162,7 +162,7 @@ set y_vdd_bleed [expr {$y_bleed + 3.3}]
 # channel lines at the centre, bottom edge pins
 set x_line {TIP -7.0 TIN -5.6 VBS -4.2 VBC -2.8 VBN -1.4 VBM 1.4 VSS 2.8 TQN 5.6 TQP 7.0}
 # output lines from the main rows to the top edge, spaced for less coupling
-set x_out {P 24.0 N 26.6}
+set x_out {P 24.0 N 28.0}
 
 # DEVICES
 set main [device sky130_fd_pr__nfet_01v8_lvt w 8 l 0.18 nf 1 topc 0 botc 1]
@@ -300,14 +300,15 @@ proc half {h} {
 
     # BLEED
     # drains on lines that run in to the output lines, sources to VDD above
+    # The N line passes over the P unit's drains, so it runs in metal4.
     set bleed_buses [dict create pb $y_pb VDD $y_vdd_bleed]
-    foreach net {P N} x_b {33.0 45.55} dy {0.6 -0.6} {
+    foreach net {P N} x_b {33.0 45.55} dy {0.6 -0.6} layer {metal3 metal4} {
         set xb [expr {$s * $x_b}]
         set y_row [expr {$y_bleed + 0.18 + $dy}]
         unit $bleed 0.5 12 3.4 $xb $y_bleed [list VDD ${h}OUT$net pb] $bleed_buses [list $y_row] $s p
         set xo [expr {$s * [dict get $x_out $net]}]
-        hwire metal3 [expr {$xo - $s * 0.25}] $xb $y_row 0.3
-        via via3 $xo $y_row
+        hwire $layer [expr {$xo - $s * 0.15}] $xb $y_row 0.3
+        via via3 [expr {$layer eq "metal3" ? $xo : $xb}] $y_row
     }
 }
 
@@ -391,7 +392,7 @@ hwire metal3 -51.6 [expr {$x_ref + 0.3}] $y_vdd_bleed 0.5
 # a VDD metal2 plate, with a VDD line between the two. The jog's metal1
 # balances the riser's, so both outputs carry about the same wiring.
 set end [res_end 32]
-set y_lines {P 136.0 N 137.5}
+set y_lines {P 134.0 N 137.5}
 set y_step 135.0
 set y_screen_ro 136.2
 set x_jog 8.5
