@@ -154,6 +154,33 @@ Phase error of +1.8 deg and feedthrough of -54 dBc from the layout
 Six minutes a transient on the extraction
    Magic extracts every finger as its own device, so the core came out with 1,044 transistors against 64 schematic instances, and one whole-circuit transient took about 6 minutes of CPU. Our own extraction (layout/extract.tcl) keeps the same capacitance, and layout/merged_netlist.py merges fingers that share all their nets into one device with m and mult set to their count, with the junction areas summed and split evenly so that each net keeps its total. On the first drawn core the merged netlist gave 4.42 and 4.40 mVp in the core bench against 4.39 and 4.38 mVp finger by finger, in 11 s of analysis against 155 s. The balance read 0.053 dB merged, 0.034 dB from our finger-by-finger extraction and 0.007 dB from signoff's flat one, so figures below about 0.05 dB are not resolved by the extraction.
 
+Drawn leaves
+------------
+
+Device probes that missed the extraction
+   The first extractions of the leaves named their devices XM0, XM1 and so on, and their inner nets after Magic's node names. The phase shifter bench reads the margins through probes such as @m.xps.xmi1 and the knob benches read v(xk1.s0) and the bias's feed resistor, so ngspice stopped on the first probe, and in the bias XM0 was a PMOS of another line. Every leaf labels the inner nets that the benches read, and layout/merged_netlist.py now walks out from the ports and gives a device the schematic's name, and every net on it the schematic's net, wherever exactly one extracted device fits the schematic device's size and known nets. A MOS named across its drain and source is turned round so that its vds reads as the schematic's. The knob benches no longer alter the feed resistor (its extracted model has no such element) and hold its first inner node at VB_LOWER instead, and the knobs' power-down current is read through a 0 V source in each knob's return.
+
+A diode named across its own nets
+   The first naming pass named the bias's diode XMRC with its drain on yr and its source on gr, because a pairing was only checked against the nets named before it, and a diode's gate and drain share a net. Every pairing is now checked as a whole, which named 97 of the bias's 98 devices (the last is a shorted dummy). tests/test_merged_netlist.py holds the case.
+
+Bias lines 50 mV off with the devices split into fingers
+   Splitting the W 8 PMOS, the W 16 top-ups and the widest bottom devices into fingers moved the lines by up to 50 mV, because the kit's models are binned by finger width. They are drawn as single fingers. The devices that are drawn as fingers (XMMC, XMUR, XMA and XMB) are written finger by finger in the schematic, because at ss and ff the kit gives nf fingers and m copies currents up to 12 % apart.
+
+Feed resistor lengths that LVS does not see
+   LVS compares no resistor bodies, so XRKF's nine units drawn 1 % short (42.6 against 43.03 um) still matched. The bias_lines row compares every line of the extracted bias with its schematic and failed that drawing at 0.129 mV against its 0.1 mV limit.
+
+Phase shifter phase of -1.15 deg at code 16
+   With one bus order for both halves, the I and Q gate buses ran side by side and coupled about 16 fF, which turned the phase at code 16 to -1.15 deg. Each half now has its own pair of gate buses beside its main row, in mirrored order, with the other half's pair beyond a VSS line, and the phase at code 16 reads +0.03 to +0.04 deg.
+
+I/Q imbalance of 0.04 dB from the phase shifter's wiring
+   With every leaf drawn the doubler bench gave +0.042 dB of imbalance at tt against -0.003 dB with the phase shifter's schematic. Symmetric coupling between the I and Q gates does not cancel, because the two channels are in quadrature: the differential part, C(gip,gqp) + C(gin,gqn) - C(gip,gqn) - C(gin,gqp), injects each channel into the other and raises one amplitude by what it takes from the other. It was 0.66 fF at the gates and 0.68 fF at the outputs. The I gate steps now cross under the Q buses in metal2, the N outputs rise symmetrically with a screened crossing, and the gate and output lines are at minimum width. The differential parts are 0.05 and 0.08 fF and the imbalance +0.0065 dB at tt. Removing the VSS screen under the gate buses gained 0.2 dB of output but left VBS coupling unevenly into the two halves (+0.025 dB), so the screen stays.
+
+Filter shields
+   Every filter node runs as a full-width bus with a VSS shield on each side, so every phase has the same length and crossings. Removing the shields gained 0.2 mVp at the core's pins and raised the quadrature error from 0.003 to 0.25 deg at tt, so they stay. A first drawing in single rows gave 72.9 mVp against 75.0 mVp now.
+
+Planted faults that stopped biting
+   The bit-3 faults of the trim DAC and the knobs and the missing port-line pull-downs patched only the schematics, which the rows no longer simulate once the leaves have layout keys. The knob and bias faults now patch the drawing too (two bit-3 strips with drains and gates on VSS, the two pull-downs left out), so LVS still matches and the rows fail. The trim DAC's unit rows share their gate lines across the array, so a unit cannot be dropped from the drawing without leaving a cascode hanging. Its fault is now the CODE2 and CODE3 pins exchanged in both views, which gives the eight-unit bit half the weight of the four-unit one and fails the same monotonic row.
+
 Model
 -----
 

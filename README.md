@@ -282,11 +282,11 @@ Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, w
 
 ```
 make sim     # the whole circuit at typical: phase error, imbalance, amplitude, current
-make layout  # the drawn core's GDS and its device-merged extraction in build/
-make check   # unit tests, the layout, then signoff run on both configurations
+make layout  # every drawn block's GDS and its device-merged extraction in build/
+make check   # unit tests, the layout, then signoff run on every configuration
 ```
 
-`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make headroom-crossings`, `make trim-mismatch`, `make contributors`, `make startup` and `make noise` are the longer runs recorded above, and `make layout-plot` draws doc/plots/doubler_core.png from the GDS. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`make bench BENCH=trim CORNER=ss_cold` runs one bench at one corner. `make flow` takes trim_control through the OpenROAD flow into build/flow, and `make datasheet` runs the model and trim benches at every corner and model_match at tt, then draws the datasheet's curves (it needs matplotlib, which nothing else uses). `make crossings`, `make headroom-crossings`, `make trim-mismatch`, `make contributors`, `make startup` and `make noise` are the longer runs recorded above, and `make layout-plot` draws the pictures of every drawn block in doc/plots from the GDS. `make layout-CELL` draws and extracts one block. `.ci/run` installs what is missing, runs `make check`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR.
 
 | Folder | Contents |
 |---|---|
@@ -297,7 +297,7 @@ make check   # unit tests, the layout, then signoff run on both configurations
 | verif/ | the logic bench, the reset test, the model sweep, the model's trim run and the script that runs the logic bench |
 | flow/ | the OpenROAD configuration, constraints and the flow bench's script |
 | measure/ | least-squares sine fitter, I/Q figures, the trim code picker and the sliding-window settling measure |
-| layout/ | Magic script of the drawn core, its extraction and the finger merge |
-| signoff/ | configurations of the whole circuit and of the drawn core, locked limits copies, pending list |
+| layout/ | one Magic script a drawn block, their shared drawing procedures (draw.tcl), the flat extraction and the finger merge, which also gives a leaf's devices and nets their schematic names |
+| signoff/ | configurations of the whole circuit and of each drawn block, locked limits copies, pending list |
 | tests/ | unit tests, tests/cases (made here), tests/faults (planted-bug patches) |
 | doc/ | datasheet, design review table, failure notes, plots/ with the curves, the layout picture and their scripts |
