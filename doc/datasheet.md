@@ -49,7 +49,7 @@ trim_control is a separate synthesised block on the same supply. Its inputs are 
 
 ## Performance
 
-Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from `signoff run signoff/doubler.toml` in the clean-clone CI run of this tree unless another run is named. The extracted view is the drawn core (four adders and two multipliers) from our own Magic extraction with the filter, phase shifter, DACs, knobs and bias as schematics with junction areas and estimated wire loads. The model view is model/quad_doubler.sv with its parameters from the block benches at the same corner. Inputs are 200 mVp at 201.75 MHz unless noted.
+Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Every figure comes from `signoff run signoff/doubler.toml` in the clean-clone CI run of this tree unless another run is named. The extracted view is every drawn block (filter, core, phase shifter, trim DAC, knobs and bias) from our own flat Magic extraction of each, with parallel fingers merged, and the wiring between the blocks as estimates in the top level's netlist. The model view is model/quad_doubler.sv with its parameters from the block benches at the same corner. Inputs are 200 mVp at 201.75 MHz unless noted.
 
 | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
@@ -154,9 +154,18 @@ Sideband rejection from the specification's formula at every code, from the mode
 
 ![Drawn core](plots/doubler_core.png)
 
-The drawn core is 401 by 190 um. The filter, phase shifter, DAC and bias are not drawn yet.
+| Block | Size (um) | Picture |
+|---|---|---|
+| doubler_core (four adders, two multipliers) | 401 by 190 | plots/doubler_core.png |
+| polyphase | 274 by 219 | plots/polyphase.png |
+| phase_shifter | 161 by 138 | plots/phase_shifter.png |
+| trim_dac | 255 by 123 | plots/trim_dac.png |
+| offset_dac (one of four) | 118 by 100 | plots/offset_dac.png |
+| bias | 190 by 287 | plots/bias.png |
 
-The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. The layout picture comes from `make layout-plot`.
+Every block is drawn and signed off on its own. The macro that places and wires them is not assembled yet, so the wiring between the blocks is an estimate.
+
+The plots come from `make datasheet`, which runs the model and trim benches at every corner and the model_match bench at tt, then draws them with doc/plots/datasheet_plots.py. The layout pictures come from `make layout-plot`.
 
 ## Production trim procedure
 
@@ -189,7 +198,7 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 
 ## Not done
 
-- The filter, phase shifter, DACs and bias are schematics, and only the core is drawn.
+- The blocks are drawn one by one, and the macro that wires them is not assembled.
 - The output misses our own 200 mVp target at three crossings with the core extracted, the lowest 169 mVp at ff, 1.62 V, 85 C (203 MHz).
 - The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed below -40 dBc at the three corners.
 - The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
