@@ -145,8 +145,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
    * - 27
      - Only the core is drawn, and its own wiring already costs 4 dB at the hot low-supply crossing.
      - no macro to place, the real output at the crossings unknown
-     - Every block drawn and the macro assembled. Not built yet.
-     - Not built yet. Listed in signoff/pending (output_hot).
+     - Every block is drawn by a script of its own and signed off alone. With every block extracted the output is 230 mVp at tt and 138 mVp at ff, 1.62 V, 85 C, about 2 dB under the core-only figures, 1.8 dB of it in the phase shifter's wiring. The macro, which holds the wiring between the blocks, is not assembled yet.
+     - signoff/polyphase.toml, phase_shifter.toml, trim_dac.toml, offset_dac.toml and bias.toml (DRC, LVS, one row each); every row of signoff/doubler.toml on the extractions; ``make crossings`` and ``make trim-mismatch`` with every block drawn. The wiring between blocks is still estimated. Listed in signoff/pending (output_hot, macro).
    * - 28
      - A replica of the bottom device alone leaves it in triode, because the bottom device keeps the cascode line less the cascode's own V_GS with its overdrive and body effect.
      - the headroom fix misses everywhere

@@ -227,6 +227,17 @@ On the extracted core the same target is missed, because the wiring costs about 
 - multipliers beside their adders: 172 mVp at ff_hot, 261 at tt, 370 at ss_cold and 154 at ff, 1.62 V, 85 C (203 MHz); with the tail wiring and quad buses balanced, 172, 261, 369 and 153. Missed, and listed in signoff/pending.
 - adders at 25 % less R_L and R_E (same gain ratio, a higher output pole), tried on the schematic with the extracted loads added (96 fF on each adder output, 145 fF on each input phase): 302 mVp at tt against 290, and 183 at ff_hot against 189. Not kept.
 
+With every block drawn the same target is missed by more, because the leaves' wiring costs about 2 dB on top of the core's (doubler bench at 201.75 MHz unless a crossing is named):
+
+- filter, knobs and bias drawn: 267 mVp at tt, 176 at ff_hot and 156 at ff, 1.62 V, 85 C, against 292, 193 and 169 with the core alone. The filter's node buses and shields give 75.0 mVp at its output for 200 mVp in, against 77.6 with the old estimates.
+- phase shifter and trim DAC drawn too: 225 mVp at tt, 154 at ff_hot and 137 at ff, 1.62 V, 85 C, with +0.042 dB of imbalance. The same circuit with the phase shifter's schematic gives 283 mVp at tt, so its drawing costs 2.0 dB, mostly the load on its outputs (about 50 fF each against the 17 fF estimate) and on its gates (the multiplier sees 112 fF against 63).
+- the phase shifter's gate and output lines at minimum width, the I/Q crossings screened and made symmetric, the outputs pulled apart (ten trials, each kept only if it helped): 230 mVp at tt, 157 at ff_hot and 308 at ss_cold, with +0.0065 dB of imbalance. About 26 fF of each output's load sits in the main row's own strips, which the wiring cannot reach. Kept.
+- ``make crossings`` on that circuit: 138 mVp at ff, 1.62 V, 85 C (203 MHz), and seven of twelve crossings under 200 mVp. Missed, and listed in signoff/pending.
+
+Knob half-step, design target -45 dBc (offset bench, every block drawn):
+
+With every block drawn, half the largest knob step leaves -44.5 dBc at tt, -44.1 at ss_cold and -44.9 at ff_hot, against -45.8 to -46.0 dBc with the core alone. The step is unchanged (0.2765 mV at tt), but the upper port's axis rose from about 3.7 to 4.33 % of the output a mV, because the leaves lower the 2f output by more than the f term they pass. Holding -45 dBc at ss_cold needs a step about 10 % smaller, which would leave about 3.6 mV of reach at ff, 1.62 V, 85 C against the 3.7 mV row, and the three attempts at the step's spread over supply and corners are recorded above. Listed in signoff/pending.
+
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
 
 Amplitude imbalance sigma, design target 0.07 dB (the same 30 seeds at tt):

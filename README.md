@@ -84,6 +84,23 @@ The layout costs about 4 dB of output, from the wiring capacitance of the adders
 
 One whole-circuit transient (28 input cycles, 8 of them fitted) takes 38 s of CPU on one thread at tt with the core extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with `set num_threads=1`, while one other simulation ran on the machine. The circuit before the knob feed's last change took 30 s the same way on a quiet machine. The 65 s of an earlier note could not be reproduced, and without the one-thread setting ngspice spreads the run over several threads and reports 48 to 71 s of user time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 3,796 s of wall time on 8 cores with nothing else loading the machine: about 3 minutes for the unit tests, the layout and `signoff run signoff/doubler_core.toml`, 3,107 s for the 40 rows of `signoff run signoff/doubler.toml` and 556 s for its five planted faults. The rows' time is set by the wake_up transient at ss_cold, about 33 minutes on the loaded machine. Its row and code_settle's now come first among our own rows, so their runs start once the locked rows' runs are handed out, 19 minutes in rather than 34, but the wake-up still ends last. That is twice the 30-minute aim (signoff/pending).
 
+### Drawn blocks
+
+Every block is drawn by a short Magic script of its own in layout/, with the kit's device generators and the drawing procedures that every script shares (layout/draw.tcl). `make layout` writes each GDS into build/gds and its flat extraction with parallel fingers merged into build/pex, which is what every bench simulates. Each block is signed off alone by its own configuration of kind analog, signoff/CELL.toml: DRC in the kit's KLayout deck and Magic's rules, LVS against its schematic, the extraction, and one row on that block, at the three corners. The rows are our own design targets, taken from the budgets, and the core's is locked. All six gave SIGNOFF PASS in the CI run of this tree.
+
+| Block | Size (um) | Matching | Row (limit) | Extracted, tt / ss_cold / ff_hot | Schematic, tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|
+| polyphase | 274 by 219 | each stage's four resistors and four capacitors in units common-centroid about the middle, stages in signal order, every node a full-width bus between VSS shields | quadrature error at the core's pins, filter bench (at most 0.5 deg) | 0.0001 / 0.157 / 0.0002 | 0.407 / 0.460 / 0.303 |
+| phase_shifter | 161 by 138 | I and Q halves as mirror images, main pairs in five units each with dummies (D A B B A A D B B A B A D), cross pairs in ABBA quads beside their main pair, R_O interleaved (D IP QN IN QP D) | largest step across the major carries, phase shifter bench (at most 0.5 deg) | 0.358 / 0.424 / 0.305 | 0.364 / 0.438 / 0.308 |
+| trim_dac | 255 by 123 | each half 12 columns of 8 units inside a ring of dummies (P N M P N B4 B4 N P M N P), the 16-unit bit at the centre, the small bits point-symmetric in the two mixed columns, halves alike | the same step, with the phase shifter's schematic (at most 0.5 deg) | 0.364 / 0.438 / 0.308 | 0.364 / 0.438 / 0.308 |
+| offset_dac | 118 by 100 | two rows of unit strips as point images, so every bit of two or more units shares the array's centroid, switches in ruler order, drivers apart | reach, shorter side of the worst of four knobs, offset_dac bench (at least 3.7 mV) | 4.147 / 4.098 / 4.137 | 4.147 / 4.098 / 4.137 |
+| bias | 190 by 287 | each mirror and replica with dummies, the VBK diode and both top-up references as one array of 136 equal units, the delta-V_GS pair common-centroid, the PMOS distribution in one row | largest difference of any line from its schematic, bias_lines bench (at most 0.1 mV) | 0.00004 / 0.00002 / 0.0027 | 0 by construction |
+| doubler_core | 401 by 189 | as before (doc/failures.rst, Layout) | I/Q imbalance of the core alone, core bench (at most 0.15 dB, locked) | 0.005 / 0.005 / 0.005 | not run |
+
+The extracted DAC and knob figures equal the schematic's because their benches are DC or small-signal at the DAC's own currents, which the extraction's capacitance does not move. LVS compares no resistor bodies, so the bias row compares every line of the extracted bias with its schematic, and it fails a drawing whose feed resistor units are 1 % short. The filter's schematic error of about 0.4 deg comes from the adders' unequal port loads (doc/failures.rst, Adders). The drawn filter reads far less, and which of its capacitances offsets that load was not traced. With the extracted core as its load it reads 0.29 deg at tt in signoff/doubler.toml's filter bench. The planted fault of the filter leaves one unit of a C1 capacitor unconnected and fails its LVS.
+
+The extraction gives each leaf's devices and inner nets their schematic names wherever the ports fix them (layout/merged_netlist.py, tests/test_merged_netlist.py), so the benches that read a margin or a node inside a leaf run on either view. In signoff/doubler.toml every block has its layout key, so every locked row and every row of our own runs with every block extracted at every corner. The wiring between the blocks (each filter output to its four adders, the multiplier outputs to the phase shifter, the bias lines, the knob returns and the outputs to the edge) stays as estimates in cells/quad_doubler.spice until the macro is assembled, and the filter's output wires are also estimated in the filter and adder benches. One run on one thread of each leaf's bench: filter 0.8 s, offset_dac 1.7 s, bias_lines 1.1 to 1.4 s (it runs both views), phase shifter 17 to 18 s with both the phase shifter and the DAC extracted.
+
 ### Model, logic and flow
 
 The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -0.94 to -1.33 deg over the three corners, and model_monotonic fails (CI).
@@ -193,35 +210,35 @@ Output over temperature follows from the multiplier without degeneration, whose 
 
 | Crossing | Process, R and C | VDD (V) | Temp (C) | Output at 200.5 / 203 MHz (mVp) | Phase error at code 16 (deg) | Current (mA) |
 |---|---|---|---|---|---|---|
-| slow, hot | ss, high | 1.62 | 85 | 214 / 208 | +0.497 / +0.502 | 5.98 |
-| fast, hot, low supply | ff, low | 1.62 | 85 | 173* / 169* | +0.349 / +0.353 | 6.51 |
-| fast, cold | ff, low | 1.62 | -20 | 309 / 302 | +0.355 / +0.360 | 6.04 |
-| fast, cold | ff, low | 1.98 | -20 | 336 / 328 | +0.361 / +0.367 | 6.28 |
-| slow, high supply | ss, high | 1.98 | -20 | 469 / 458 | +0.495 / +0.499 | 5.71 |
-| slow, high supply | ss, high | 1.98 | 85 | 267 / 259 | +0.502 / +0.507 | 6.16 |
-| typical, low supply | tt, nom | 1.62 | 27 | 275 / 268 | +0.442 / +0.446 | 5.97 |
-| typical, low supply | tt, nom | 1.62 | 85 | 198* / 193* | +0.440 / +0.444 | 6.22 |
-| slow devices, low R and C | ss, low | 1.62 | -20 | 325 / 318 | +0.315 / +0.320 | 5.95 |
-| slow devices, low R and C | ss, low | 1.62 | 85 | 177* / 173* | +0.298 / +0.302 | 6.44 |
-| fast devices, high R and C | ff, high | 1.62 | 85 | 208 / 202 | +0.513 / +0.518 | 6.04 |
-| fast devices, high R and C | ff, high | 1.98 | 85 | 252 / 245 | +0.515 / +0.519 | 6.22 |
+| slow, hot | ss, high | 1.62 | 85 | 163* / 157* | +0.560 / +0.565 | 5.97 |
+| fast, hot, low supply | ff, low | 1.62 | 85 | 141* / 138* | +0.402 / +0.407 | 6.52 |
+| fast, cold | ff, low | 1.62 | -20 | 255 / 249 | +0.409 / +0.415 | 6.04 |
+| fast, cold | ff, low | 1.98 | -20 | 277 / 270 | +0.414 / +0.420 | 6.29 |
+| slow, high supply | ss, high | 1.98 | -20 | 358 / 347 | +0.562 / +0.567 | 5.71 |
+| slow, high supply | ss, high | 1.98 | 85 | 199* / 193* | +0.572 / +0.576 | 6.16 |
+| typical, low supply | tt, nom | 1.62 | 27 | 218 / 212 | +0.498 / +0.501 | 5.97 |
+| typical, low supply | tt, nom | 1.62 | 85 | 156* / 151* | +0.497 / +0.501 | 6.22 |
+| slow devices, low R and C | ss, low | 1.62 | -20 | 264 / 258 | +0.375 / +0.381 | 5.95 |
+| slow devices, low R and C | ss, low | 1.62 | 85 | 143* / 139* | +0.356 / +0.361 | 6.44 |
+| fast devices, high R and C | ff, high | 1.62 | 85 | 161* / 156* | +0.575 / +0.580 | 6.04 |
+| fast devices, high R and C | ff, high | 1.98 | 85 | 193* / 187* | +0.582 / +0.586 | 6.23 |
 
-Every crossing keeps the function, with the imbalance between -0.011 and +0.006 dB. The table is `make crossings` on the final circuit of this step, with the core extracted (24 runs), which moved no output by more than 1 mVp against its run before the knob feed's last change. Every output is higher than before the phase shifter's couplings and bleed, by 7 to 58 mVp, and three crossings stay under our own 200 mVp target, the lowest 169 mVp at ff, 1.62 V and 85 C. The schematic column of the earlier table was not rerun on this circuit and is left out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
+Every crossing keeps the function, with the imbalance between -0.002 and +0.012 dB. The table is `make crossings` on the final circuit of this step, with every block drawn and extracted (24 runs). Against the run with only the core drawn, every output fell by 17 to 26 %, about 1.7 to 2.6 dB, and seven of the twelve crossings are now under our own 200 mVp target, the lowest 138 mVp at ff, 1.62 V and 85 C. The phase error at code 16 rose by 0.05 to 0.07 deg, which the trim takes out. The corners with passives against transistors are not corners of the locked configuration, so `make crossings` writes them into a configuration in build/ that includes signoff/doubler.toml and that CI never reads.
 
-`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with the core extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on the final circuit of this step. The schematic column of earlier tables was not rerun and is left out.
+`make trim-mismatch` runs the trim search at tt on eight mismatch seeds (101 to 108, fixed before any was simulated), with every block drawn and extracted. Every seed is trimmed to within 0.5 deg with at least 38 dB of rejection. The table is the target's output on the final circuit of this step.
 
 | Seed | Untrimmed at code 16 (deg) | Code | Trimmed (deg) | Sideband rejection (dB) | Imbalance, 100 to 400 mVp (dB) | Result |
 |---|---|---|---|---|---|---|
-| 101 | +0.458 | 15 | +0.095 | 57.9 | 0.017 | met |
-| 102 | +0.695 | 14 | -0.019 | 57.5 | 0.023 | met |
-| 103 | +1.461 | 12 | -0.004 | 58.9 | 0.020 | met |
-| 104 | +0.631 | 14 | -0.099 | 52.7 | 0.038 | met |
-| 105 | -0.185 | 17 | +0.172 | 56.4 | 0.013 | met |
-| 106 | +0.673 | 14 | -0.034 | 61.1 | 0.014 | met |
-| 107 | +0.639 | 14 | -0.060 | 52.4 | 0.048 | met |
-| 108 | +0.971 | 13 | -0.136 | 54.9 | 0.037 | met |
+| 101 | +0.285 | 15 | -0.057 | 53.2 | 0.037 | met |
+| 102 | -0.073 | 16 | -0.073 | 55.8 | 0.026 | met |
+| 103 | -0.097 | 16 | -0.097 | 53.7 | 0.053 | met |
+| 104 | +0.638 | 14 | -0.031 | 57.6 | 0.026 | met |
+| 105 | +1.019 | 13 | -0.063 | 54.6 | 0.050 | met |
+| 106 | +0.861 | 14 | +0.150 | 53.7 | 0.028 | met |
+| 107 | +0.843 | 14 | +0.109 | 57.4 | 0.017 | met |
+| 108 | +0.290 | 15 | -0.040 | 63.6 | 0.013 | met |
 
-The layout's +0.4 deg moves five seeds to codes 14 and 15. The worst trimmed error is 0.172 deg with at least 52.4 dB of rejection, against 0.183 deg and 49.7 dB in the run before the knob feed's change and 0.189 deg and 50.8 dB before the phase shifter's couplings. The seeds draw anew with every change in the device count, so the table moves more from the draws than from the circuit.
+The worst trimmed error is 0.150 deg with at least 53.2 dB of rejection, against 0.172 deg and 52.4 dB with only the core drawn. The extracted leaves add devices (the dummies of the drawings), so the seeds draw anew, and the table moves more from the draws than from the circuit.
 
 `make contributors` steps each matched device by three sigma of its own mismatch, from the kit's mismatch terms, on the schematic at tt, and scales the shift back to one sigma. On this circuit its steps ran for the multipliers, the phase shifter, the bias and the four knobs (benches/contributors.py with `--only`, one group at a time, 182 devices in as many transients), and the adders, the filter and the trim DAC were left out for time. The bias power-down switches and the knobs' bit inverters sit at static levels and are never stepped, and the knob switches that are off at code 16 were left out of this run. Each row is the root-sum-square of its devices' shifts at one sigma.
 

@@ -49,7 +49,7 @@ The model bench fits the core's gain and compression against the amplitude at th
 
 ## Block results
 
-Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit before the phase shifter's couplings and the knobs (not rerun, except where the README gives newer figures), with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line. The filter now has the drawn core as its load, so its schematic rows come with `--schematic` and carry no wire estimates, and the rows marked core extracted come without it.
+Schematic, from `signoff sim signoff/doubler.toml BENCH --corner C`, on the circuit before the phase shifter's couplings and the knobs and before the leaves were drawn (not rerun, except where the README gives newer figures; its Drawn blocks section has each leaf's own row on both views), with every gain resistor at 5.73 um, the multiplier without degeneration and the multiplier and phase-shifter tails on the VBM line. The filter now has the drawn core as its load, so its schematic rows come with `--schematic` and carry no wire estimates, and the rows marked core extracted come without it.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
