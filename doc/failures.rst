@@ -236,7 +236,7 @@ With every block drawn the same target is missed by more, because the leaves' wi
 
 Knob half-step, design target -45 dBc (offset bench, every block drawn):
 
-With every block drawn, half the largest knob step leaves -44.5 dBc at tt, -44.1 at ss_cold and -44.9 at ff_hot, against -45.8 to -46.0 dBc with the core alone. The step is unchanged (0.2765 mV at tt), but the upper port's axis rose from about 3.7 to 4.33 % of the output a mV, because the leaves lower the 2f output by more than the f term they pass. Holding -45 dBc at ss_cold needs a step about 10 % smaller, which would leave about 3.6 mV of reach at ff, 1.62 V, 85 C against the 3.7 mV row, and the three attempts at the step's spread over supply and corners are recorded above. Listed in signoff/pending.
+With every block drawn, half the largest knob step leaves -44.5 dBc at tt, -44.1 at ss_cold and -44.9 at ff_hot (offset bench before the phase shifter's last wiring trials), against -45.8 to -46.0 dBc with the core alone. The step is unchanged (0.2765 mV at tt), but the upper port's axis rose from about 3.7 to 4.3 % of the output a mV, because the leaves lower the 2f output by more than the f term they pass. In CI the half step gives -44.6, -44.3 and -45.0 dBc at tt, ss_cold and ff_hot. A step 8 % smaller (R_S from 1.64 to about 1.51 kOhm) would just reach -45 dBc at ss_cold, with nothing to spare for the supply and temperature crossings, and would leave 3.76 mV of reach at ss_cold and 3.65 mV at ff, 1.62 V, 85 C, under the 3.7 mV row. That trade was worked out from the recorded figures and not simulated. The three attempts at the step's spread over supply and corners are recorded above, and a sixth bit would hold both rows. Listed in signoff/pending.
 
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
 

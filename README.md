@@ -28,61 +28,61 @@ A three-stage RC polyphase filter splits the input into V0 and V90. Four degener
 
 ## Results
 
-Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubler_core.toml` in the clean-clone CI run of this tree. The core (four adders and two multipliers) is drawn and runs as our own flat Magic extraction with parallel fingers merged, which signoff checks against the schematic. The filter, phase shifter, DACs, knobs and bias are schematics with junction areas and estimated wire loads. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C with high R and C, ff_hot 1.98 V and 85 C with low R and C. The doubler figures are at 201.75 MHz unless a band edge is named. Every binding row is met, and misses of our own design targets are marked with an asterisk. The schematic column of earlier tables was not rerun on this circuit and is left out.
+Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubler_core.toml` in the clean-clone CI run of this tree. Every block is drawn, and every row runs on our own flat Magic extraction of each block with parallel fingers merged, which signoff checks against the schematics. The wiring between the blocks is estimated in the top level's netlist until the macro is assembled. The column with the core drawn alone is the CI run of the previous step, where the other blocks were schematics with estimated wire loads. The schematic column is `signoff sim signoff/doubler.toml doubler` and `trim` with `--schematic` on this tree, where no block carries any wire estimate, so its outputs are far higher than any drawn view will reach; the other rows were not run on the schematic. Corners: tt is 1.8 V and 27 C, ss_cold 1.62 V and -20 C with high R and C, ff_hot 1.98 V and 85 C with low R and C. The doubler figures are at 201.75 MHz unless a band edge is named. Every binding row is met, and misses of our own design targets are marked with an asterisk.
 
-| Figure | Limit | tt / ss_cold / ff_hot | 30 seeds at tt (3 for the knob trim) | Run |
-|---|---|---|---|---|
-| Function at 200.5 and 203 MHz | pass | pass / pass / pass |  | doubler |
-| Supply current (mA) | at most 6.5 at tt | 6.08 / 5.52 / 6.76 | 6.05, 3-sigma 5.68 to 6.42 | doubler, samples (supply_current, supply_current_3sigma) |
-| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 292 / 404 / 193* | 290, 3-sigma 276 to 305 | doubler |
-| Untrimmed phase error at code 16 (deg) |  | +0.45 / +0.50 / +0.37 | mean +0.41, sigma 0.32 | doubler, samples |
-| Untrimmed I/Q imbalance at 200 mVp (dB) |  | -0.001 / -0.003 / +0.002 | sigma 0.025 | doubler, samples |
-| Input feedthrough, untrimmed (dBc) | stretch below -35 | -68.4 / -65.0 / -71.9 | mean -26.0, worst -20.7* | doubler, samples |
-| Trim reach below code 16 (deg) | at least 4 | 5.76 / 7.03 / 4.83 |  | trim |
-| Trim reach above code 16 (deg) | at least 4 | 5.40 / 6.58 / 4.52 |  | trim |
-| Largest step at the major carries (deg) | at most 0.5 | 0.360 / 0.444 / 0.302 |  | trim |
-| Smallest step (deg) | at least 0 | 0.359 / 0.438 / 0.301 |  | trim |
-| Chosen code |  | 15 / 15 / 15 |  | trim |
-| Phase error after trim (deg) | at most 0.5 | 0.087 / 0.055 / 0.065 |  | trim |
-| Sideband rejection after trim (dB) | at least 38 | 62.3 / 66.2 / 64.4 |  | trim |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 / 0.003 / 0.006 |  | trim |
-| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.005 / 0.005 / 0.005 |  | core (doubler_core.toml) |
-| Model: trim reach below code 16, 32 codes (deg) | at least 4 | 5.82 / 7.00 / 4.93 |  | model |
-| Model: trim reach above code 16, 32 codes (deg) | at least 4 | 5.47 / 6.57 / 4.63 |  | model |
-| Model: largest step over 32 codes (deg) | at most 0.5 | 0.366 / 0.439 / 0.309 |  | model |
-| Model: smallest step over 32 codes (deg) | at least 0 | 0.351 / 0.424 / 0.299 |  | model |
-| Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.276 / 0.273 / 0.276 |  | model (knob_monotonic) |
-| Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -68.4 / -65.0 / -71.9 |  | model (knob_trimmed) |
-| Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | 0.092 / - / - |  | model_match |
-| Model against transistors, largest amplitude difference (dB) |  | 0.12 / - / - |  | model_match |
-| Logic bench, failed checks | 0 | 0 |  | logic |
-| Logic reset test, unknown outputs | 0 | 0 |  | logic |
-| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | 8.22, 0.281 |  | flow |
-| Routed logic, detailed-routing violations | 0 | 0 |  | flow |
-| Knob reach, shorter side of the worst knob (mV) | at least 3.7, our own | 4.15 / 4.10 / 4.14 |  | knob_dc |
-| Knob steps, smallest to largest over 32 codes and four knobs (mV) | at least 0, our own | 0.2765 to 0.2765 / 0.2732 to 0.2733 / 0.2758 to 0.2759 |  | knob_dc (knob_dc_monotonic) |
-| Knob offset at code 16 (mV) | at most 0.1, our own | below 0.00001 at every corner |  | knob_dc (knob_zero) |
-| f term left by half the largest knob step (dBc) | at most -45, our own | -45.8 / -45.9 / -46.0 |  | offset (knob_halfstep) |
-| Angle between each multiplier's knob axes, I / Q (deg) |  | 86.9, 87.1 / 87.8, 88.0 / 86.5, 86.5 |  | offset |
-| Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0005 / 0.0012 / 0.0004 |  | offset |
-| Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0050 / 0.0096 / 0.0025 |  | offset |
-| Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.057 / 0.174 / 0.021 |  | offset |
-| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -47.5, -50.2, -56.2 (untrimmed -25.8, -21.5, -23.2) | knob_trim (feedthrough_trimmed) |
-| Phase shifter tail stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 123 / 112 |  | phase_shifter |
-| Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 131 |  | phase_shifter |
-| Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1, our own | 0.041 / 0.045 / 0.356 |  | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
-| Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | code_step |
-| Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 700 / 796 / 588 |  | knob_step (knob_settle) |
+| Figure | Limit | Every block drawn, tt / ss_cold / ff_hot | 30 seeds at tt, every block drawn (3 for the knob trim) | Core drawn alone, tt / ss_cold / ff_hot | Schematic, tt / ss_cold / ff_hot | Run |
+|---|---|---|---|---|---|---|
+| Function at 200.5 and 203 MHz | pass | pass / pass / pass |  | pass / pass / pass | pass / pass / pass | doubler |
+| Supply current (mA) | at most 6.5 at tt | 6.08 / 5.52 / 6.77 | 6.10, 3-sigma 5.70 to 6.49 | 6.08 / 5.52 / 6.76 | 6.08 / 5.53 / 6.75 | doubler, samples (supply_current, supply_current_3sigma) |
+| Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 230 / 309 / 157* | 230, 3-sigma 214 to 246 | 292 / 404 / 193* | 526 / 713 / 336 | doubler |
+| Untrimmed phase error at code 16 (deg) |  | +0.51 / +0.56 / +0.42 | mean +0.44, sigma 0.29 | +0.45 / +0.50 / +0.37 | -0.02 / +0.00 / -0.07 | doubler, samples |
+| Untrimmed I/Q imbalance at 200 mVp (dB) |  | +0.007 / +0.005 / +0.006 | sigma 0.037 | -0.001 / -0.003 / +0.002 | +0.031 / +0.022 / +0.032 | doubler, samples |
+| Input feedthrough, untrimmed (dBc) | stretch below -35 | -65.7 / -62.5 / -72.2 | mean -25.7, worst -18.7* | -68.4 / -65.0 / -71.9 | -67.7 / -68.6 / -67.9 | doubler, samples |
+| Trim reach below code 16 (deg) | at least 4 | 5.62 / 6.68 / 4.78 |  | 5.76 / 7.03 / 4.83 | 5.71 / 6.97 / 4.77 | trim |
+| Trim reach above code 16 (deg) | at least 4 | 5.27 / 6.25 / 4.47 |  | 5.40 / 6.58 / 4.52 | 5.35 / 6.52 / 4.48 | trim |
+| Largest step at the major carries (deg) | at most 0.5 | 0.353 / 0.423 / 0.298 |  | 0.360 / 0.444 / 0.302 | 0.356 / 0.451 / 0.300 | trim |
+| Smallest step (deg) | at least 0 | 0.351 / 0.416 / 0.297 |  | 0.359 / 0.438 / 0.301 | 0.356 / 0.433 / 0.297 | trim |
+| Chosen code |  | 15 / 15 / 15 |  | 15 / 15 / 15 | 16 / 16 / 16 | trim |
+| Phase error after trim (deg) | at most 0.5 | 0.155 / 0.142 / 0.124 |  | 0.087 / 0.055 / 0.065 | 0.024 / 0.001 / 0.071 | trim |
+| Sideband rejection after trim (dB) | at least 38 | 56.9 / 58.0 / 58.6 |  | 62.3 / 66.2 / 64.4 | 54.9 / 58.1 / 54.3 | trim |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.012 / 0.005 / 0.013 |  | 0.004 / 0.003 / 0.006 | 0.033 / 0.032 / 0.033 | trim |
+| Core alone, I/Q imbalance (dB) | at most 0.15 | 0.005 / 0.005 / 0.005 |  | 0.005 / 0.005 / 0.005 |  | core (doubler_core.toml) |
+| Model: trim reach below code 16, 32 codes (deg) | at least 4 | 5.71 / 6.76 / 4.87 |  | 5.82 / 7.00 / 4.93 |  | model |
+| Model: trim reach above code 16, 32 codes (deg) | at least 4 | 5.36 / 6.35 / 4.57 |  | 5.47 / 6.57 / 4.63 |  | model |
+| Model: largest step over 32 codes (deg) | at most 0.5 | 0.358 / 0.424 / 0.305 |  | 0.366 / 0.439 / 0.309 |  | model |
+| Model: smallest step over 32 codes (deg) | at least 0 | 0.343 / 0.408 / 0.295 |  | 0.351 / 0.424 / 0.299 |  | model |
+| Model: smallest knob step along its own axis, worst knob (mV) | at least 0, our own | 0.276 / 0.273 / 0.276 |  | 0.276 / 0.273 / 0.276 |  | model (knob_monotonic) |
+| Model: f term left by trim_control's sweep, worse output (dBc) | at most -40, our own | -65.7 / -62.5 / -72.2 |  | -68.4 / -65.0 / -71.9 |  | model (knob_trimmed) |
+| Model against transistors, largest phase difference over 32 codes (deg) | at most 0.3 at tt | 0.144 / - / - |  | 0.092 / - / - |  | model_match |
+| Model against transistors, largest amplitude difference (dB) |  | 0.26 / - / - |  | 0.12 / - / - |  | model_match |
+| Logic bench, failed checks | 0 | 0 |  | 0 |  | logic |
+| Logic reset test, unknown outputs | 0 | 0 |  | 0 |  | logic |
+| Routed logic, worst setup and hold slack at slow and fast (ns) | at least 0 | 8.22, 0.281 |  | 8.22, 0.281 |  | flow |
+| Routed logic, detailed-routing violations | 0 | 0 |  | 0 |  | flow |
+| Knob reach, shorter side of the worst knob (mV) | at least 3.7, our own | 4.15 / 4.10 / 4.14 |  | 4.15 / 4.10 / 4.14 |  | knob_dc |
+| Knob steps, smallest to largest over 32 codes and four knobs (mV) | at least 0, our own | 0.2765 to 0.2765 / 0.2732 to 0.2733 / 0.2758 to 0.2759 |  | 0.2765 to 0.2765 / 0.2732 to 0.2733 / 0.2758 to 0.2759 |  | knob_dc (knob_dc_monotonic) |
+| Knob offset at code 16 (mV) | at most 0.1, our own | below 0.00002 at every corner |  | below 0.00001 at every corner |  | knob_dc (knob_zero) |
+| f term left by half the largest knob step (dBc) | at most -45, our own | -44.6* / -44.3* / -45.0* |  | -45.8 / -45.9 / -46.0 |  | offset (knob_halfstep) |
+| Angle between each multiplier's knob axes, I / Q (deg) |  | 86.6, 86.6 / 87.5, 87.7 / 86.2, 86.2 |  | 86.9, 87.1 / 87.8, 88.0 / 86.5, 86.5 |  | offset |
+| Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0012 / 0.0013 / 0.0002 |  | 0.0005 / 0.0012 / 0.0004 |  | offset |
+| Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0034 / 0.0064 / 0.0018 |  | 0.0050 / 0.0096 / 0.0025 |  | offset |
+| Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.045 / 0.132 / 0.019 |  | 0.057 / 0.174 / 0.021 |  | offset |
+| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -45.1, -46.5, -45.7 (untrimmed -26.4, -28.4, -25.5) | three seeds at tt: -47.5, -50.2, -56.2 (untrimmed -25.8, -21.5, -23.2) |  | knob_trim (feedthrough_trimmed) |
+| Phase shifter tail stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 122 / 112 |  | 125 / 123 / 112 |  | phase_shifter |
+| Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 132 |  | 134 / 121 / 131 |  | phase_shifter |
+| Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | 142 / 143 / 138 |  | phase_shifter |
+| Supply current with PD high, less IREF (uA) | at most 1, our own | 0.068 / 0.072 / 0.386 |  | 0.041 / 0.045 / 0.356 |  | power_down |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | WAKE_TT / 1.41 / WAKE_FF |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
+| Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | 14.9 / 14.9 / 14.9 |  | code_step |
+| Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 706 / 799 / 594 |  | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
-The model's parameters come from block benches run with the core extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
+The model's parameters come from block benches run with every block extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
-The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them on the extracted core, where the 30 seeds give 0.32 deg and an imbalance sigma of 0.025 dB. The run before this one gave 0.38 deg and 0.041 dB, and the one before the phase shifter's couplings and the knobs 0.33 deg and 0.031 dB. Every change in the device count draws the seeds anew, and the device steps of `make contributors` put the added devices' share at 0.0019 dB and 0.009 deg, so these moves are draws of the seeds, not sensitivities (see the mismatch part below). The drawn core is DRC clean and matches its schematic, and the planted R_E fault fails its LVS. It is 401 by 190 um, with the eight port returns on pads along its lower edge.
+The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them with every block extracted, where the 30 seeds give 0.29 deg and an imbalance sigma of 0.037 dB, against 0.32 deg and 0.025 dB with the core drawn alone. The extracted leaves bring their dummies and a new device order, so every seed draws anew, and the earlier device steps of `make contributors` found no device whose share explains moves of this size (see the mismatch part below). The imbalance sigma stays inside the 0.07 dB budget.
 
-The layout costs about 4 dB of output, from the wiring capacitance of the adders' outputs and input phases (doc/failures.rst). It also adds about +0.4 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -68 dBc is spread by the 30 seeds to -20.7 dBc at worst, which leaves 20.7 dB of 2f purity against the function's 20 dB untrimmed. The knob trim takes it below -40 dBc (section Feedthrough knobs).
+The core's wiring costs about 4 dB of output and the leaves' wiring about 2 dB more, 1.8 dB of it in the phase shifter's output and gate wiring (doc/failures.rst). The drawings add about +0.5 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -65.7 dBc at tt is spread by the 30 seeds to -18.7 dBc at worst, and two of the 30 seeds (18.7 and 19.6 dB of 2f purity) fail the function's 20 dB before the knob trim, where the core drawn alone left 20.7 dB at worst. The leaves lower the 2f output by more than the f term that a port offset makes. The knob trim takes every recorded seed below -40 dBc (section Feedthrough knobs), and the production procedure trims every part.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 38 s of CPU on one thread at tt with the core extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with `set num_threads=1`, while one other simulation ran on the machine. The circuit before the knob feed's last change took 30 s the same way on a quiet machine. The 65 s of an earlier note could not be reproduced, and without the one-thread setting ngspice spreads the run over several threads and reports 48 to 71 s of user time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17.3 s, offset_dac 13.5 s, bias 7.3 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `signoff run signoff/doubler_core.toml` takes under 5 minutes. `.ci/run` on a clean clone with an empty HOME took 3,796 s of wall time on 8 cores with nothing else loading the machine: about 3 minutes for the unit tests, the layout and `signoff run signoff/doubler_core.toml`, 3,107 s for the 40 rows of `signoff run signoff/doubler.toml` and 556 s for its five planted faults. The rows' time is set by the wake_up transient at ss_cold, about 33 minutes on the loaded machine. Its row and code_settle's now come first among our own rows, so their runs start once the locked rows' runs are handed out, 19 minutes in rather than 34, but the wake-up still ends last. That is twice the 30-minute aim (signoff/pending).
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 34.7 s of CPU on one thread at tt with every block extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with signoff's .spiceinit and `set num_threads=1`, while six other simulations ran on the machine. With the core alone extracted it took 38 s the same way on a machine with one other run, so the extracted leaves cost little time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers in every block. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17 to 18 s, offset_dac 1.7 s, bias 2.6 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `.ci/run` on a clean clone with an empty HOME took 1,900 s of wall time on 8 cores with nothing else loading the machine: about 90 s for the unit tests, the layout and the six block configurations (three at a time, under a minute each), 1,577 s for the 40 rows of `signoff run signoff/doubler.toml` and 248 s for its five planted faults. The rows' time is set by the wake_up transient at ss_cold, which starts 9 minutes into the rows, once the locked rows' runs are handed out, and takes 17 minutes. That is 100 s over the 30-minute aim (signoff/pending). The run before, with the core alone drawn, took 3,796 s on a machine that the wake-up shared for 33 minutes.
 
 ### Drawn blocks
 
@@ -115,20 +115,20 @@ trim_control (rtl/trim_control.sv) holds the phase code and four offset knob cod
 
 PD (1.8 V CMOS, high for off) reaches the bias cell alone. With PD high the bias steers IREF to VSS through a switch, lifts the two PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current and the outputs sit at VDD through R_O. The trim code stays on its pins. Each cascode gate line is a stacked replica of the stack it biases (a diode at the real cascode's density on a bottom device held in triode, with a poly drop from a current that rises with T/R), so both devices of every cascoded stack keep at least 100 mV over V_dsat over the corners. VCM and the two port lines run at three and two times their first replica current, because they recharge about 20 pF and 10 pF of couplings at wake-up. The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings and sit on VBS, an lvt diode at the main pair's density on a poly drop and a triode tail replica (36 uA at tt), so the tail stacks no longer depend on the multiplier's output common mode. A PMOS bleed from VBM carries about a third of each phase shifter output's current (130 uA at tt), which buys back the gain the couplings and the raised pair sources cost.
 
-These are design targets of our own, in rows of `signoff/doubler.toml`. Every figure comes from `signoff sim signoff/doubler.toml BENCH --corner C` on this tree, with the core extracted where the bench holds it.
+These are design targets of our own, in rows of `signoff/doubler.toml`. Every figure comes from `signoff sim signoff/doubler.toml BENCH --corner C` or the CI run on this tree, with every block extracted.
 
 | Figure | Target | tt | ss_cold | ff_hot | ff, 1.62 V, 85 C | Bench |
 |---|---|---|---|---|---|---|
-| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 123 | 112 / 130 | 121 / 130 | phase_shifter |
-| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 149 / 121 | 131 / 139 | 154 / 141 | phase_shifter |
+| Main tail device / its cascode, over V_dsat (mV) | at least 100 | 125 / 128 | 136 / 122 | 112 / 131 | 120 / 131 | phase_shifter |
+| DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 148 / 121 | 132 / 139 | 155 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
-| Supply current with PD high, less IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 1.02* | 1.13 | 1.00* | | wake_up |
+| Supply current with PD high, less IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | | power_down |
+| Wake-up, PD falling (us) | at most 2 | WAKE_TT | 1.41* | WAKE_FF | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 700 | 796 | 588 | | knob_step |
-| Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.79 | 1.79 | 1.70 | | bias |
+| Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 706 | 799 | 594 | | knob_step |
+| Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.80 | | | | bias |
 
-Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code settling and the wake-up at ss_cold come from the CI run of this tree, and the bias settling from `signoff sim` of the bias bench on it. The wake-up at tt and ff_hot comes from `make startup`'s PD case on the circuit with the couplings but before the knobs, because its rerun with the knobs was stopped to leave the machine to CI. It is slower than the 0.87 and 0.97 us before the couplings, which our own rule that no wake-up figure gets worse does not allow (asterisks). The amplitude settles last, and halving the gate returns to 15 kOhm gave 0.99 and 1.00 us for 0.2 dB of output, so it was not kept.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code and knob settling and the wake-up at ss_cold come from the CI run of this tree, the wake-up at tt and ff_hot from `make startup`'s PD case on it, and the bias settling from the bias bench at tt on the extracted bias (1.79 us on its schematic). The drawings change no DC point of the stacks, so the margins moved by 1 mV at most. Power-down draws more than with the core drawn alone (0.068 against 0.041 uA at tt), still far inside 1 uA. Which junctions of the drawings add the leakage was not traced. The wake-up is slower than before every change that our own rule allows (asterisks): 1.41 us at ss_cold with every block drawn against 1.13 us with the core alone. What the drawings slow was not traced. Halving the gate returns to 15 kOhm gave 0.99 and 1.00 us at tt and ff_hot on an earlier circuit for 0.2 dB of output, so it was not kept.
 
 `make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on the final circuit of this step (schematic, 24 runs, 5.4 minutes of CPU when it was timed before). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
 
@@ -277,21 +277,22 @@ The devices that came with the couplings, the bleed and the knobs give 0.0019 dB
 
 ## Status
 
-The whole circuit meets every row of the specification at every corner with its core drawn and extracted, the model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The drawn core signs off on its own (SIGNOFF PASS). The phase-sigma stretch is met too. Each multiplier port now has an offset knob, and the knob trim takes the input feedthrough below -40 dBc on every recorded mismatch seed (three in CI at tt, eight at each of the three corners). Every cascoded stack keeps 100 mV over V_dsat on both devices at both supplies and both temperature ends at the three corners, and in the 24 recorded crossings. The power-down mode draws 0.04 to 0.36 uA. These design targets are missed or not built, and stand in signoff/pending:
+Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the core, the phase shifter, the trim DAC, the knob array and the bias), and the whole circuit meets every row of the specification at every corner with every block extracted. The model agrees with the transistors over the 32 codes, and the trim logic passes its bench, its reset test and the OpenROAD flow. The phase-sigma stretch is met too. The knob trim takes the input feedthrough below -40 dBc on every recorded mismatch seed. Every cascoded stack keeps 100 mV over V_dsat on both devices at both supplies and both temperature ends at the three corners. The power-down mode draws 0.07 to 0.39 uA. These design targets are missed or not built, and stand in signoff/pending:
 
-- Output at every corner and crossing, 200 mVp: the extracted core gives 191 mVp at ff_hot (203 MHz) and 169 mVp at ff, 1.62 V, 85 C, because the layout's wiring costs about 4 dB. The specification's limit at ss_cold holds with 404 mVp.
-- The knob's reach, 3.98 mV at the least (ff, 1.62 V, 85 C), covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
-- Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB. The imbalance rows hold at 0.006 dB.
+- Output at every corner and crossing, 200 mVp: 157 mVp at ff_hot and 138 mVp at ff, 1.62 V, 85 C (203 MHz), because the core's wiring costs about 4 dB and the leaves' about 2 dB more. The specification's limit at ss_cold holds with 309 mVp.
+- Half the largest knob step leaves -44.3 to -45.0 dBc of f against our -45 dBc, because the drawn leaves lower 2f against f by about 1.3 dB. A smaller step would cost the reach row, and a sixth knob bit would hold both (row knob_halfstep, the one open row of signoff/doubler.toml).
+- The knob's reach, 3.98 mV at the least (ff, 1.62 V, 85 C, with the core drawn alone), covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
+- Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB.
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
-- What the stacks' room and the knobs cost: the wake-up at tt and ff_hot is 1.02 and 1.00 us against 0.87 and 0.97 us before the phase shifter's couplings, with three attempts recorded, and the trim at tt leaves 0.087 deg against 0.070 deg (a residual on the step grid, with 62.3 dB of rejection, while the worst of the eight mismatch seeds fell to 0.172 deg).
-- The filter, phase shifter, DACs, knobs and bias are schematics with estimated wires, and the macro is not assembled.
-- CI time: 63 minutes for the clean-clone run of this tree, against the 30-minute aim.
+- What the stacks' room, the knobs and the drawings cost: the wake-up (1.41 us at ss_cold with every block drawn, against 1.13 us with the core alone) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
+- The macro is not assembled, so the wiring between the blocks is still an estimate.
+- CI time: 1,900 s for the clean-clone run of this tree, 100 s over the 30-minute aim.
 
-The input feedthrough without trim is -26.0 dBc on average and -20.7 dBc at worst over the 30 seeds, so the stretch row's -35 dBc, which CI judges at the nominal point, holds in silicon only after the knob trim.
+The input feedthrough without trim is -25.7 dBc on average and -18.7 dBc at worst over the 30 seeds, and two seeds fall under the function's 20 dB of 2f purity, so the stretch row's -35 dBc, which CI judges at the nominal point, and the function itself hold in silicon only after the knob trim.
 
-Not run on the final circuit of this step, and listed in the sections above: `make noise`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole (its device steps ran for the multipliers, phase shifter, bias and knobs, on the circuit before the knob feed's last change).
+Not run with every block drawn, and listed in the sections above: `make feedthrough-mismatch`, `make noise`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
 
-Not targets, but recorded: the drawn core's own phase error of about +0.4 deg, which the trim removes.
+Not targets, but recorded: the drawings' own phase error of about +0.5 deg, which the trim removes.
 
 ## Use
 

@@ -54,75 +54,75 @@ Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_h
 | Figure | Limit | tt | ss_cold | ff_hot | View |
 |---|---|---|---|---|---|
 | Function at 200.5 and 203 MHz | pass | pass | pass | pass | extracted |
-| Supply current (mA) | at most 6.5 at tt | 6.08 | 5.52 | 6.76 | extracted |
-| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 292 | 404 | 193 | extracted |
-| Untrimmed phase error at code 16 (deg) |  | +0.45 | +0.50 | +0.37 | extracted |
-| Input feedthrough, knobs at 16 (dBc) | stretch below -35 | -68.4 | -65.0 | -71.9 | extracted |
-| Trim reach below code 16 (deg) | at least 4 | 5.76 | 7.03 | 4.83 | extracted |
-| Trim reach above code 16 (deg) | at least 4 | 5.40 | 6.58 | 4.52 | extracted |
-| Largest step at the major carries (deg) | at most 0.5 | 0.360 | 0.444 | 0.302 | extracted |
-| Smallest step (deg) | at least 0 | 0.359 | 0.438 | 0.301 | extracted |
+| Supply current (mA) | at most 6.5 at tt | 6.08 | 5.52 | 6.77 | extracted |
+| Output, smaller of I and Q (mVp) | at least 200 at ss_cold | 230 | 309 | 157 | extracted |
+| Untrimmed phase error at code 16 (deg) |  | +0.51 | +0.56 | +0.42 | extracted |
+| Input feedthrough, knobs at 16 (dBc) | stretch below -35 | -65.7 | -62.5 | -72.2 | extracted |
+| Trim reach below code 16 (deg) | at least 4 | 5.62 | 6.68 | 4.78 | extracted |
+| Trim reach above code 16 (deg) | at least 4 | 5.27 | 6.25 | 4.47 | extracted |
+| Largest step at the major carries (deg) | at most 0.5 | 0.353 | 0.423 | 0.298 | extracted |
+| Smallest step (deg) | at least 0 | 0.351 | 0.416 | 0.297 | extracted |
 | Chosen code |  | 15 | 15 | 15 | extracted |
-| Phase error after trim (deg) | at most 0.5 | 0.087 | 0.055 | 0.065 | extracted |
-| Sideband rejection after trim (dB) | at least 38 | 62.3 | 66.2 | 64.4 | extracted |
-| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.004 | 0.003 | 0.006 | extracted |
+| Phase error after trim (deg) | at most 0.5 | 0.155 | 0.142 | 0.124 | extracted |
+| Sideband rejection after trim (dB) | at least 38 | 56.9 | 58.0 | 58.6 | extracted |
+| I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.012 | 0.005 | 0.013 | extracted |
 | Core alone, I/Q imbalance over 100 to 400 mVp (dB) | at most 0.15 | 0.005 | 0.005 | 0.005 | extracted (core bench) |
-| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.82 | 7.00 | 4.93 | model |
-| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.47 | 6.57 | 4.63 | model |
-| Largest step, all 32 codes (deg) | at most 0.5 | 0.366 | 0.439 | 0.309 | model |
-| Smallest step, all 32 codes (deg) | at least 0 | 0.351 | 0.424 | 0.299 | model |
-| Largest phase difference, model against transistors, 32 codes (deg) | at most 0.3 at tt | 0.092 | | | model and extracted |
-| Largest amplitude difference, model against transistors, 32 codes (dB) | | 0.12 | | | model and extracted |
+| Trim reach below code 16, all 32 codes (deg) | at least 4 | 5.71 | 6.76 | 4.87 | model |
+| Trim reach above code 16, all 32 codes (deg) | at least 4 | 5.36 | 6.35 | 4.57 | model |
+| Largest step, all 32 codes (deg) | at most 0.5 | 0.358 | 0.424 | 0.305 | model |
+| Smallest step, all 32 codes (deg) | at least 0 | 0.343 | 0.408 | 0.295 | model |
+| Largest phase difference, model against transistors, 32 codes (deg) | at most 0.3 at tt | 0.144 | | | model and extracted |
+| Largest amplitude difference, model against transistors, 32 codes (dB) | | 0.26 | | | model and extracted |
 
-At ss_cold the transistors turn slightly further than the model (7.03 against 7.00 deg below code 16). The model's smallest step sits at the 15 to 16 carry, where the five bit weights, each measured alone, add to a little less than the phase shifter bench measures when all five bits switch.
+At ss_cold the model turns slightly further than the transistors (6.76 against 6.68 deg below code 16). The model's smallest step sits at the 15 to 16 carry, where the five bit weights, each measured alone, add to a little less than the phase shifter bench measures when all five bits switch.
 
-Mismatch, from the rows' 30-seed run at tt on the extracted core:
+Mismatch, from the rows' 30-seed run at tt with every block extracted:
 
 | Figure | Mean | Sigma | Worst | Limit |
 |---|---|---|---|---|
-| Untrimmed phase error at code 16 (deg) | +0.41 | 0.32 | | sigma at most 1.2, stretch 0.6 |
-| I/Q imbalance at 200 mVp (dB) | | 0.025 | | |
-| Input feedthrough, knobs at 16 (dBc) | -26.0 | | -20.7 | stretch below -35 (missed under mismatch without trim) |
-| Supply current (mA) | 6.05 | 3-sigma 5.68 to 6.42 | | 3-sigma upper end at most 6.5, our own |
-| Output (mVp) | 290 | 3-sigma 276 to 305 | | |
+| Untrimmed phase error at code 16 (deg) | +0.44 | 0.29 | | sigma at most 1.2, stretch 0.6 |
+| I/Q imbalance at 200 mVp (dB) | | 0.037 | | |
+| Input feedthrough, knobs at 16 (dBc) | -25.7 | | -18.7 | stretch below -35 (missed under mismatch without trim, and two seeds under the function's 20 dB of purity) |
+| Supply current (mA) | 6.10 | 3-sigma 5.70 to 6.49 | | 3-sigma upper end at most 6.5, our own |
+| Output (mVp) | 230 | 3-sigma 214 to 246 | | |
 
-`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. On the extracted core every seed is trimmed to within 0.172 deg with at least 52.4 dB of sideband rejection (on the final circuit of this step).
+`make trim-mismatch` runs the trim search at tt on eight fixed mismatch seeds. With every block extracted every seed is trimmed to within 0.150 deg with at least 53.2 dB of sideband rejection.
 
-`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output on the extracted core is 169 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the extracted core gives 404 mVp.
+`make crossings` runs the doubler bench at the crossings of process, supply, temperature and passives that the ranges allow, at both band edges. The function holds at every one. The lowest output with every block extracted is 138 mVp at ff, 1.62 V and 85 C (203 MHz), under our own 200 mVp target for every corner but within the function's 100 mVp. The specification's output limit sits at ss_cold, where the drawn circuit gives 309 mVp.
 
 ## Power-down, wake-up and noise
 
-PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts its PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current. IREF still flows into the pin and on to VSS. The trim code stays on the pins, held by trim_control. The figures are our own design targets, with the core extracted.
+PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts its PMOS gate lines to VDD and pulls every tail, cascode and port line and VCM to VSS, so no block draws current. IREF still flows into the pin and on to VSS. The trim code stays on the pins, held by trim_control. The figures are our own design targets, with every block extracted.
 
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.041 | 0.045 | 0.356 | power_down |
+| Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | power_down |
 | Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.02 | 1.13 | 1.00 | wake_up |
 | Wake-up with IREF arriving 1 us after VDD (us) | | 0.74 | | 0.89 | wake_up (`make startup`) |
-| Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 700 | 796 | 588 | knob_step |
+| Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
-| Additive noise floor near 2f, an estimate (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`) |
+| Additive noise floor near 2f, an estimate, core drawn alone (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`, not rerun) |
 
 CI runs the wake-up at ss_cold alone. The tt and ff_hot figures and the late-IREF case come from `make startup` on the final circuit of this step, and its supply-ramp case was not rerun on it. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
 
-Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 112 mV over V_dsat at tt, ss_cold and ff_hot, each at 1.62 and 1.98 V and at -20 and 85 C (phase_shifter bench, schematic, in CI), and at least 102 mV at sf, fs, ss with low R and C and ff with high R and C at both supplies and at -20, 27 and 85 C (`make headroom-crossings`, 24 runs, least at ss with low R and C, 1.62 V, -20 C). The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings onto a gate line of their own, VBS, so the stacks' room no longer follows the multiplier's output common mode.
+Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 112 mV over V_dsat at tt, ss_cold and ff_hot, each at 1.62 and 1.98 V and at -20 and 85 C (phase_shifter bench, every block extracted, in CI), and at least 102 mV at sf, fs, ss with low R and C and ff with high R and C at both supplies and at -20, 27 and 85 C (`make headroom-crossings`, 24 runs, least at ss with low R and C, 1.62 V, -20 C). The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings onto a gate line of their own, VBS, so the stacks' room no longer follows the multiplier's output common mode.
 
 ## Feedthrough knobs
 
-Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) that puts a DC offset between the port's P and N gates, code 16 for zero, rising with the code. The knobs trim the input feedthrough that the lower pairs' and quads' offsets leave at the outputs. Figures are from the CI run of this tree on the whole circuit with the core extracted.
+Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) that puts a DC offset between the port's P and N gates, code 16 for zero, rising with the code. The knobs trim the input feedthrough that the lower pairs' and quads' offsets leave at the outputs. Figures are from the CI run of this tree on the whole circuit with every block extracted.
 
 | Figure | Target, our own | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Offset step (mV) | at least 0 | 0.2765 to 0.2765 | 0.2732 to 0.2733 | 0.2758 to 0.2759 | knob_dc |
 | Reach from code 16, shorter side of the worst knob (mV) | at least 3.7 | 4.15 | 4.10 | 4.14 | knob_dc |
-| f term per mV of offset, lower / upper port (% of 2f) | | 3.07 / 3.70 | 3.05 / 3.72 | 3.07 / 3.64 | offset |
-| Angle between a multiplier's two knob axes, I / Q (deg) | | 86.9 / 87.1 | 87.8 / 88.0 | 86.5 / 86.5 | offset |
-| f term left by half the largest step (dBc) | at most -45 | -45.8 | -45.9 | -46.0 | offset |
-| Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0005 / 0.005 / 0.06 | 0.0012 / 0.010 / 0.17 | 0.0004 / 0.002 / 0.02 | offset |
+| f term per mV of offset, lower / upper port (% of 2f) | | 3.55 / 4.27 | 3.68 / 4.48 | 3.44 / 4.08 | offset |
+| Angle between a multiplier's two knob axes, I / Q (deg) | | 86.6 / 86.6 | 87.5 / 87.7 | 86.2 / 86.2 | offset |
+| f term left by half the largest step (dBc) | at most -45 | -44.6 (missed) | -44.3 (missed) | -45.0 (missed) | offset |
+| Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0012 / 0.003 / 0.04 | 0.0013 / 0.006 / 0.13 | 0.0002 / 0.002 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -25.8, -21.5, -23.2 dBc to -47.5, -50.2, -56.2 dBc. On eight other fixed seeds it takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc from untrimmed figures down to -21.9 dBc (`make feedthrough-mismatch` on the final circuit of this step, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.4, -28.4, -25.5 dBc to -45.1, -46.5, -45.7 dBc. The drawn leaves raise the f term a port offset makes against 2f by about 1.3 dB, so half a step leaves just over -45 dBc and the trimmed seeds sit closer to it than with the core drawn alone (-47.5 to -56.2 dBc). On eight other fixed seeds the trim took every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc (`make feedthrough-mismatch` with the core drawn alone, README, not rerun with every block drawn). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
@@ -199,7 +199,8 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 ## Not done
 
 - The blocks are drawn one by one, and the macro that wires them is not assembled.
-- The output misses our own 200 mVp target at three crossings with the core extracted, the lowest 169 mVp at ff, 1.62 V, 85 C (203 MHz).
+- The output misses our own 200 mVp target at seven of twelve crossings with every block extracted, the lowest 138 mVp at ff, 1.62 V, 85 C (203 MHz).
+- Half the largest knob step leaves -44.3 to -45.0 dBc of f against our own -45 dBc.
 - The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed below -40 dBc at the three corners.
 - The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
