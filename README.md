@@ -103,11 +103,11 @@ The extraction gives each leaf's devices and inner nets their schematic names wh
 
 ### Model, logic and flow
 
-The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (bit 3 of four units) takes the model's smallest step to -0.94 to -1.33 deg over the three corners, and model_monotonic fails (CI).
+The model (model/quad_doubler.sv) is real-number SystemVerilog. The filter scales the drive, the products go as the square of the core drive with a compression term, the phase shifter amplifies them with a compression of its own, and the phase error is the core's offset plus the five DAC bit weights, each measured alone. The model bench runs the filter, phase shifter and core benches at the corner through signoff's netlist, fits the parameters, writes them into its run folder and runs the model over the 32 codes and three drive levels in Icarus. It takes about 50 s a corner. The planted DAC fault (the CODE2 and CODE3 pins exchanged in the schematic and the drawing, so the four-unit bit carries the weight of the eight-unit one) takes the model's smallest step to -2.49 deg at tt (a run of the patched copy), and model_monotonic fails (CI).
 
-model_match runs the whole circuit with the core extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.092 deg (code 0) and the largest amplitude difference 0.15 dB (CI run and `make datasheet`). At the chosen code the model is within 0.085 deg and 0.41 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner, the largest differences at 400 mVp for the phase and at 100 mVp at ss_cold for the output (`make datasheet` on the final circuit of this step). Over the codes the reaches agree within 0.1 deg at every corner (7.03 against 7.00 deg below code 16 at ss_cold, 6.58 against 6.57 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
+model_match runs the whole circuit with every block extracted at all 32 codes at tt, eight at a time, against the model with tt's parameters. The largest phase difference is 0.144 deg (code 31) and the largest amplitude difference 0.26 dB (CI run). At the chosen code the model is within 0.082 deg and 0.48 dB of the trim search's transistors at 100, 200 and 400 mVp at every corner, both largest at 100 mVp at ss_cold, and the model reads high in output everywhere (`make datasheet` on the final circuit of this step, every block extracted). Over the codes the reaches agree within 0.1 deg at every corner, the model turning a little further (6.76 against 6.68 deg below code 16 at ss_cold, 6.35 against 6.25 deg above). The bit weights come from the phase shifter's small-signal AC bench, while the whole circuit feeds the phase shifter 71 mVp products at ss_cold against 51 mVp at tt. The model is compared with the transistors over all 32 codes at tt only, as the specification asks.
 
-The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight) turns the 7 to 8 step to -0.78 to -0.84 mV over the three corners, and knob_monotonic fails (CI). With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
+The model also carries the input feedthrough. Each output's f term is its untrimmed f vector plus, for each knob of its multiplier, the knob's axis times the offset it adds over code 16, and a knob's offset is its code-0 offset plus the weights of its set bits. The model bench takes these parameters from the offset bench's measurement at the corner (benches/offset.py: the knob DC sweep on the whole circuit for the bit weights, and five transients for the f vectors and axes), writes them into a second file (+knob_parameters) and runs every code of every knob, and trim_control's own sweep, in Icarus. Rows knob_monotonic (smallest knob step along its own axis, at least 0 mV) and knob_trimmed (f term left by trim_control's sweep on the model, at most -40 dBc) hold the result. The planted knob fault (bit 3 of every knob with four units instead of eight, in the schematic and the drawing) turns the 7 to 8 step to -0.83 mV at tt (a run of the patched copy), and knob_monotonic fails (CI). With the knob measurement the model bench takes about 4 minutes of wall time a corner on three ngspice runs at once.
 
 trim_control (rtl/trim_control.sv) holds the phase code and four offset knob codes (ILO, IUP, QLO, QUP), resets them all to 16 and loads them together. Its sweep makes two passes over each multiplier's pair of knobs, lower and then upper, I before Q, and then sweeps the phase, 32 codes a register with one tester reading per request. A measure output tells the tester whether it wants the sideband rejection or the I or Q output's rejection of f against 2f. The logic bench (verif/) runs it against the model with seven untrimmed phase offsets from -3 to +3 deg, two phase parameter files of our own (tests/cases/model_nominal.txt and model_uneven.txt, whose bit weights do not add evenly), three knob files (tests/cases/knob_*.txt, untrimmed f terms from -50.5 to -20.1 dBc, knob axes 80 and 100 deg apart) and four tester behaviours. It checks every reading's codes and measure select, every kept code against the readings it served, the phase code against the best code it computes itself, and that the kept knobs leave at most -40 dBc on each output of the model. The f readings carry noise from fixed seeds. Over 174 sweeps the worst f term left was -43.2 dBc. The planted reset-to-15 fault gives 100,260 failures. The logic bench takes 25 s of CPU on one thread (`signoff sim signoff/doubler.toml logic`). The flow bench takes trim_control, now 52 flip-flops, through the stock OpenROAD flow on sky130hd at the slow and fast corners with a 5% derate in about 5 minutes of wall time (385 s of CPU on two threads), and flow/corner_slacks.tcl writes each corner's worst slack into the flow's metrics, because the stock reports merge the corners.
 
@@ -187,9 +187,9 @@ Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset b
 | Supply current of the PMOS feed and top-ups (uA) | 22.3 | 19.9 | 24.9 | offset_dac |
 | Current of every knob branch with PD high (nA) | 0.28 | 0.20 | 0.94 | offset_dac |
 
-These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on this circuit (bias, ports and knobs as schematics). With `--at vdd=1.62,1.98` the same bench gives steps from 0.266 mV at ff, 1.62 V, 85 C to 0.286 mV at ss, 1.98 V, -20 C, 1.08 times apart, against 1.20 times with the drivers on VDD and the feed from the PMOS alone (doc/failures.rst). Fifteen steps then reach 3.98 mV on the whole circuit at ff, 1.62 V, 85 C (`signoff sim signoff/doubler.toml knob_dc --corner ff_hot --at vdd=1.62`), and half the largest step leaves -45.7 dBc at ss, 1.98 V, -20 C (`signoff sim signoff/doubler.toml offset --corner ss_cold --at vdd=1.98`). On the whole circuit at the three corners the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, and the two axes of a multiplier lie 87.3 to 87.5 deg apart at ss, 1.98 V, -20 C.
+These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on the circuit of the previous step (bias, ports and knobs as schematics). With the bias and knobs extracted the bench gives the same tt figures to the last digit shown (a DC bench on the extractions' unchanged devices), and it was not rerun at the other corners. With `--at vdd=1.62,1.98` the same bench gives steps from 0.266 mV at ff, 1.62 V, 85 C to 0.286 mV at ss, 1.98 V, -20 C, 1.08 times apart, against 1.20 times with the drivers on VDD and the feed from the PMOS alone (doc/failures.rst). Fifteen steps then reach 3.98 mV on the whole circuit at ff, 1.62 V, 85 C (`signoff sim signoff/doubler.toml knob_dc --corner ff_hot --at vdd=1.62`), and half the largest step leaves -45.7 dBc at ss, 1.98 V, -20 C (`signoff sim signoff/doubler.toml offset --corner ss_cold --at vdd=1.98`). On the whole circuit at the three corners the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, and the two axes of a multiplier lie 87.3 to 87.5 deg apart at ss, 1.98 V, -20 C.
 
-The knob_trim bench trims the four knobs on the whole circuit with the core extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot:
+The knob_trim bench trims the four knobs on the whole circuit with every block extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot. The table below is its run with the core drawn alone, which was not repeated with every block drawn:
 
 | Seed | Untrimmed I / Q at tt (dBc) | Moves solved at tt, ILO, IUP, QLO, QUP (codes) | tt: codes, trimmed I / Q (dBc) | ss_cold: codes, trimmed I / Q (dBc) | ff_hot: codes, trimmed I / Q (dBc) |
 |---|---|---|---|---|---|

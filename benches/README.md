@@ -37,15 +37,18 @@ The post scripts (`*_post.py`) read the waveform each deck writes and fit it wit
 
 ## Model parameters
 
-The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet` on the final circuit of this step, with the core extracted (model_parameters.txt of each corner's model run, I side; the Q side agrees within 0.1 %).
+The model bench fits the core's gain and compression against the amplitude at the core's own pins, because its 1 kOhm sources lose about a fifth to the extracted core's input capacitance, and raises the sources 1.3 times so that the three levels cover what 100 to 400 mVp give. Figures from `make datasheet` on the final circuit of this step, with every block extracted (model_parameters.txt of each corner's model run, I side; the Q side agrees within 0.1 %).
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| filter gain (V0 against the input) | 0.357 | 0.361 | 0.353 |
-| core gain, 2f product in mV per mV squared of core drive, before compression | 0.00959 | 0.01330 | 0.00682 |
-| core phase error, extrapolated to zero drive (deg) | +0.445 | +0.485 | +0.395 |
-| phase shifter gain, small signal | 6.30 | 6.56 | 5.80 |
-| bit 0 to bit 4 (deg) | 0.366, 0.731, 1.460, 2.917, 5.825 | 0.439, 0.877, 1.754, 3.504, 6.997 | 0.309, 0.618, 1.235, 2.468, 4.929 |
+| filter gain (V0 against the input) | 0.341 | 0.345 | 0.337 |
+| core gain, 2f product in mV per mV squared of core drive, before compression | 0.00901 | 0.01204 | 0.00655 |
+| core phase error, extrapolated to zero drive (deg) | +0.509 | +0.563 | +0.450 |
+| phase shifter phase at code 16 (deg) | +0.067 | +0.075 | +0.060 |
+| phase shifter gain, small signal | 5.81 | 5.97 | 5.42 |
+| bit 0 to bit 4 (deg) | 0.358, 0.716, 1.431, 2.859, 5.708 | 0.424, 0.848, 1.694, 3.384, 6.757 | 0.305, 0.611, 1.220, 2.438, 4.869 |
+
+With only the core drawn the same run gave a filter gain of 0.357, a core gain of 0.00959 and a phase shifter gain of 6.30 at tt: the drawn filter loses 4.5 % of its output and the drawn phase shifter 8 % of its gain.
 
 ## Block results
 

@@ -146,7 +146,7 @@ The model's line at each corner against the transistors: the trim search's codes
 
 ![Output against input drive](plots/output_drive.png)
 
-The smaller of the I and Q outputs at the chosen code. The output goes as the square of the drive up to 200 mVp, and at 400 mVp it lies 2.2 dB under that square law on transistors (812 mVp at tt).
+The smaller of the I and Q outputs at the chosen code. The output goes as the square of the drive up to 200 mVp, and at 400 mVp it lies 1.6 dB under that square law on transistors (769 mVp at tt).
 
 ![Sideband rejection against trim code](plots/sideband_rejection.png)
 
