@@ -130,34 +130,34 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 
 Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code and knob settling and the wake-up at ss_cold come from the CI run of this tree, the wake-up at tt and ff_hot from `make startup`'s PD case on it, and the bias settling from the bias bench at tt on the extracted bias (1.79 us on its schematic). The drawings change no DC point of the stacks, so the margins moved by 1 mV at most. Power-down draws more than with the core drawn alone (0.068 against 0.041 uA at tt), still far inside 1 uA. Which junctions of the drawings add the leakage was not traced. The wake-up is slower than before every change that our own rule allows (asterisks): 1.41 us at ss_cold with every block drawn against 1.13 us with the core alone. What the drawings slow was not traced. Halving the gate returns to 15 kOhm gave 0.99 and 1.00 us at tt and ff_hot on an earlier circuit for 0.2 dB of output, so it was not kept.
 
-`make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on the final circuit of this step (schematic, 24 runs, 5.4 minutes of CPU when it was timed before). Every device keeps at least 102 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share.
+`make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on the final circuit of this step (every block extracted, 24 runs). Every device keeps at least 103 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share. Against the run with the leaves on their schematics no margin moved by more than 2 mV, and the largest step fell by up to 0.013 deg.
 
 | Process | R, C | VDD (V) | Temp (C) | Tail / cascode (mV) | DAC unit / cascode (mV) | Reference / cascode (mV) | Largest step (deg) |
 |---|---|---|---|---|---|---|---|
-| ff | high, high | 1.62 | -20 | 147 / 159 | 170 / 127 | 163 / 311 | 0.468 |
-| ff | high, high | 1.62 | 27 | 155 / 154 | 182 / 128 | 170 / 240 | 0.441 |
-| ff | high, high | 1.62 | 85 | 167 / 142 | 200 / 123 | 180 / 154 | 0.409 |
-| ff | high, high | 1.98 | -20 | 165 / 184 | 196 / 150 | 191 / 283 | 0.456 |
-| ff | high, high | 1.98 | 27 | 174 / 182 | 208 / 157 | 199 / 210 | 0.432 |
-| ff | high, high | 1.98 | 85 | 188 / 182 | 226 / 168 | 214 / 119 | 0.405 |
-| fs | nom, nom | 1.62 | -20 | 122 / 150 | 141 / 144 | 148 / 372 | 0.378 |
-| fs | nom, nom | 1.62 | 27 | 128 / 140 | 152 / 137 | 151 / 303 | 0.358 |
-| fs | nom, nom | 1.62 | 85 | 135 / 117 | 167 / 119 | 156 / 222 | 0.336 |
-| fs | nom, nom | 1.98 | -20 | 138 / 176 | 164 / 178 | 174 / 344 | 0.367 |
-| fs | nom, nom | 1.98 | 27 | 144 / 175 | 175 / 184 | 180 / 274 | 0.349 |
-| fs | nom, nom | 1.98 | 85 | 154 / 176 | 192 / 194 | 192 / 186 | 0.329 |
-| sf | nom, nom | 1.62 | -20 | 127 / 146 | 141 / 132 | 135 / 326 | 0.410 |
-| sf | nom, nom | 1.62 | 27 | 134 / 142 | 152 / 136 | 140 / 256 | 0.386 |
-| sf | nom, nom | 1.62 | 85 | 143 / 134 | 168 / 137 | 149 / 171 | 0.359 |
-| sf | nom, nom | 1.98 | -20 | 144 / 168 | 168 / 151 | 163 / 296 | 0.396 |
-| sf | nom, nom | 1.98 | 27 | 150 / 166 | 178 / 159 | 169 / 225 | 0.375 |
-| sf | nom, nom | 1.98 | 85 | 160 / 167 | 194 / 172 | 181 / 137 | 0.352 |
-| ss | low, low | 1.62 | -20 | 102 / 134 | 113 / 153 | 119 / 386 | 0.330 |
-| ss | low, low | 1.62 | 27 | 104 / 128 | 123 / 151 | 121 / 319 | 0.313 |
-| ss | low, low | 1.62 | 85 | 106 / 111 | 136 / 141 | 126 / 239 | 0.294 |
-| ss | low, low | 1.98 | -20 | 117 / 157 | 136 / 179 | 146 / 359 | 0.318 |
-| ss | low, low | 1.98 | 27 | 119 / 156 | 146 / 186 | 150 / 290 | 0.302 |
-| ss | low, low | 1.98 | 85 | 123 / 158 | 160 / 198 | 158 / 205 | 0.286 |
+| ff | high, high | 1.62 | -20 | 147 / 160 | 171 / 127 | 163 / 311 | 0.455 |
+| ff | high, high | 1.62 | 27 | 155 / 155 | 183 / 128 | 170 / 240 | 0.429 |
+| ff | high, high | 1.62 | 85 | 167 / 143 | 200 / 123 | 180 / 154 | 0.398 |
+| ff | high, high | 1.98 | -20 | 165 / 185 | 197 / 150 | 191 / 283 | 0.444 |
+| ff | high, high | 1.98 | 27 | 173 / 183 | 209 / 157 | 199 / 210 | 0.420 |
+| ff | high, high | 1.98 | 85 | 187 / 183 | 227 / 168 | 214 / 119 | 0.393 |
+| fs | nom, nom | 1.62 | -20 | 123 / 149 | 140 / 144 | 148 / 372 | 0.371 |
+| fs | nom, nom | 1.62 | 27 | 129 / 139 | 151 / 137 | 151 / 303 | 0.352 |
+| fs | nom, nom | 1.62 | 85 | 135 / 116 | 166 / 119 | 156 / 222 | 0.330 |
+| fs | nom, nom | 1.98 | -20 | 139 / 175 | 163 / 178 | 174 / 344 | 0.360 |
+| fs | nom, nom | 1.98 | 27 | 145 / 174 | 174 / 184 | 180 / 274 | 0.343 |
+| fs | nom, nom | 1.98 | 85 | 155 / 174 | 191 / 194 | 191 / 186 | 0.322 |
+| sf | nom, nom | 1.62 | -20 | 126 / 147 | 142 / 132 | 135 / 326 | 0.401 |
+| sf | nom, nom | 1.62 | 27 | 133 / 143 | 153 / 135 | 140 / 256 | 0.377 |
+| sf | nom, nom | 1.62 | 85 | 142 / 135 | 169 / 137 | 149 / 171 | 0.352 |
+| sf | nom, nom | 1.98 | -20 | 143 / 169 | 169 / 151 | 164 / 296 | 0.387 |
+| sf | nom, nom | 1.98 | 27 | 150 / 168 | 179 / 159 | 169 / 225 | 0.366 |
+| sf | nom, nom | 1.98 | 85 | 159 / 169 | 195 / 172 | 181 / 137 | 0.344 |
+| ss | low, low | 1.62 | -20 | 103 / 133 | 112 / 153 | 119 / 386 | 0.326 |
+| ss | low, low | 1.62 | 27 | 105 / 127 | 122 / 151 | 121 / 319 | 0.309 |
+| ss | low, low | 1.62 | 85 | 107 / 110 | 136 / 141 | 126 / 239 | 0.291 |
+| ss | low, low | 1.98 | -20 | 118 / 156 | 136 / 179 | 146 / 359 | 0.314 |
+| ss | low, low | 1.98 | 27 | 120 / 155 | 145 / 186 | 150 / 290 | 0.299 |
+| ss | low, low | 1.98 | 85 | 123 / 157 | 160 / 198 | 158 / 205 | 0.282 |
 
 The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA with the couplings, VBS and the bleed, and to 6.077 mA with the knobs (doubler bench). The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
 

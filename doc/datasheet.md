@@ -107,7 +107,7 @@ CI runs the wake-up at ss_cold alone. The tt and ff_hot figures and the late-IRE
 
 The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
 
-Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 112 mV over V_dsat at tt, ss_cold and ff_hot, each at 1.62 and 1.98 V and at -20 and 85 C (phase_shifter bench, every block extracted, in CI), and at least 102 mV at sf, fs, ss with low R and C and ff with high R and C at both supplies and at -20, 27 and 85 C (`make headroom-crossings`, 24 runs, least at ss with low R and C, 1.62 V, -20 C). The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings onto a gate line of their own, VBS, so the stacks' room no longer follows the multiplier's output common mode.
+Both devices of every cascoded stack (the phase shifter's main tails, every trim DAC unit at codes 0, 16 and 31, and the bias reference) keep at least 112 mV over V_dsat at tt, ss_cold and ff_hot, each at 1.62 and 1.98 V and at -20 and 85 C (phase_shifter bench, every block extracted, in CI), and at least 103 mV at sf, fs, ss with low R and C and ff with high R and C at both supplies and at -20, 27 and 85 C (`make headroom-crossings` with every block extracted, 24 runs, least at ss with low R and C, 1.62 V, -20 C). The phase shifter's pairs take the multiplier outputs through 1.8 pF couplings onto a gate line of their own, VBS, so the stacks' room no longer follows the multiplier's output common mode.
 
 ## Feedthrough knobs
 
