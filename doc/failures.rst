@@ -236,7 +236,13 @@ With every block drawn the same target is missed by more, because the leaves' wi
 
 Knob half-step, design target -45 dBc (offset bench, every block drawn):
 
-With every block drawn, half the largest knob step leaves -44.5 dBc at tt, -44.1 at ss_cold and -44.9 at ff_hot (offset bench before the phase shifter's last wiring trials), against -45.8 to -46.0 dBc with the core alone. The step is unchanged (0.2765 mV at tt), but the upper port's axis rose from about 3.7 to 4.3 % of the output a mV, because the leaves lower the 2f output by more than the f term they pass. In CI the half step gives -44.6, -44.3 and -45.0 dBc at tt, ss_cold and ff_hot. A step 8 % smaller (R_S from 1.64 to about 1.51 kOhm) would just reach -45 dBc at ss_cold, with nothing to spare for the supply and temperature crossings, and would leave 3.76 mV of reach at ss_cold and 3.65 mV at ff, 1.62 V, 85 C, under the 3.7 mV row. That trade was worked out from the recorded figures and not simulated. The three attempts at the step's spread over supply and corners are recorded above, and a sixth bit would hold both rows. Listed in signoff/pending.
+With every block drawn, half the largest knob step leaves -44.5 dBc at tt, -44.1 at ss_cold and -44.9 at ff_hot (offset bench before the phase shifter's last wiring trials), against -45.8 to -46.0 dBc with the core alone. The step is unchanged (0.2765 mV at tt), but the upper port's axis rose from about 3.7 to 4.3 % of the output a mV, because the leaves lower the 2f output by more than the f term they pass. In CI the half step gives -44.6, -44.3 and -45.0 dBc at tt, ss_cold and ff_hot. Attempts, each against both rows:
+
+- the phase shifter's ten wiring trials (above), which lower its 2f loss: -44.46 to -44.57 dBc at tt. Missed.
+- R_S at 1.51 kOhm (0.69 by 2.08 um, 8 % less step), simulated with the knob's schematic: -44.99 dBc at ss_cold, still over -45, with the reach down to 3.77 mV at ss_cold and 3.66 mV at ff, 1.62 V, 85 C, under the 3.7 mV row (knob_dc and offset benches). Not kept.
+- a smaller R_S on the upper-port knobs alone, whose axis is the steeper (4.48 against 3.66 % a mV at ss_cold): worked out from the CI figures and not simulated. The upper knobs would need the same 8 % and their reach falls to the same 3.77 and 3.66 mV, so the reach row, which takes the worst knob, fails the same way. Not built.
+
+The three attempts at the step's spread over supply and corners are recorded above, and a sixth bit would hold both rows. Listed in signoff/pending.
 
 Untrimmed phase sigma, third attempt: the gain resistors at 5.73 um and the multiplier without degeneration, so that the whole tail is signal current: 0.377 deg over the 30 seeds at tt. Met.
 
@@ -286,3 +292,4 @@ On this circuit nothing reaches the outputs for the first 0.4 us, while IREF cha
 - the port lines and VBS parked at VDD in power-down instead of VSS, so that their couplings hold about 0 V rather than the whole supply, with each port-line replica opened by a switch on VBM (W 50 um, L 0.5 um): 1.13 us at tt and 1.05 us at ff_hot. The phase is inside 0.1 deg by 0.85 us at tt, but the adders pull the couplings down as they wake, the lines fall below their values (VB_UPPER by 146 mV at 0.75 us at tt) and the multiplier output settles from above, 0.53 dB high at 0.94 us at tt. With VBS parked the phase shifter's pairs and cross pairs leak into their tails' drain junctions, which raised pd_current from 0.36 to 0.45 uA at ff_hot. The switches lift VB_LOWER by 13 mV and VB_UPPER by 5 mV (bias bench at tt). Not kept.
 - VBS alone parked at VDD (1.5 us records only): the gates' error at 0.95 us halves at ff_hot, but the phase shifter's gain tail falls only by a fifth (+0.059 against +0.076 dB at 0.93 us at ff_hot) and the amplitude at 0.98 us is no closer to its value. It also brings the leak above. Not kept.
 - the knob feed's poly share from VB_LOWER and the knobs' bit drivers on VB_LOWER, for the knob's reach: 1.02 us at tt and 1.00 us at ff_hot, against 0.93 and 0.99 us with the knobs before (`make startup`'s PD case). The top-up references below switches on VB_LOWER, so that they wake with the knob units, left both figures unchanged to the nanosecond, so that was not the cause, and they were taken out again. The cause was not traced, and the knob change was kept for its reach over the supply.
+- every block drawn and extracted: 1.41 us at ss_cold (wake_up row in CI), 1.29 us at tt and 1.22 us at ff_hot (`make startup`'s PD case), against 1.13, 1.02 and 1.00 us with the core drawn alone. Met against 2 us, missed against the rule. What the drawings slow was not traced.

@@ -72,7 +72,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 132 |  | 134 / 121 / 131 |  | phase_shifter |
 | Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | 142 / 143 / 138 |  | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.068 / 0.072 / 0.386 |  | 0.041 / 0.045 / 0.356 |  | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | WAKE_TT / 1.41 / WAKE_FF |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.29* / 1.41* / 1.22* |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | 14.9 / 14.9 / 14.9 |  | code_step |
 | Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 706 / 799 / 594 |  | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
@@ -123,7 +123,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 148 / 121 | 132 / 139 | 155 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | WAKE_TT | 1.41* | WAKE_FF | | wake_up |
+| Wake-up, PD falling (us) | at most 2 | 1.29* | 1.41* | 1.22* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 706 | 799 | 594 | | knob_step |
 | Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.80 | | | | bias |
@@ -163,12 +163,12 @@ The couplings and the bleed were checked on the whole circuit with the core extr
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's first two `signoff sim` commands on the final circuit of this step, two runs side by side on a shared machine. The supply-ramp case (13.45 us a run) was not rerun on this circuit and is left out.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's first two `signoff sim` commands on the final circuit of this step with every block extracted, four runs side by side on a shared machine. With the core drawn alone they gave 1.02 and 1.00 us (PD falling) and 0.74 and 0.89 us (late IREF). The supply-ramp case (13.45 us a run) was not rerun on this circuit and is left out.
 
 | Case | tt (us) | ff_hot (us) |
 |---|---|---|
-| PD falling | 1.02* | 1.00* |
-| IREF arriving 1 us after VDD | 0.74 | 0.89 |
+| PD falling | 1.29* | 1.22* |
+| IREF arriving 1 us after VDD | 1.09 | 1.14 |
 
 CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner. One wake-up transient at tt takes about 1,750 s of CPU on a loaded machine.
 
@@ -284,7 +284,7 @@ Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the 
 - The knob's reach, 3.98 mV at the least (ff, 1.62 V, 85 C, with the core drawn alone), covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB.
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
-- What the stacks' room, the knobs and the drawings cost: the wake-up (1.41 us at ss_cold with every block drawn, against 1.13 us with the core alone) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
+- What the stacks' room, the knobs and the drawings cost: the wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn, against 1.02, 1.13 and 1.00 us with the core alone and 0.87 and 0.97 us at tt and ff_hot before the phase shifter's couplings) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
 - The macro is not assembled, so the wiring between the blocks is still an estimate.
 - CI time: 1,900 s for the clean-clone run of this tree, 100 s over the 30-minute aim.
 

@@ -97,8 +97,8 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.02 | 1.13 | 1.00 | wake_up |
-| Wake-up with IREF arriving 1 us after VDD (us) | | 0.74 | | 0.89 | wake_up (`make startup`) |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.29 | 1.41 | 1.22 | wake_up |
+| Wake-up with IREF arriving 1 us after VDD (us) | | 1.09 | | 1.14 | wake_up (`make startup`) |
 | Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
 | Additive noise floor near 2f, an estimate, core drawn alone (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`, not rerun) |
@@ -205,4 +205,4 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 - The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.70 to 1.79 us after power-up with their real load, against 1 us in the plan.
-- The wake-up at tt and ff_hot (1.02 and 1.00 us) is slower than before the phase shifter's couplings (0.87 and 0.97 us), though inside 2 us.
+- The wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn) is slower than before the phase shifter's couplings (0.87 and 0.97 us at tt and ff_hot) and than with the core drawn alone (1.02, 1.13 and 1.00 us), though inside 2 us.
