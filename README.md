@@ -159,7 +159,7 @@ Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 8
 | ss | low, low | 1.98 | 27 | 120 / 155 | 145 / 186 | 150 / 290 | 0.299 |
 | ss | low, low | 1.98 | 85 | 123 / 157 | 160 / 198 | 158 / 205 | 0.282 |
 
-The couplings and the bleed were checked on the whole circuit with the core extracted at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA with the couplings, VBS and the bleed, and to 6.077 mA with the knobs (doubler bench). The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
+When they went in, with only the core drawn, the couplings and the bleed were checked on the whole circuit at three crossings of the table in the next section (doubler bench, `--samples 0`). At 200.5 / 203 MHz the output is 173 / 169 mVp at ff, 1.62 V, 85 C (157 / 153 before), 197 / 192 mVp at tt, 1.62 V, 85 C (183 / 179) and 214 / 208 mVp at ss, high R and C, 1.62 V, 85 C (207 / 202). The supply current at tt moved from 6.061 to 6.062 mA with the couplings, VBS and the bleed, and to 6.077 mA with the knobs (doubler bench). The untrimmed phase error at tt rose from +0.43 to +0.45 deg, and the trim at tt now leaves 0.087 deg and 62.4 dB of rejection at code 15, against 0.070 deg and 63.8 dB, because the residual falls at another place on the step grid (reach 5.76 and 5.40 deg, steps 0.359 to 0.360 deg, as before).
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
