@@ -172,7 +172,7 @@ The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running c
 
 CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner. One wake-up transient at tt takes about 1,750 s of CPU on a loaded machine.
 
-The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With the core extracted it gives -125.1, -126.3 and -123.2 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise` on the circuit before the knob feed's last change, which shortened R_S and added the poly feed, and was not rerun after it). A one-off breakdown by device at tt, on an earlier circuit, put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
+The additive noise floor is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The noise bench takes the `.noise` density of each differential output at 2f with the circuit at its operating point, adds the noise at the multiplier ports near f times the multipliers' conversion gains (2f output against each port's amplitude from a 200 mVp transient), and splits the sum evenly into AM and PM. With every block extracted it gives -124.4, -125.8 and -122.5 dBc/Hz at tt, ss_cold and ff_hot, the worse of I and Q (`make noise` on the final circuit of this step), against -125.1, -126.3 and -123.2 dBc/Hz with the core drawn alone on the circuit before the knob feed's last change. The floor follows the carrier, which the drawn leaves lowered by about 2 dB, more than they lowered the noise. A one-off breakdown by device at tt, on an earlier circuit, put about 96 % of the output noise power in the quads at balance. The kit's res_high_po was checked against 4kTR at 100 MHz before any figure was taken, and `.noise` runs with the sparse solver, because KLU refuses it.
 
 ### Feedthrough knobs
 
@@ -290,7 +290,7 @@ Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the 
 
 The input feedthrough without trim is -25.7 dBc on average and -18.7 dBc at worst over the 30 seeds, and two seeds fall under the function's 20 dB of 2f purity, so the stretch row's -35 dBc, which CI judges at the nominal point, and the function itself hold in silicon only after the knob trim.
 
-Not run with every block drawn, and listed in the sections above: `make feedthrough-mismatch`, `make noise`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
+Not run with every block drawn, and listed in the sections above: `make feedthrough-mismatch`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
 
 Not targets, but recorded: the drawings' own phase error of about +0.5 deg, which the trim removes.
 

@@ -101,7 +101,7 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Wake-up with IREF arriving 1 us after VDD (us) | | 1.09 | | 1.14 | wake_up (`make startup`) |
 | Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
-| Additive noise floor near 2f, an estimate, core drawn alone (dBc/Hz) | | -125.1 | -126.3 | -123.2 | noise (`make noise`, not rerun) |
+| Additive noise floor near 2f, an estimate (dBc/Hz) | | -124.4 | -125.8 | -122.5 | noise (`make noise`) |
 
 CI runs the wake-up at ss_cold alone. The tt and ff_hot figures and the late-IREF case come from `make startup` on the final circuit of this step, and its supply-ramp case was not rerun on it. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
