@@ -88,7 +88,7 @@ Knob reach short of 4 sigma over supply and corners
    - The bit drivers on VB_LOWER in place of VDD. The switch gates then sit at a fixed level, the unit drains stay at 0.43 to 0.61 V whatever the supply, and the supply's share of the step fell from 5.9 to 3.7 % at tt. Kept.
    - A share of the feed through 394 kOhm of the same poly from VB_LOWER. That share falls at high R as R_S rises, while the PMOS share rises slightly at ss, so the step moves under 3 % over the three corners at one supply. The VB_LOWER top-up reference went from 32 to 40 units to give that current back, and the lines move at most 1.9 mV (bias bench). With R_S at 1.64 kOhm (W 0.69 um, L 2.36 um) the steps lie between 0.266 and 0.286 mV at both supplies and the three corners (offset_dac bench). On the whole circuit the reach is 3.98 mV at ff, 1.62 V, 85 C (knob_dc) and the half-step residual -45.7 dBc at ss, 1.98 V, -20 C, the largest step (offset bench). Kept.
 
-   The rerun of `make feedthrough-mismatch` on this circuit drew its eight seeds anew and gave the widest axis 1.15 mV a sigma (4.6 mV for 4 sigma), so the reach still misses on one axis's eight seeds. Pooled over the I and Q multipliers, each port's sixteen seeds need 3.83 mV, which it covers. A wider reach at the same step needs a sixth bit.
+   The rerun of `make feedthrough-mismatch` on this circuit drew its eight seeds anew and gave the widest axis 1.15 mV a sigma (4.6 mV for 4 sigma), so the reach still misses on one axis's eight seeds. Pooled over the I and Q multipliers, each port's sixteen seeds need 3.83 mV, which it covers. With every block drawn the same target draws its seeds anew once more, and the lower ports pooled need 6.4 mV and QLO alone 7.1 mV, while every seed still trims below -40 dBc. A wider reach at the same step needs a sixth bit.
 
 Knob wait of 500 ns in the test procedure
    The procedure's 500 ns wait after a knob code change was an estimate from the port networks' 90 ns time constant. The knob_step bench (bias, knobs and port networks, transient) puts the last instant more than a tenth of a step from the final offset at 700 ns at tt and 796 ns at ss_cold for the full-scale step from code 0 to 31, and at 528 to 736 ns for the first step of a sweep (16 to 0). The procedure now waits 1 us in the knob stages, and row knob_settle holds the bench to it.

@@ -189,20 +189,20 @@ Each multiplier port has a knob (cells/offset_dac.spice) that puts a DC offset b
 
 These come from `signoff sim signoff/doubler.toml offset_dac --corner tt,ss_cold,ff_hot` on the circuit of the previous step (bias, ports and knobs as schematics). With the bias and knobs extracted the bench gives the same tt figures to the last digit shown (a DC bench on the extractions' unchanged devices), and it was not rerun at the other corners. With `--at vdd=1.62,1.98` the same bench gives steps from 0.266 mV at ff, 1.62 V, 85 C to 0.286 mV at ss, 1.98 V, -20 C, 1.08 times apart, against 1.20 times with the drivers on VDD and the feed from the PMOS alone (doc/failures.rst). Fifteen steps then reach 3.98 mV on the whole circuit at ff, 1.62 V, 85 C (`signoff sim signoff/doubler.toml knob_dc --corner ff_hot --at vdd=1.62`), and half the largest step leaves -45.7 dBc at ss, 1.98 V, -20 C (`signoff sim signoff/doubler.toml offset --corner ss_cold --at vdd=1.98`). On the whole circuit at the three corners the knob_dc and offset benches give the rows in the results table. Each knob moves its output's f term along an axis, and the two axes of a multiplier lie 87.3 to 87.5 deg apart at ss, 1.98 V, -20 C.
 
-The knob_trim bench trims the four knobs on the whole circuit with every block extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot. The table below is its run with the core drawn alone, which was not repeated with every block drawn:
+The knob_trim bench trims the four knobs on the whole circuit with every block extracted. The f term is linear in each knob, so one run at code 16, one with both lower-port knobs at 24 and one with both upper-port knobs at 24 give both axes of both multipliers. The bench solves for the codes that null each output's f vector, runs them with their four neighbours, keeps the best of each output and runs the kept codes once more. That is 9 transients a seed. CI runs it on three fixed seeds at tt (row feedthrough_trimmed). `make feedthrough-mismatch` runs it on seeds 301 to 308, fixed before any was simulated, at tt, ss_cold and ff_hot, here with every block extracted:
 
 | Seed | Untrimmed I / Q at tt (dBc) | Moves solved at tt, ILO, IUP, QLO, QUP (codes) | tt: codes, trimmed I / Q (dBc) | ss_cold: codes, trimmed I / Q (dBc) | ff_hot: codes, trimmed I / Q (dBc) |
 |---|---|---|---|---|---|
-| 301 | -32.2 / -30.5 | +2.4, +1.0, +2.4, -2.0 | 18, 17, 18, 14; -50.2 / -47.8 | 18, 17, 18, 14; -50.5 / -48.0 | 18, 17, 18, 14; -49.4 / -47.6 |
-| 302 | -26.7 / -36.8 | -5.4, -0.5, -0.0, +1.4 | 10, 15, 16, 17; -45.6 / -47.1 | 10, 15, 16, 17; -46.5 / -46.8 | 10, 15, 16, 17; -45.4 / -47.2 |
-| 303 | -25.1 / -40.4 | +6.5, -2.1, +1.1, +0.2 | 22, 14, 17, 16; -48.4 / -54.8 | 22, 14, 17, 16; -46.5 / -56.3 | 22, 14, 17, 16; -49.1 / -53.4 |
-| 304 | -21.9 / -37.5 | -0.3, -8.1, -1.2, +1.0 | 16, 8, 15, 17; -50.7 / -56.5 | 16, 8, 15, 17; -48.3 / -54.8 | 16, 8, 15, 17; -50.7 / -57.7 |
-| 305 | -23.5 / -37.6 | -1.2, +6.8, +0.7, -1.3 | 15, 23, 17, 15; -47.8 / -51.5 | 15, 23, 17, 15; -47.8 / -51.9 | 15, 23, 17, 15; -47.8 / -51.4 |
-| 306 | -29.0 / -24.8 | +4.3, -1.0, +1.2, +5.6 | 20, 14, 17, 21; -48.5 / -46.2 | 20, 14, 17, 22; -49.0 / -45.7 | 20, 14, 17, 21; -47.8 / -45.9 |
-| 307 | -25.0 / -25.8 | +6.2, +0.6, -4.9, +2.5 | 22, 17, 11, 19; -46.3 / -44.6 | 22, 17, 11, 19; -46.0 / -44.5 | 22, 17, 11, 19; -46.6 / -46.1 |
-| 308 | -36.2 / -29.2 | -0.5, +1.4, -2.9, -2.1 | 15, 18, 13, 14; -44.3 / -55.4 | 16, 17, 13, 14; -44.4 / -55.6 | 15, 18, 13, 14; -44.7 / -55.7 |
+| 301 | -24.0 / -21.2 | +5.9, -2.7, -2.9, +7.3 | 22, 13, 13, 23; -59.2 / -47.0 | 22, 13, 13, 24; -72.9 / -44.2 | 22, 13, 13, 23; -56.4 / -48.3 |
+| 302 | -34.3 / -22.5 | +1.4, +0.9, +7.3, +1.0 | 17, 17, 23, 17; -47.7 / -50.4 | 17, 17, 23, 17; -47.4 / -48.7 | 17, 17, 23, 17; -47.9 / -49.9 |
+| 303 | -31.8 / -20.5 | -0.1, +2.2, +9.5, -3.8 | 16, 18, 25, 12; -52.5 / -47.3 | 16, 18, 26, 12; -51.5 / -46.6 | 16, 18, 25, 12; -52.2 / -49.7 |
+| 304 | -22.9 / -20.9 | -7.3, -1.1, -9.3, +1.1 | 9, 15, 7, 17; -48.5 / -52.0 | 9, 15, 7, 17; -46.4 / -55.0 | 9, 15, 7, 17; -48.8 / -52.1 |
+| 305 | -21.5 / -23.3 | +8.1, +0.2, -3.3, +4.8 | 24, 16, 13, 21; -52.8 / -49.6 | 24, 16, 13, 21; -52.0 / -49.1 | 24, 16, 13, 21; -51.4 / -50.6 |
+| 306 | -28.8 / -27.8 | -4.0, -0.3, -3.7, -1.8 | 12, 16, 12, 14; -49.1 / -44.4 | 12, 16, 12, 14; -48.5 / -46.1 | 12, 16, 13, 14; -49.3 / -43.9 |
+| 307 | -30.0 / -22.3 | -0.8, +2.7, +0.7, -6.7 | 15, 19, 17, 9; -45.6 / -46.2 | 15, 19, 17, 9; -45.7 / -47.5 | 15, 19, 17, 9; -46.2 / -46.2 |
+| 308 | -30.8 / -23.0 | -1.3, -2.1, +5.6, -3.9 | 15, 14, 21, 12; -49.4 / -48.4 | 15, 14, 21, 12; -48.9 / -46.5 | 15, 14, 21, 12; -49.9 / -48.7 |
 
-Every seed at every corner is trimmed below -40 dBc, the worst to -44.3 dBc (seed 308 at tt) from untrimmed figures down to -21.9 dBc. These seeds draw differently from the earlier run of the same numbers, because the circuit has more devices. The run is `make feedthrough-mismatch` on this circuit, started with `-j 1` in place of the target's `-j 2` to leave cores to other runs (the same runs in a different order). The moves solved at tt need 8.1 codes at most, so no seed came near either end of a knob. Over the eight seeds the solved moves have a sigma of 4.1, 4.2, 2.4 and 2.6 codes at ff_hot (ILO, IUP, QLO, QUP), and about the same at tt and ss_cold. At ff_hot's step of 0.276 mV the widest single axis (IUP, 1.15 mV a sigma) needs 4.6 mV for 4 sigma against 4.14 mV of reach, a miss (signoff/pending, knob_reach_spread). The I and Q multipliers are the same circuit, so pooling each port's two axes gives 16 seeds and 3.47 codes a sigma for the upper ports, 3.83 mV for 4 sigma, which the reach covers at every supply and corner (3.98 mV at the least). Eight or sixteen seeds fix a sigma only to about 25 % or 18 %, and the plan's 50 seeds gave 0.9 mV a sigma and 3.7 mV for 4 sigma. One knob trim is 9 transients.
+Every seed at every corner is trimmed below -40 dBc, the worst to -43.9 dBc (seed 306 at ff_hot), from untrimmed figures down to -20.0 dBc. The run is `make feedthrough-mismatch` on the final circuit of this step. These seeds draw differently from the run with the core drawn alone, because the extracted leaves change the netlist's devices. The solved moves need 9.6 codes at most (seed 303, QLO, at ss_cold), so no seed reached either end of a knob. Over the eight seeds the solved moves have a sigma of 5.0, 1.9, 6.5 and 4.7 codes at ff_hot (ILO, IUP, QLO, QUP), and about the same at tt and ss_cold, against 4.1, 4.2, 2.4 and 2.6 codes in the run with the core drawn alone. At ff_hot's step of 0.276 mV the widest single axis (QLO, 1.8 mV a sigma) would need 7.1 mV for 4 sigma, and pooling each port's two axes gives 5.8 codes for the lower ports (6.4 mV for 4 sigma) and 3.6 codes for the upper (4.0 mV), against 4.14 mV of reach. Eight seeds fix a sigma only to about 25 %, and the plan's 50 seeds gave 0.9 mV a sigma, but this draw puts 4 sigma of the lower ports well past the reach (signoff/pending, knob_reach_spread). One knob trim is 9 transients.
 
 ### Corners, crossings and mismatch
 
@@ -281,7 +281,7 @@ Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the 
 
 - Output at every corner and crossing, 200 mVp: 157 mVp at ff_hot and 138 mVp at ff, 1.62 V, 85 C (203 MHz), because the core's wiring costs about 4 dB and the leaves' about 2 dB more. The specification's limit at ss_cold holds with 309 mVp.
 - Half the largest knob step leaves -44.3 to -45.0 dBc of f against our -45 dBc, because the drawn leaves lower 2f against f by about 1.3 dB. A smaller step would cost the reach row, and a sixth knob bit would hold both (row knob_halfstep, the one open row of signoff/doubler.toml).
-- The knob's reach, 3.98 mV at the least (ff, 1.62 V, 85 C, with the core drawn alone), covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
+- The knob's reach, 4.10 mV at the least in CI and 3.98 mV at ff, 1.62 V, 85 C, falls short of 4 sigma of the port offsets in the eight seeds of `make feedthrough-mismatch` with every block drawn: 6.4 mV for the lower ports pooled over I and Q, 7.1 mV for the widest single axis (QLO). Every seed still trims below -40 dBc with moves of at most 9.6 codes.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB.
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
 - What the stacks' room, the knobs and the drawings cost: the wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn, against 1.02, 1.13 and 1.00 us with the core alone and 0.87 and 0.97 us at tt and ff_hot before the phase shifter's couplings) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
@@ -290,7 +290,7 @@ Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the 
 
 The input feedthrough without trim is -25.7 dBc on average and -18.7 dBc at worst over the 30 seeds, and two seeds fall under the function's 20 dB of 2f purity, so the stretch row's -35 dBc, which CI judges at the nominal point, and the function itself hold in silicon only after the knob trim.
 
-Not run with every block drawn, and listed in the sections above: `make feedthrough-mismatch`, `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
+Not run with every block drawn, and listed in the sections above: `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
 
 Not targets, but recorded: the drawings' own phase error of about +0.5 deg, which the trim removes.
 

@@ -122,7 +122,7 @@ Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) th
 | f term left by half the largest step (dBc) | at most -45 | -44.6 (missed) | -44.3 (missed) | -45.0 (missed) | offset |
 | Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0012 / 0.003 / 0.04 | 0.0013 / 0.006 / 0.13 | 0.0002 / 0.002 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.4, -28.4, -25.5 dBc to -45.1, -46.5, -45.7 dBc. The drawn leaves raise the f term a port offset makes against 2f by about 1.3 dB, so half a step leaves just over -45 dBc and the trimmed seeds sit closer to it than with the core drawn alone (-47.5 to -56.2 dBc). On eight other fixed seeds the trim took every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -44.3 dBc (`make feedthrough-mismatch` with the core drawn alone, README, not rerun with every block drawn). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.4, -28.4, -25.5 dBc to -45.1, -46.5, -45.7 dBc. The drawn leaves raise the f term a port offset makes against 2f by about 1.3 dB, so half a step leaves just over -45 dBc and the trimmed seeds sit closer to it than with the core drawn alone (-47.5 to -56.2 dBc). On eight other fixed seeds the trim takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -43.9 dBc from untrimmed figures down to -20.0 dBc, with moves of at most 9.6 codes (`make feedthrough-mismatch` with every block drawn, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
@@ -202,7 +202,7 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 - The output misses our own 200 mVp target at seven of twelve crossings with every block extracted, the lowest 138 mVp at ff, 1.62 V, 85 C (203 MHz).
 - Half the largest knob step leaves -44.3 to -45.0 dBc of f against our own -45 dBc.
 - The untrimmed input feedthrough misses the -35 dBc stretch under mismatch. The knob trim takes every recorded seed below -40 dBc at the three corners.
-- The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) covers 4 sigma of each port's offset spread pooled over the I and Q multipliers (3.83 mV), but not of the widest single axis over eight seeds (4.6 mV).
+- The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) falls short of 4 sigma of the port offsets in the eight seeds of `make feedthrough-mismatch` (6.4 mV for the lower ports pooled over I and Q), though every seed trims below -40 dBc.
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.70 to 1.79 us after power-up with their real load, against 1 us in the plan.
 - The wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn) is slower than before the phase shifter's couplings (0.87 and 0.97 us at tt and ff_hot) and than with the core drawn alone (1.02, 1.13 and 1.00 us), though inside 2 us.
