@@ -93,7 +93,9 @@ XSQ4P TQP b4 q4d VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=
 XSQ4N TQN bn4 q4d VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * DUMMIES
-* the ring of sources around each half's array, gates on VBN and drains tied off
-XDS VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=88 m=88
+* The ring of sources around each half's array. The end columns share their rows' VBN gate line,
+* while the all-dummy rows above and below have theirs on VSS to keep their gates off VBN.
+XDS VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32
+XDSR VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=6.7 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=56 m=56
 
 .ends trim_dac

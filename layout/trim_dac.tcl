@@ -287,14 +287,25 @@ for {set r -1} {$r <= 8} {incr r} {
     if {$r >= 0 && $r < 8} {hwire metal1 $x_start $x_stop [expr {$yu + 2.36}] 0.23}
 }
 
+# The two all-dummy rows tie their gate line to VSS at the left end rather than to VBN, so
+# that their 56 gates do not add about 3 pF to the line that IREF charges at wake-up.
+foreach r {-1 8} {
+    set yu [expr {$r * $pitch_y}]
+    hwire metal1 [expr {$x_start - 1.0}] $x_start [expr {$yu - 1.13}] 0.35
+    hwire metal1 [expr {$x_start - 1.0}] $x_start [expr {$yu + 0.62}] 0.23
+    vwire metal1 [expr {$x_start - 0.8}] [expr {$yu - 1.13}] [expr {$yu + 0.62}] 0.3
+}
+
 # straps in the gap between the halves
 set x_gap [expr {($x0(I) + 12 * $pitch_x + $x0(Q) - $pitch_x) / 2.0}]
 set strap [dict create VSS [expr {$x_gap - 1.2}] VBN $x_gap VBC [expr {$x_gap + 1.2}]]
 for {set r -1} {$r <= 8} {incr r} {
     set yu [expr {$r * $pitch_y}]
     via via1 [dict get $strap VSS] [expr {$yu - 1.13}]
-    via via1 [dict get $strap VBN] [expr {$yu + 0.62}]
-    if {$r >= 0 && $r < 8} {via via1 [dict get $strap VBC] [expr {$yu + 2.36}]}
+    if {$r >= 0 && $r < 8} {
+        via via1 [dict get $strap VBN] [expr {$yu + 0.62}]
+        via via1 [dict get $strap VBC] [expr {$yu + 2.36}]
+    }
 }
 vwire metal2 [dict get $strap VBN] [expr {-$pitch_y + 0.4}] $y_top 0.4
 vwire metal2 [dict get $strap VBC] 2.0 $y_top 0.4

@@ -31,15 +31,19 @@ C0 a_10_20# VSS 1.5f
 """
 
 
-def merged(tmp_path, schematic_text):
-    schematic = tmp_path / "mirror.spice"
+def merged(tmp_path, schematic_text, extracted_text=EXTRACTED, cell="mirror"):
+    schematic = tmp_path / f"{cell}.spice"
     schematic.write_text(schematic_text)
     raw = tmp_path / "raw.spice"
-    raw.write_text(EXTRACTED)
+    raw.write_text(extracted_text)
     target = tmp_path / "merged.spice"
-    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", "mirror", raw, target, schematic],
+    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", cell, raw, target, schematic],
                    check=True, capture_output=True)
     return target.read_text()
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line[:1] == "X"}
 
 
 def test_devices_and_nets_take_schematic_names(tmp_path):
@@ -80,38 +84,25 @@ X3 right B sky130_fd_pr__cap_mim_m3_1 l=10 w=10
 
 
 def test_a_labelled_inner_net_settles_a_symmetric_pair(tmp_path):
-    schematic = tmp_path / "ladder.spice"
-    schematic.write_text(LADDER)
-    raw = tmp_path / "raw.spice"
-    raw.write_text(LADDER_EXTRACTED)
-    target = tmp_path / "merged.spice"
-    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", "ladder", raw, target, schematic],
-                   check=True, capture_output=True)
-    lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line[:1] == "X"}
+    lines = devices(merged(tmp_path, LADDER, LADDER_EXTRACTED, "ladder"))
     assert lines["XRB"][1:3] == ["A", "right"] and lines["XRA"][1:3] == ["A", "left"]
     assert lines["XCA"][1:3] == ["left", "B"]
 
 
 def test_a_diode_is_not_named_across_its_own_nets(tmp_path):
-    schematic = tmp_path / "diode.spice"
-    schematic.write_text("""* diode
+    text = merged(tmp_path, """* diode
 .subckt diode A VSS
 XMD gate gate tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
 XMT tail A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 XR A gate VSS sky130_fd_pr__res_high_po w=0.35 l=10
 .ends
-""")
-    raw = tmp_path / "raw.spice"
-    raw.write_text("""* extracted
+""", """* extracted
 .subckt diode_flat A VSS
 X0 a_1# a_1# a_2# VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 X1 VSS A a_2# VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 X2 a_1# A VSS sky130_fd_pr__res_high_po_0p35 l=10
 .ends
-""")
-    target = tmp_path / "merged.spice"
-    subprocess.run([sys.executable, ROOT / "layout" / "merged_netlist.py", "diode", raw, target, schematic],
-                   check=True, capture_output=True)
-    lines = {line.split()[0]: line.split() for line in target.read_text().splitlines() if line[:1] == "X"}
+""", "diode")
+    lines = devices(text)
     assert lines["XMD"][1:4] == ["gate", "gate", "tail"]
     assert lines["XMT"][1:4] == ["tail", "A", "VSS"]
