@@ -178,6 +178,9 @@ I/Q imbalance of 0.04 dB from the phase shifter's wiring
 Filter shields
    Every filter node runs as a full-width bus with a VSS shield on each side, so every phase has the same length and crossings. Removing the shields gained 0.2 mVp at the core's pins and raised the quadrature error from 0.003 to 0.25 deg at tt, so they stay. A first drawing in single rows gave 72.9 mVp against 75.0 mVp now.
 
+Wake-up of 1.41 us from the trim DAC's dummies
+   The first drawn trim DAC gave each half a ring of 88 dummy sources whose gates sat on the rows' VBN lines. Their 590 um2 of gate, about 5 pF, joined the 11 pF of tail and unit gates that IREF alone charges at wake-up, and the wake-up at ss_cold went from 1.13 to 1.41 us (CI). The two all-dummy rows of each half now tie their gate line to VSS, which takes 56 of the 88 gates off VBN, and the wake-up is 1.19 us at ss_cold (CI), 1.19 us at tt and 1.12 us at ff_hot (`make startup`'s PD case), against 1.29 and 1.22 us before. The end columns' 32 dummies still share their rows' VBN lines.
+
 Planted faults that stopped biting
    The bit-3 faults of the trim DAC and the knobs and the missing port-line pull-downs patched only the schematics, which the rows no longer simulate once the leaves have layout keys. The knob and bias faults now patch the drawing too (two bit-3 strips with drains and gates on VSS, the two pull-downs left out), so LVS still matches and the rows fail. The trim DAC's unit rows share their gate lines across the array, so a unit cannot be dropped from the drawing without leaving a cascode hanging. Its fault is now the CODE2 and CODE3 pins exchanged in both views, which gives the eight-unit bit half the weight of the four-unit one and fails the same monotonic row.
 
@@ -292,4 +295,4 @@ On this circuit nothing reaches the outputs for the first 0.4 us, while IREF cha
 - the port lines and VBS parked at VDD in power-down instead of VSS, so that their couplings hold about 0 V rather than the whole supply, with each port-line replica opened by a switch on VBM (W 50 um, L 0.5 um): 1.13 us at tt and 1.05 us at ff_hot. The phase is inside 0.1 deg by 0.85 us at tt, but the adders pull the couplings down as they wake, the lines fall below their values (VB_UPPER by 146 mV at 0.75 us at tt) and the multiplier output settles from above, 0.53 dB high at 0.94 us at tt. With VBS parked the phase shifter's pairs and cross pairs leak into their tails' drain junctions, which raised pd_current from 0.36 to 0.45 uA at ff_hot. The switches lift VB_LOWER by 13 mV and VB_UPPER by 5 mV (bias bench at tt). Not kept.
 - VBS alone parked at VDD (1.5 us records only): the gates' error at 0.95 us halves at ff_hot, but the phase shifter's gain tail falls only by a fifth (+0.059 against +0.076 dB at 0.93 us at ff_hot) and the amplitude at 0.98 us is no closer to its value. It also brings the leak above. Not kept.
 - the knob feed's poly share from VB_LOWER and the knobs' bit drivers on VB_LOWER, for the knob's reach: 1.02 us at tt and 1.00 us at ff_hot, against 0.93 and 0.99 us with the knobs before (`make startup`'s PD case). The top-up references below switches on VB_LOWER, so that they wake with the knob units, left both figures unchanged to the nanosecond, so that was not the cause, and they were taken out again. The cause was not traced, and the knob change was kept for its reach over the supply.
-- every block drawn and extracted: 1.41 us at ss_cold (wake_up row in CI), 1.29 us at tt and 1.22 us at ff_hot (`make startup`'s PD case), against 1.13, 1.02 and 1.00 us with the core drawn alone. Met against 2 us, missed against the rule. What the drawings slow was not traced.
+- every block drawn and extracted: 1.41 us at ss_cold (wake_up row in CI), 1.29 us at tt and 1.22 us at ff_hot (`make startup`'s PD case), against 1.13, 1.02 and 1.00 us with the core drawn alone. The trim DAC's dummy rows then left VBN (Drawn leaves, above): 1.19, 1.19 and 1.12 us. Met against 2 us, missed against the rule. What is left was not traced.

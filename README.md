@@ -37,7 +37,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Output, smaller of I and Q (mVp differential) | at least 200 at ss_cold | 230 / 309 / 157* | 230, 3-sigma 214 to 246 | 292 / 404 / 193* | 526 / 713 / 336 | doubler |
 | Untrimmed phase error at code 16 (deg) |  | +0.51 / +0.56 / +0.42 | mean +0.44, sigma 0.29 | +0.45 / +0.50 / +0.37 | -0.02 / +0.00 / -0.07 | doubler, samples |
 | Untrimmed I/Q imbalance at 200 mVp (dB) |  | +0.007 / +0.005 / +0.006 | sigma 0.037 | -0.001 / -0.003 / +0.002 | +0.031 / +0.022 / +0.032 | doubler, samples |
-| Input feedthrough, untrimmed (dBc) | stretch below -35 | -65.7 / -62.5 / -72.2 | mean -25.7, worst -18.7* | -68.4 / -65.0 / -71.9 | -67.7 / -68.6 / -67.9 | doubler, samples |
+| Input feedthrough, untrimmed (dBc) | stretch below -35 | -65.7 / -62.5 / -72.2 | mean -25.4, worst -18.1* | -68.4 / -65.0 / -71.9 | -67.7 / -68.6 / -67.9 | doubler, samples |
 | Trim reach below code 16 (deg) | at least 4 | 5.62 / 6.68 / 4.78 |  | 5.76 / 7.03 / 4.83 | 5.71 / 6.97 / 4.77 | trim |
 | Trim reach above code 16 (deg) | at least 4 | 5.27 / 6.25 / 4.47 |  | 5.40 / 6.58 / 4.52 | 5.35 / 6.52 / 4.48 | trim |
 | Largest step at the major carries (deg) | at most 0.5 | 0.353 / 0.423 / 0.298 |  | 0.360 / 0.444 / 0.302 | 0.356 / 0.451 / 0.300 | trim |
@@ -67,12 +67,12 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Imbalance moved by knob codes 0 and 31 against 16 (dB) | at most 0.01, our own | 0.0012 / 0.0013 / 0.0002 |  | 0.0005 / 0.0012 / 0.0004 |  | offset |
 | Phase moved by knob codes 0 and 31 against 16 (deg) | at most 0.02, our own | 0.0034 / 0.0064 / 0.0018 |  | 0.0050 / 0.0096 / 0.0025 |  | offset |
 | Output moved by knob codes 0 and 31 against 16 (%) | at most 1, our own | 0.045 / 0.132 / 0.019 |  | 0.057 / 0.174 / 0.021 |  | offset |
-| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -45.1, -46.5, -45.7 (untrimmed -26.4, -28.4, -25.5) | three seeds at tt: -47.5, -50.2, -56.2 (untrimmed -25.8, -21.5, -23.2) |  | knob_trim (feedthrough_trimmed) |
+| Feedthrough after the knob trim, worse of I and Q (dBc) | at most -40, our own |  | three seeds: -54.3, -47.7, -49.0 (untrimmed -25.6, -29.2, -25.3) | three seeds at tt: -47.5, -50.2, -56.2 (untrimmed -25.8, -21.5, -23.2) |  | knob_trim (feedthrough_trimmed) |
 | Phase shifter tail stack, smaller margin, worst of 1.62 and 1.98 V at -20 and 85 C (mV) | at least 100, our own | 125 / 122 / 112 |  | 125 / 123 / 112 |  | phase_shifter |
 | Trim DAC stacks at codes 0, 16 and 31, the same (mV) | at least 100, our own | 134 / 121 / 132 |  | 134 / 121 / 131 |  | phase_shifter |
 | Reference stack, the same (mV) | at least 100, our own | 142 / 143 / 138 |  | 142 / 143 / 138 |  | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.068 / 0.072 / 0.386 |  | 0.041 / 0.045 / 0.356 |  | power_down |
-| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.29* / 1.41* / 1.22* |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
+| Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.19* / 1.19* / 1.12* |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | 14.9 / 14.9 / 14.9 |  | code_step |
 | Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 706 / 799 / 594 |  | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
@@ -80,9 +80,9 @@ The model's parameters come from block benches run with every block extracted. T
 
 The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch, and signoff runs them with every block extracted, where the 30 seeds give 0.29 deg and an imbalance sigma of 0.037 dB, against 0.32 deg and 0.025 dB with the core drawn alone. The extracted leaves bring their dummies and a new device order, so every seed draws anew, and the earlier device steps of `make contributors` found no device whose share explains moves of this size (see the mismatch part below). The imbalance sigma stays inside the 0.07 dB budget.
 
-The core's wiring costs about 4 dB of output and the leaves' wiring about 2 dB more, 1.8 dB of it in the phase shifter's output and gate wiring (doc/failures.rst). The drawings add about +0.5 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -65.7 dBc at tt is spread by the 30 seeds to -18.7 dBc at worst, and two of the 30 seeds (18.7 and 19.6 dB of 2f purity) fail the function's 20 dB before the knob trim, where the core drawn alone left 20.7 dB at worst. The leaves lower the 2f output by more than the f term that a port offset makes. The knob trim takes every recorded seed below -40 dBc (section Feedthrough knobs), and the production procedure trims every part.
+The core's wiring costs about 4 dB of output and the leaves' wiring about 2 dB more, 1.8 dB of it in the phase shifter's output and gate wiring (doc/failures.rst). The drawings add about +0.5 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -65.7 dBc at tt is spread by the 30 seeds to -18.1 dBc at worst, and two of the 30 seeds (18.1 and 19.2 dB of 2f purity) fail the function's 20 dB before the knob trim, where the core drawn alone left 20.7 dB at worst. The leaves lower the 2f output by more than the f term that a port offset makes. The knob trim takes every recorded seed below -40 dBc (section Feedthrough knobs), and the production procedure trims every part.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 34.7 s of CPU on one thread at tt with every block extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with signoff's .spiceinit and `set num_threads=1`, while six other simulations ran on the machine. With the core alone extracted it took 38 s the same way on a machine with one other run, so the extracted leaves cost little time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers in every block. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17 to 18 s, offset_dac 1.7 s, bias 2.6 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `.ci/run` on a clean clone with an empty HOME took 1,900 s of wall time on 8 cores with nothing else loading the machine: about 90 s for the unit tests, the layout and the six block configurations (three at a time, under a minute each), 1,577 s for the 40 rows of `signoff run signoff/doubler.toml` and 248 s for its five planted faults. The rows' time is set by the wake_up transient at ss_cold, which starts 9 minutes into the rows, once the locked rows' runs are handed out, and takes 17 minutes. That is 100 s over the 30-minute aim (signoff/pending). The run before, with the core alone drawn, took 3,796 s on a machine that the wake-up shared for 33 minutes.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 34.7 s of CPU on one thread at tt with every block extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with signoff's .spiceinit and `set num_threads=1`, while six other simulations ran on the machine. With the core alone extracted it took 38 s the same way on a machine with one other run, so the extracted leaves cost little time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers in every block. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17 to 18 s, offset_dac 1.7 s, bias 2.6 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `.ci/run` on a fresh clone in a temporary folder with an empty HOME took 1,933 s of wall time on 8 cores with nothing else loading the machine: about 90 s for the unit tests, the layout and the six block configurations (three at a time, under a minute each), 1,574 s for the 40 rows of `signoff run signoff/doubler.toml` and 286 s for its five planted faults. There no shared folder lies beside the clone, so the lock check is not applicable; the run before, beside it, passed the lock. The rows' time is set by the wake_up transient at ss_cold, which starts 9 minutes into the rows, once the locked rows' runs are handed out, and takes 17 minutes. That is 133 s over the 30-minute aim (signoff/pending). The run before, with the core alone drawn, took 3,796 s on a machine that the wake-up shared for 33 minutes.
 
 ### Drawn blocks
 
@@ -92,7 +92,7 @@ Every block is drawn by a short Magic script of its own in layout/, with the kit
 |---|---|---|---|---|---|
 | polyphase | 274 by 219 | each stage's four resistors and four capacitors in units common-centroid about the middle, stages in signal order, every node a full-width bus between VSS shields | quadrature error at the core's pins, filter bench (at most 0.5 deg) | 0.0001 / 0.157 / 0.0002 | 0.407 / 0.460 / 0.303 |
 | phase_shifter | 161 by 138 | I and Q halves as mirror images, main pairs in five units each with dummies (D A B B A A D B B A B A D), cross pairs in ABBA quads beside their main pair, R_O interleaved (D IP QN IN QP D) | largest step across the major carries, phase shifter bench (at most 0.5 deg) | 0.358 / 0.424 / 0.305 | 0.364 / 0.438 / 0.308 |
-| trim_dac | 255 by 123 | each half 12 columns of 8 units inside a ring of dummies (P N M P N B4 B4 N P M N P), the 16-unit bit at the centre, the small bits point-symmetric in the two mixed columns, halves alike | the same step, with the phase shifter's schematic (at most 0.5 deg) | 0.364 / 0.438 / 0.308 | 0.364 / 0.438 / 0.308 |
+| trim_dac | 256 by 122 | each half 12 columns of 8 units inside a ring of dummies (P N M P N B4 B4 N P M N P), the all-dummy rows with their gates on VSS, the 16-unit bit at the centre, the small bits point-symmetric in the two mixed columns, halves alike | the same step, with the phase shifter's schematic (at most 0.5 deg) | 0.364 / 0.438 / 0.308 | 0.364 / 0.438 / 0.308 |
 | offset_dac | 118 by 100 | two rows of unit strips as point images, so every bit of two or more units shares the array's centroid, switches in ruler order, drivers apart | reach, shorter side of the worst of four knobs, offset_dac bench (at least 3.7 mV) | 4.147 / 4.098 / 4.137 | 4.147 / 4.098 / 4.137 |
 | bias | 190 by 287 | each mirror and replica with dummies, the VBK diode and both top-up references as one array of 136 equal units, the delta-V_GS pair common-centroid, the PMOS distribution in one row | largest difference of any line from its schematic, bias_lines bench (at most 0.1 mV) | 0.00004 / 0.00002 / 0.0027 | 0 by construction |
 | doubler_core | 401 by 189 | as before (doc/failures.rst, Layout) | I/Q imbalance of the core alone, core bench (at most 0.15 dB, locked) | 0.005 / 0.005 / 0.005 | not run |
@@ -123,12 +123,12 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | DAC unit / its cascode, worst of codes 0, 16, 31 (mV) | at least 100 | 142 / 134 | 148 / 121 | 132 / 139 | 155 / 141 | phase_shifter |
 | Reference diode / its cascode (mV) | at least 100 | 142 / 161 | 143 / 174 | 138 / 152 | 149 / 186 | phase_shifter |
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | | power_down |
-| Wake-up, PD falling (us) | at most 2 | 1.29* | 1.41* | 1.22* | | wake_up |
+| Wake-up, PD falling (us) | at most 2 | 1.19* | 1.19* | 1.12* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
 | Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 706 | 799 | 594 | | knob_step |
 | Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.80 | | | | bias |
 
-Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code and knob settling and the wake-up at ss_cold come from the CI run of this tree, the wake-up at tt and ff_hot from `make startup`'s PD case on it, and the bias settling from the bias bench at tt on the extracted bias (1.79 us on its schematic). The drawings change no DC point of the stacks, so the margins moved by 1 mV at most. Power-down draws more than with the core drawn alone (0.068 against 0.041 uA at tt), still far inside 1 uA. Which junctions of the drawings add the leakage was not traced. The wake-up is slower than before every change that our own rule allows (asterisks): 1.41 us at ss_cold with every block drawn against 1.13 us with the core alone. What the drawings slow was not traced. Halving the gate returns to 15 kOhm gave 0.99 and 1.00 us at tt and ff_hot on an earlier circuit for 0.2 dB of output, so it was not kept.
+Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code and knob settling and the wake-up at ss_cold come from the CI run of this tree, the wake-up at tt and ff_hot from `make startup`'s PD case on it, and the bias settling from the bias bench at tt on the extracted bias (1.79 us on its schematic). The drawings change no DC point of the stacks, so the margins moved by 1 mV at most. Power-down draws more than with the core drawn alone (0.068 against 0.041 uA at tt), still far inside 1 uA. Which junctions of the drawings add the leakage was not traced. The wake-up is slower than before every change that our own rule allows (asterisks): 1.19 us at ss_cold with every block drawn against 1.13 us with the core alone. The first drawn trim DAC had put about 5 pF of dummy gates on VBN and gave 1.41 us, and what is left after its fix was not traced. Halving the gate returns to 15 kOhm gave 0.99 and 1.00 us at tt and ff_hot on an earlier circuit for 0.2 dB of output, so it was not kept.
 
 `make headroom-crossings` runs the phase shifter bench at the process and passives corners that the rows leave out, at both supplies and at -20, 27 and 85 C. The table below is that target's output on the final circuit of this step (every block extracted, 24 runs). Every device keeps at least 103 mV, the least at ss with low R and C, where VBCM leaves the tail device its smallest share. Against the run with the leaves on their schematics no margin moved by more than 2 mV, and the largest step fell by up to 0.013 deg.
 
@@ -163,11 +163,11 @@ When they went in, with only the core drawn, the couplings and the bleed were ch
 
 The power_down bench raises PD with a 100 ps edge behind 1 kOhm on the running circuit and averages the supply current 1.5 to 2 us after the edge. The wake_up bench starts with PD high at its operating point, lets PD fall with the input running, and fits the outputs over sliding windows of 8 input cycles. Its figure is the end of the first window after which every later one stays within 0.1 deg and 0.1 dB of the settled values (measure/settle.py). The code_step bench steps the code pins 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm in one transient and fits windows of 2 input cycles. Every step settles inside the first whole window, so 14.9 ns is the resolution of the measure, not the settling itself. The steady-state spread of those windows is 0.0004 deg. The VBN line sets most of the wake-up, because IREF alone charges its 11.2 pF in about 0.5 us.
 
-`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's first two `signoff sim` commands on the final circuit of this step with every block extracted, four runs side by side on a shared machine. With the core drawn alone they gave 1.02 and 1.00 us (PD falling) and 0.74 and 0.89 us (late IREF). The supply-ramp case (13.45 us a run) was not rerun on this circuit and is left out.
+`make startup` records the wake-up at the corners that CI leaves out and two start-up cases, each timed from its last event. The runs below come from the target's first two `signoff sim` commands with every block extracted: the PD case on the final circuit of this step, two runs side by side, and the late-IREF case on the tree before the trim DAC's dummy rows left VBN (not rerun after it, and likely a little slow), four runs side by side. With the core drawn alone they gave 1.02 and 1.00 us (PD falling) and 0.74 and 0.89 us (late IREF). The supply-ramp case (13.45 us a run) was not rerun on this circuit and is left out.
 
 | Case | tt (us) | ff_hot (us) |
 |---|---|---|
-| PD falling | 1.29* | 1.22* |
+| PD falling | 1.19* | 1.12* |
 | IREF arriving 1 us after VDD | 1.09 | 1.14 |
 
 CI runs pd_current and code_settle at every corner and wake_up at ss_cold, the slowest corner. One wake-up transient at tt takes about 1,750 s of CPU on a loaded machine.
@@ -284,11 +284,13 @@ Every block is drawn and signs off on its own (SIGNOFF PASS for the filter, the 
 - The knob's reach, 4.10 mV at the least in CI and 3.98 mV at ff, 1.62 V, 85 C, falls short of 4 sigma of the port offsets in the eight seeds of `make feedthrough-mismatch` with every block drawn: 6.4 mV for the lower ports pooled over I and Q, 7.1 mV for the widest single axis (QLO). Every seed still trims below -40 dBc with moves of at most 9.6 codes.
 - Adder HD3 at 400 mVp with the multipliers as load: -50.6 dB worst against -60 dB.
 - Bias settling after power-up: 1.70 to 1.79 us with the circuit's real load, the knobs and VBS (VB_UPPER last), against the 1 us the plan gave for unloaded lines.
-- What the stacks' room, the knobs and the drawings cost: the wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn, against 1.02, 1.13 and 1.00 us with the core alone and 0.87 and 0.97 us at tt and ff_hot before the phase shifter's couplings) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
+- What the stacks' room, the knobs and the drawings cost: the wake-up (1.19, 1.19 and 1.12 us at tt, ss_cold and ff_hot with every block drawn, against 1.02, 1.13 and 1.00 us with the core alone and 0.87 and 0.97 us at tt and ff_hot before the phase shifter's couplings) and the trim's residual at tt (0.155 deg, a residual on the 0.35 deg step grid).
 - The macro is not assembled, so the wiring between the blocks is still an estimate.
-- CI time: 1,900 s for the clean-clone run of this tree, 100 s over the 30-minute aim.
+- CI time: 1,933 s for the clean-clone run of this tree, 133 s over the 30-minute aim.
 
-The input feedthrough without trim is -25.7 dBc on average and -18.7 dBc at worst over the 30 seeds, and two seeds fall under the function's 20 dB of 2f purity, so the stretch row's -35 dBc, which CI judges at the nominal point, and the function itself hold in silicon only after the knob trim.
+The input feedthrough without trim is -25.4 dBc on average and -18.1 dBc at worst over the 30 seeds, and two seeds fall under the function's 20 dB of 2f purity, so the stretch row's -35 dBc, which CI judges at the nominal point, and the function itself hold in silicon only after the knob trim.
+
+`make crossings`, `make trim-mismatch`, `make feedthrough-mismatch`, `make headroom-crossings`, `make noise` and `make datasheet` ran on the tree just before the trim DAC's all-dummy rows moved their gates from VBN to VSS. That change only shortens VBN's charging at wake-up: the CI runs before and after it agree at every corner to the digits shown in the results table, except the mismatch seeds, which draw anew with the changed device list (feedthrough worst -18.7 against -18.1 dBc, phase sigma 0.289 against 0.292 deg). The mismatch records were not rerun after it.
 
 Not run with every block drawn, and listed in the sections above: `make startup`'s supply-ramp case, the schematic views of `make crossings` and `make trim-mismatch`, and `make contributors` whole. The offset_dac, bias and filter benches of signoff/doubler.toml carry no row and are not run by CI; their tables below name the view they come from.
 

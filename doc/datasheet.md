@@ -82,7 +82,7 @@ Mismatch, from the rows' 30-seed run at tt with every block extracted:
 |---|---|---|---|---|
 | Untrimmed phase error at code 16 (deg) | +0.44 | 0.29 | | sigma at most 1.2, stretch 0.6 |
 | I/Q imbalance at 200 mVp (dB) | | 0.037 | | |
-| Input feedthrough, knobs at 16 (dBc) | -25.7 | | -18.7 | stretch below -35 (missed under mismatch without trim, and two seeds under the function's 20 dB of purity) |
+| Input feedthrough, knobs at 16 (dBc) | -25.4 | | -18.1 | stretch below -35 (missed under mismatch without trim, and two seeds under the function's 20 dB of purity) |
 | Supply current (mA) | 6.10 | 3-sigma 5.70 to 6.49 | | 3-sigma upper end at most 6.5, our own |
 | Output (mVp) | 230 | 3-sigma 214 to 246 | | |
 
@@ -97,13 +97,13 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Figure | Target | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | power_down |
-| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.29 | 1.41 | 1.22 | wake_up |
-| Wake-up with IREF arriving 1 us after VDD (us) | | 1.09 | | 1.14 | wake_up (`make startup`) |
+| Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.19 | 1.19 | 1.12 | wake_up |
+| Wake-up with IREF arriving 1 us after VDD (us) | | 1.09 | | 1.14 | wake_up (`make startup`, before the trim DAC's dummy rows left VBN) |
 | Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
 | Additive noise floor near 2f, an estimate (dBc/Hz) | | -124.4 | -125.8 | -122.5 | noise (`make noise`) |
 
-CI runs the wake-up at ss_cold alone. The tt and ff_hot figures and the late-IREF case come from `make startup` on the final circuit of this step, and its supply-ramp case was not rerun on it. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
+CI runs the wake-up at ss_cold alone. The tt and ff_hot figures come from `make startup`'s PD case on the final circuit of this step, the late-IREF case from the same target on the tree just before the trim DAC's dummy rows left VBN, and its supply-ramp case was not rerun. Each start-up case is timed from its last event. The code settles inside the first whole two-cycle fit window after the edge, so 14.9 ns is the resolution of the measure, not the settling itself.
 
 The noise floor is an estimate. ngspice has no periodic noise analysis and its devices are silent in a transient, so `.noise` gives the output density at 2f with the circuit at its operating point, the noise at the multiplier ports near f is carried to the output through each port's conversion gain (the 2f output against that port's amplitude at 200 mVp input), and the sum is split evenly into AM and PM. The floor is the PM half against the carrier, the worse of I and Q. Mixing of noise near 3f and of the quads' own switching noise is not included.
 
@@ -122,7 +122,7 @@ Each multiplier port has a signed 5-bit offset knob (pins ILO, IUP, QLO, QUP) th
 | f term left by half the largest step (dBc) | at most -45 | -44.6 (missed) | -44.3 (missed) | -45.0 (missed) | offset |
 | Imbalance / phase / output moved by codes 0 and 31 against 16 (dB / deg / %) | 0.01 / 0.02 / 1 | 0.0012 / 0.003 / 0.04 | 0.0013 / 0.006 / 0.13 | 0.0002 / 0.002 / 0.02 | offset |
 
-On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -26.4, -28.4, -25.5 dBc to -45.1, -46.5, -45.7 dBc. The drawn leaves raise the f term a port offset makes against 2f by about 1.3 dB, so half a step leaves just over -45 dBc and the trimmed seeds sit closer to it than with the core drawn alone (-47.5 to -56.2 dBc). On eight other fixed seeds the trim takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -43.9 dBc from untrimmed figures down to -20.0 dBc, with moves of at most 9.6 codes (`make feedthrough-mismatch` with every block drawn, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
+On three fixed mismatch seeds at tt (CI, knob_trim bench) the trim takes the feedthrough from -25.6, -29.2, -25.3 dBc to -54.3, -47.7, -49.0 dBc. The drawn leaves raise the f term a port offset makes against 2f by about 1.3 dB, so half a step leaves just over -45 dBc (row knob_halfstep, missed). On eight other fixed seeds the trim takes every seed below -40 dBc at tt, ss_cold and ff_hot, the worst to -43.9 dBc from untrimmed figures down to -20.0 dBc, with moves of at most 9.6 codes (`make feedthrough-mismatch` with every block drawn, README). In simulation the bench does not sweep: three runs give both axes of both multipliers, and it solves for the codes and confirms them with their neighbours.
 
 ## Trim logic
 
@@ -159,7 +159,7 @@ Sideband rejection from the specification's formula at every code, from the mode
 | doubler_core (four adders, two multipliers) | 401 by 190 | plots/doubler_core.png |
 | polyphase | 274 by 219 | plots/polyphase.png |
 | phase_shifter | 161 by 138 | plots/phase_shifter.png |
-| trim_dac | 255 by 123 | plots/trim_dac.png |
+| trim_dac | 256 by 122 | plots/trim_dac.png |
 | offset_dac (one of four) | 118 by 100 | plots/offset_dac.png |
 | bias | 190 by 287 | plots/bias.png |
 
@@ -205,4 +205,4 @@ With a tester whose valid rises L + 1 clocks after request and stays H clocks pa
 - The knob's reach (3.98 mV at the least, at ff, 1.62 V, 85 C) falls short of 4 sigma of the port offsets in the eight seeds of `make feedthrough-mismatch` (6.4 mV for the lower ports pooled over I and Q), though every seed trims below -40 dBc.
 - The adders' HD3 at 400 mVp is -50.6 dB against our -60 dB target.
 - The bias lines settle in 1.70 to 1.79 us after power-up with their real load, against 1 us in the plan.
-- The wake-up (1.29, 1.41 and 1.22 us at tt, ss_cold and ff_hot with every block drawn) is slower than before the phase shifter's couplings (0.87 and 0.97 us at tt and ff_hot) and than with the core drawn alone (1.02, 1.13 and 1.00 us), though inside 2 us.
+- The wake-up (1.19, 1.19 and 1.12 us at tt, ss_cold and ff_hot with every block drawn) is slower than before the phase shifter's couplings (0.87 and 0.97 us at tt and ff_hot) and than with the core drawn alone (1.02, 1.13 and 1.00 us), though inside 2 us.
