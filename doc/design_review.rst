@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. Cases 23 to 32 come from a review of the drawn core with the model and logic, and from a review of the plan for the finished macro. Cases 33 and 34 come from a review of the replica bias and power-down, and cases 35 to 39 from a review of the plan for the stacks' room and the feedthrough knobs. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
+The plan was reviewed by hand calculation before any circuit was drawn, and a second reading of the plan added two cases. Cases 13 to 22 come from a review of the first circuit, its netlists and its runs, and from a review of the plan for the corners and the drawn core. Cases 23 to 32 come from a review of the drawn core with the model and logic, and from a review of the plan for the finished macro. Cases 33 and 34 come from a review of the replica bias and power-down, cases 35 to 39 from a review of the plan for the stacks' room and the feedthrough knobs, and case 40 from a reading of the datasheet. The table keeps each failing case, how bad it is, what we changed, and the test or run of this project that covers it. Runs are named as ``signoff sim signoff/doubler.toml BENCH`` benches or as rows of ``signoff/doubler.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - a repair that cannot be seen to hold
      - ``make headroom-crossings`` runs sf, fs and both opposite-passive corners at both supplies and at -20, 27 and 85 C. XRRO is 22 um (was 18.8), sized at ss with low R and C.
      - ``make headroom-crossings`` table in the README; row reference_headroom.
+   * - 40
+     - Datasheet: knob settling measured against the final value (in fact the dwell's end level); 5 + L + H clocks a code.
+     - misleads a tester
+     - Measure named; 4 + L + H clocks.
+     - row knob_settle.

@@ -91,7 +91,7 @@ Knob reach short of 4 sigma over supply and corners
    The rerun of `make feedthrough-mismatch` on this circuit drew its eight seeds anew and gave the widest axis 1.15 mV a sigma (4.6 mV for 4 sigma), so the reach still misses on one axis's eight seeds. Pooled over the I and Q multipliers, each port's sixteen seeds need 3.83 mV, which it covers. With every block drawn the same target draws its seeds anew once more, and the lower ports pooled need 6.4 mV and QLO alone 7.1 mV, while every seed still trims below -40 dBc. A wider reach at the same step needs a sixth bit.
 
 Knob wait of 500 ns in the test procedure
-   The procedure's 500 ns wait after a knob code change was an estimate from the port networks' 90 ns time constant. The knob_step bench (bias, knobs and port networks, transient) puts the last instant more than a tenth of a step from the final offset at 700 ns at tt and 796 ns at ss_cold for the full-scale step from code 0 to 31, and at 528 to 736 ns for the first step of a sweep (16 to 0). The procedure now waits 1 us in the knob stages, and row knob_settle holds the bench to it.
+   The procedure's 500 ns wait after a knob code change was an estimate from the port networks' 90 ns time constant. The knob_step bench (bias, knobs and port networks, with the adder outputs ideal, transient) put the last instant more than a tenth of a step from the offset's level at the end of the 1 us dwell at 700 ns at tt and 796 ns at ss_cold for the full-scale step from code 0 to 31, and at 528 to 736 ns for the first step of a sweep (16 to 0), with the bias and knobs from their schematics. The procedure now waits 1 us in the knob stages, and row knob_settle holds the bench to it.
 
 Knob bench at 35 s a run
    The first offset_dac bench changed the code with alterparam and reset, and took 35 s for the 32 operating points. It now sweeps one code source whose level sets the five pin drivers, and takes 13.5 s of CPU at tt. Every point of the sweep still needs gmin stepping once two knobs share a port line with its top-up. Top-up mirrors of W 8 um and 4 um instead of 16 um cured it on one line and not on the other, so we kept 16 um.

@@ -74,7 +74,7 @@ Rows come from `signoff run signoff/doubler.toml` and `signoff run signoff/doubl
 | Supply current with PD high, less IREF (uA) | at most 1, our own | 0.068 / 0.072 / 0.386 |  | 0.041 / 0.045 / 0.356 |  | power_down |
 | Wake-up from PD falling (us) | at most 2 at ss_cold, our own | 1.19* / 1.19* / 1.12* |  | 1.02* / 1.13 / 1.00* |  | wake_up (tt and ff_hot from `make startup`) |
 | Code settling, 16 to 0, 0 to 31 and 15 to 16 (ns) | at most 200, our own | 14.9 / 14.9 / 14.9 |  | 14.9 / 14.9 / 14.9 |  | code_step |
-| Knob settling to a tenth of a step, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 706 / 799 / 594 |  | 700 / 796 / 588 |  | knob_step (knob_settle) |
+| Knob settling to a tenth of a step of the level at the end of the 1 us dwell, 16 to 0, 0 to 31, 31 to 15 and 15 to 16 (ns) | at most 1000, our own | 706 / 799 / 594 |  | 700 / 796 / 588 |  | knob_step (knob_settle) |
 
 The model's parameters come from block benches run with every block extracted. The logic and flow rows have no corner of their own. The knob rows of our own run on the whole circuit at every corner, and the knob trim on three fixed mismatch seeds at tt.
 
@@ -125,7 +125,7 @@ These are design targets of our own, in rows of `signoff/doubler.toml`. Every fi
 | Supply current with PD high, less IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | | power_down |
 | Wake-up, PD falling (us) | at most 2 | 1.19* | 1.19* | 1.12* | | wake_up |
 | Code settling, worst of 16 to 0, 0 to 31, 15 to 16 (ns) | at most 200 | 14.9 | 14.9 | 14.9 | | code_step |
-| Knob settling to a tenth of a step, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 706 | 799 | 594 | | knob_step |
+| Knob settling to a tenth of a step of the level at the end of the 1 us dwell, worst of 16 to 0, 0 to 31, 31 to 15, 15 to 16 (ns) | at most 1000 | 706 | 799 | 594 | | knob_step |
 | Bias lines settled to 2 mV after power-up, with the knobs and VBS (us) | | 1.80 | | | | bias |
 
 Each margin is the worst of the four runs of its row (1.62 and 1.98 V, -20 and 85 C), and the ff, 1.62 V, 85 C column is the ff_hot run at 1.62 V and 85 C. The margins, the power-down current, the code and knob settling and the wake-up at ss_cold come from the CI run of this tree, the wake-up at tt and ff_hot from `make startup`'s PD case on it, and the bias settling from the bias bench at tt on the extracted bias (1.79 us on its schematic). The drawings change no DC point of the stacks, so the margins moved by 1 mV at most. Power-down draws more than with the core drawn alone (0.068 against 0.041 uA at tt), still far inside 1 uA. Which junctions of the drawings add the leakage was not traced. The wake-up is slower than before every change that our own rule allows (asterisks): 1.19 us at ss_cold with every block drawn against 1.13 us with the core alone. The first drawn trim DAC had put about 5 pF of dummy gates on VBN and gave 1.41 us, and what is left after its fix was not traced. Halving the gate returns to 15 kOhm gave 0.99 and 1.00 us at tt and ff_hot on an earlier circuit for 0.2 dB of output, so it was not kept.

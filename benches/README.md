@@ -29,7 +29,7 @@ Every bench is a plain ngspice deck or a command that writes its own decks. Each
 | knob_mismatch | knob_trim on mismatch seeds 301 to 308 at the corner, four runs side by side | as doubler | a table of each seed's untrimmed and trimmed feedthrough, solved moves and codes, and the spread of the moves |
 | power_down | whole circuit running, PD rising with a 100 ps edge behind 1 kOhm, input held at its common mode | as doubler | pd_current_ua (supply current 1.5 to 2 us after the edge, less IREF), output common mode |
 | wake_up | whole circuit off at its operating point, then PD falling (start=0), IREF arriving 1 us after VDD (start=1) or VDD ramped over 10 us (start=2), 200 mVp input | as doubler | wake_us from sliding 8-cycle fits (measure/settle.py), settled phase and amplitudes |
-| knob_step | bias, four knobs and the port networks as in offset_dac, one code on all four, stepped 16, 0, 31, 15, 16 a microsecond apart, transient | port networks (45 kOhm and 2 pF on each return) | knob_settle_ns, the worst of each step's last instant more than a tenth of a step from its final offset, and the step |
+| knob_step | bias, four knobs and the port networks as in offset_dac, the couplings driven from an ideal DC source in place of the adder outputs, one code on all four, stepped 16, 0, 31, 15, 16 a microsecond apart, transient | port networks (45 kOhm and 2 pF on each return) | knob_settle_ns, the worst of each step's last instant more than a tenth of a step from the offset's level at the end of the 1 us dwell (the mean of its last 50 ns), and the step |
 | code_step | code pins stepped 15 to 16, 16 to 0 and 0 to 31 with 100 ps edges behind 1 kOhm, one transient | as doubler | settle_ns, the worst of the three steps from sliding 2-cycle fits, and each step's figure |
 | noise | command: the doubler deck's 200 mVp transient for the conversion gains, then `.noise` at 2f on both outputs and at f on the four multiplier ports | as doubler | densities, gains and noise_floor_dbc_hz, an estimate |
 

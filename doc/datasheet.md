@@ -99,7 +99,7 @@ PD high turns the macro off between bursts. The bias steers IREF to VSS, lifts i
 | Supply current with PD high, less the 20 uA of IREF (uA) | at most 1 | 0.068 | 0.072 | 0.386 | power_down |
 | Wake-up, PD falling to phase within 0.1 deg and amplitude within 0.1 dB (us) | at most 2 | 1.19 | 1.19 | 1.12 | wake_up |
 | Wake-up with IREF arriving 1 us after VDD (us) | | 1.09 | | 1.14 | wake_up (`make startup`, before the trim DAC's dummy rows left VBN) |
-| Knob code change to the port offset within a tenth of a step (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
+| Knob code change to the port offset within a tenth of a step of its level at the end of the 1 us dwell (ns) | at most 1000 | 706 | 799 | 594 | knob_step |
 | Code change to phase within 0.05 deg of its final value (ns) | at most 200 | 14.9 | 14.9 | 14.9 | code_step |
 | Additive noise floor near 2f, an estimate (dBc/Hz) | | -124.4 | -125.8 | -122.5 | noise (`make noise`) |
 
@@ -194,7 +194,7 @@ Handshake timing, in 20 ns clocks:
 | reading taken, request falls | the first edge that sees valid high |
 | next code on the pins | the first edge that sees valid low |
 
-With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 5 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. A knob code reaches the port's gates through the 45 kOhm return and its 2 pF coupling. The knob_step bench (bias, knobs and port networks) puts the offset within a tenth of a step of its final value 796 ns after the full-scale step at ss_cold and 700 ns at tt, so the knob stages wait 1 us (row knob_settle).
+With a tester whose valid rises L + 1 clocks after request and stays H clocks past request falling, each code takes 4 + L + H clocks, and the whole sweep 288 codes. The 200 ns wait in step 3 is the code_settle target for the phase code. The code_step bench measures every step of the code pins settled within 15 ns at every corner, so the wait leaves a wide margin. A knob code reaches the port's gates through the 45 kOhm return and its 2 pF coupling. The knob_step bench (bias, knobs and port networks, with the adder outputs ideal) puts the offset within a tenth of a step of its level at the end of each 1 us dwell 799 ns after the full-scale step at ss_cold and 706 ns at tt, so the knob stages wait 1 us (row knob_settle).
 
 ## Not done
 
