@@ -211,4 +211,4 @@ The plan was reviewed by hand calculation before any circuit was drawn, and a se
      - Datasheet: knob settling measured against the final value (in fact the dwell's end level); 5 + L + H clocks a code.
      - misleads a tester
      - Measure named; 4 + L + H clocks.
-     - row knob_settle.
+     - row knob_settle; no bench counts clocks.

@@ -82,7 +82,7 @@ The phase-sigma rows hold the specification's 1.2 deg, with the 0.6 deg stretch,
 
 The core's wiring costs about 4 dB of output and the leaves' wiring about 2 dB more, 1.8 dB of it in the phase shifter's output and gate wiring (doc/failures.rst). The drawings add about +0.5 deg of phase error, which the trim removes at code 15 at every corner. The nominal input feedthrough of -65.7 dBc at tt is spread by the 30 seeds to -18.1 dBc at worst, and two of the 30 seeds (18.1 and 19.2 dB of 2f purity) fail the function's 20 dB before the knob trim, where the core drawn alone left 20.7 dB at worst. The leaves lower the 2f output by more than the f term that a port offset makes. The knob trim takes every recorded seed below -40 dBc (section Feedthrough knobs), and the production procedure trims every part.
 
-One whole-circuit transient (28 input cycles, 8 of them fitted) takes 34.7 s of CPU on one thread at tt with every block extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with signoff's .spiceinit and `set num_threads=1`, while six other simulations ran on the machine. With the core alone extracted it took 38 s the same way on a machine with one other run, so the extracted leaves cost little time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers in every block. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17 to 18 s, offset_dac 1.7 s, bias 2.6 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `.ci/run` on a fresh clone in a temporary folder with an empty HOME took 1,933 s of wall time on 8 cores with nothing else loading the machine: about 90 s for the unit tests, the layout and the six block configurations (three at a time, under a minute each), 1,574 s for the 40 rows of `signoff run signoff/doubler.toml` and 286 s for its five planted faults. There no shared folder lies beside the clone, so the lock check is not applicable; the run before, beside it, passed the lock. The rows' time is set by the wake_up transient at ss_cold, which starts 9 minutes into the rows, once the locked rows' runs are handed out, and takes 17 minutes. That is 133 s over the 30-minute aim (signoff/pending). The run before, with the core alone drawn, took 3,796 s on a machine that the wake-up shared for 33 minutes.
+One whole-circuit transient (28 input cycles, 8 of them fitted) takes 34.7 s of CPU on one thread at tt with every block extracted, timed with `/usr/bin/time` on ngspice in a copy of signoff's run folder of the doubler bench with signoff's .spiceinit and `set num_threads=1`, while six other simulations ran on the machine. With the core alone extracted it took 38 s the same way on a machine with one other run, so the extracted leaves cost little time. The finger-by-finger extraction of the core took about 6 minutes a transient, so we merge parallel fingers in every block. One run on one thread of the other benches: knob_dc 14 s (one DC sweep of 32 codes of the whole circuit), knob_step 16 s, offset about 420 s, knob_trim about 9 transients a seed, the phase shifter bench 17 to 18 s, offset_dac 1.7 s, bias 2.6 s and power_down 3 to 5 s, and wake_up about 1,750 s at tt on a loaded machine (one transient of 3.45 us at steps of at most 20 ps). `.ci/run` on a fresh clone in a temporary folder with an empty HOME took 1,933 s of wall time on 8 cores with nothing else loading the machine: about 90 s for the unit tests, the layout and the six block configurations (three at a time, under a minute each), 1,574 s for the 40 rows of `signoff run signoff/doubler.toml` and 286 s for its five planted faults. There no shared folder lies beside the clone, so the lock check is not applicable; the run before, beside it, passed the lock. The rows' time is set by the wake_up transient at ss_cold, which starts 9 minutes into the rows, once the locked rows' runs are handed out, and takes 17 minutes. That is 133 s over the 30-minute aim (signoff/pending). A second fresh clone of a tree with the same circuits, beside the shared folder where the lock check passed, took 2,268 s the same way, 1,862 s for the rows and 318 s for the faults, so the wall time moves by about a sixth from run to run. The run before, with the core alone drawn, took 3,796 s on a machine that the wake-up shared for 33 minutes.
 
 ### Drawn blocks
 
